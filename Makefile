@@ -1,0 +1,28 @@
+CONFIG := signoff/ronquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all test check sweeps cases clean
+
+all:
+	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
+
+test:
+	tclsh tests/all.tcl
+
+check: test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+sweeps:
+	mkdir -p build/sweeps
+	cd build/sweeps && ngspice -b ../../benches/sweep_pfet.sp > sweep_pfet.log && ngspice -b ../../benches/sweep_nfet.sp > sweep_nfet.log
+	@grep -h . build/sweeps/sweep_pfet.log build/sweeps/sweep_nfet.log | tail -n 80
+
+cases:
+	tclsh tests/cases/make_cases.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+ronquad conversion gain and supply power
+.param flo=2.4e9
+.param fif=10e6
+.csparam flo_hz={flo}
+.csparam fif_hz={fif}
+.csparam vdd_v={vdd}
+.include cells/ronquad_core.spice
+.include cells/ronquad.spice
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* rf, 20 mV peak differential from 2 x 50 ohm
+vrfp rf_src_p 0 sin(0 10m {flo+fif})
+vrfn rf_src_n 0 sin(0 -10m {flo+fif})
+rrfp rf_src_p rf_p 50
+rrfn rf_src_n rf_n 50
+
+* lo, 1.2 V peak-to-peak differential, 40 ps edges, 2 x 50 ohm
+vlop lo_src_p 0 pulse(0 0.6 0 40p 40p {0.5/flo-40p} {1/flo})
+vlon lo_src_n 0 pulse(0.6 0 0 40p 40p {0.5/flo-40p} {1/flo})
+rlop lo_src_p lo_p 50
+rlon lo_src_n lo_n 50
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n pd ronquad
+
+* next stage, 50 kohm differential and 0.3 pF a side
+xrnext_p if_p if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
+xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
+xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.control
+save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd)
+let settle = 200n
+let window = 5 / fif_hz
+let stop = settle + window
+tran 5p $&stop 0 5p
+
+meas tran idd avg i(vdd) from=$&settle to=$&stop
+meas tran if_cm avg v(if_p) from=$&settle to=$&stop
+let power = -idd * vdd_v * 1e3
+echo "power_mw = $&power"
+let if_cm_v = if_cm
+echo "if_cm_v = $&if_cm_v"
+
+let vrf = v(rf_p) - v(rf_n)
+let vif = v(if_p) - v(if_n)
+wrdata conv.txt vrf vif
+let frf = flo_hz + fif_hz
+echo "-frf $&frf -fif $&fif_hz" > tones.txt
+.endc
+.end

@@ -1,0 +1,51 @@
+ronquad double-sideband noise figure estimate, quad frozen
+.include cells/ronquad_core.spice
+.csparam temp_c={temper}
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+xref vdd 0 pd pd_i en_i vbn ronquad_ref
+xbias vdd 0 pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm ronquad_bias
+xcore vdd 0 g_p g_n lg_p lg_n if_p if_n vbp vsink vcm ronquad_core
+xcmfb vdd 0 vcm vsink vbn_cm pd_i en_i ronquad_cmfb
+
+* 100 ohm differential source, input on the p side
+vin rf_src_p vcm_rf dc 0 ac 1
+rgp rf_src_p g_p 50
+rgn vcm_rf g_n 50
+
+vlop lo_src_p vcm_lo 0.3
+vlon lo_src_n vcm_lo -0.3
+rlop lo_src_p lg_p 50
+rlon lo_src_n lg_n 50
+
+xrnext_p if_p if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
+xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
+xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.control
+noise v(if_p,if_n) vin lin 1 10e6 10e6
+let in_a = inoise_spectrum[0]
+let out_a = onoise_spectrum[0]
+alter vlop dc = -0.3
+alter vlon dc = 0.3
+noise v(if_p,if_n) vin lin 1 10e6 10e6
+let in_b = inoise_spectrum[0]
+let out_b = onoise_spectrum[0]
+
+* frozen-state noise at the IF is taken to reach the IF unchanged, while the
+* signal and the source noise of both sidebands see (2/pi)^2 each; this is
+* an estimate, since ngspice has no periodic noise analysis
+let source = 4 * 1.380649e-23 * (temp_c + 273.15) * 100
+let frozen_a = in_a^2 / source
+let frozen_b = in_b^2 / source
+let frozen = (frozen_a + frozen_b) / 2
+let dsb = frozen * pi^2 / 8
+let nf_frozen_db = 10 * log10(frozen)
+let nf_dsb = 10 * log10(dsb)
+echo "nf_frozen_db = $&nf_frozen_db"
+echo "nf_dsb_db = $&nf_dsb"
+.endc
+.end

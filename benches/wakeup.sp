@@ -1,0 +1,50 @@
+ronquad wake-up from power-down
+.param flo=2.4e9
+.param fif=10e6
+.csparam flo_hz={flo}
+.csparam fif_hz={fif}
+.include cells/ronquad_core.spice
+.include cells/ronquad.spice
+
+vdd vdd 0 {vdd}
+
+* pd released at 100 ns with a 100 ps edge
+vpd pd 0 pulse({vdd} 0 100n 100p 100p 10u 20u)
+
+vrfp rf_src_p 0 sin(0 10m {flo+fif})
+vrfn rf_src_n 0 sin(0 -10m {flo+fif})
+rrfp rf_src_p rf_p 50
+rrfn rf_src_n rf_n 50
+
+vlop lo_src_p 0 pulse(0 0.6 0 40p 40p {0.5/flo-40p} {1/flo})
+vlon lo_src_n 0 pulse(0.6 0 0 40p 40p {0.5/flo-40p} {1/flo})
+rlop lo_src_p lo_p 50
+rlon lo_src_n lo_n 50
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n pd ronquad
+
+xrnext_p if_p if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
+xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
+xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.control
+save v(rf_p) v(rf_n) v(if_p) v(if_n)
+
+* wake-up run, from the power-down operating point
+tran 5p 1000n 0 5p
+let vrf = v(rf_p) - v(rf_n)
+let vif = v(if_p) - v(if_n)
+wrdata wake.txt vrf vif
+
+* settled reference, pd low throughout, same rf and lo
+alter @vpd[pulse] = [ 0 0 0 100p 100p 10u 20u ]
+tran 5p 300n 0 5p
+let vrf = v(rf_p) - v(rf_n)
+let vif = v(if_p) - v(if_n)
+wrdata settled.txt vrf vif
+
+let frf = flo_hz + fif_hz
+echo "-frf $&frf -fif $&fif_hz -release 100.05e-9" > tones.txt
+.endc
+.end

@@ -1,0 +1,34 @@
+.subckt ronquad_gm vdd vss g_p g_n fold_p fold_n vbp vsink
+
+* split tails
+* 0.8 mA at 0.3 v source-drain as copied by the bias block, l=0.5 for low off leakage
+xtail_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* input pair
+* 16.7 uA/um, low end of the flat noise minimum in sweep_pfet, for the least source-gate voltage
+xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+
+* degeneration between the sources
+* two 160 ohm strips in parallel, heads included
+xdeg_a source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xdeg_b source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+
+* folding sinks
+* 1.2 mA at 0.45 v drain keeps 0.11 v over vdsat after the degeneration, narrow to spare the fold node
+xsink_p fold_p vsink sink_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsink_n fold_n vsink sink_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* sink degeneration
+* 100 ohm a side from two 200 ohm strips, the most the 0.35 v fold at ss_cold allows
+xsdeg_pa sink_p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xsdeg_pb sink_p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xsdeg_na sink_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xsdeg_nb sink_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+
+* wire estimate, pair drains to sinks and quad
+cw_fold_p fold_p vss 8f
+cw_fold_n fold_n vss 8f
+
+.ends ronquad_gm

@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+# writes the synthetic waveforms in this folder; run from anywhere:
+#   tclsh tests/cases/make_cases.tcl
+# every file here but this one is its output
+
+set here [file dirname [file normalize [info script]]]
+set pi [expr {acos(-1)}]
+set seed 12345
+
+# fixed linear congruential sequence, so the files never change
+proc uniform {} {
+    global seed
+    set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+    return [expr {$seed / 2147483648.0}]
+}
+
+# uneven steps like a simulator's, mean step given
+proc time_axis {stop mean_step} {
+    set times {0.0}
+    set time 0.0
+    while {$time < $stop} {
+        set time [expr {min($stop, $time + $mean_step * (0.5 + [uniform]))}]
+        lappend times $time
+    }
+    return $times
+}
+
+proc write_case {name times rf_script if_script} {
+    global here pi
+    set channel [open [file join $here $name] w]
+    foreach t $times {
+        set rf [expr $rf_script]
+        set if_value [expr $if_script]
+        puts $channel [format " %.9e %.7e %.9e %.7e" $t $rf $t $if_value]
+    }
+    close $channel
+}
+
+set rf {0.010 * sin(2 * $pi * 20e6 * $t + 0.3)}
+
+# gain: 10 dB, doubled, and swapped sign
+set times [time_axis 520e-9 0.25e-9]
+write_case tone.txt $times $rf {0.031623 * cos(2 * $pi * 10e6 * $t + $pi / 6) + 0.2 * sin(2 * $pi * 200e6 * $t) + 0.9}
+write_case tone_double.txt $times $rf {0.063246 * cos(2 * $pi * 10e6 * $t + $pi / 6) + 0.9}
+write_case tone_swapped.txt $times $rf {-0.031623 * cos(2 * $pi * 10e6 * $t + $pi / 6) + 0.9}
+
+# one garbled line in the middle of a good file
+set channel [open [file join $here tone.txt] r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+set channel [open [file join $here garbled.txt] w]
+foreach line $lines index [lsort -integer [lrange [list 0 {*}[lsearch -all $lines *]] 1 end]] {
+    if {$index == 1000} {
+        puts $channel "[lindex $line 0] 1.0e-03 [lindex $line 0] -"
+    } else {
+        puts $channel $line
+    }
+}
+close $channel
+
+# settled references: a live one at 10 dB and a dead one at 0 dB
+set times [time_axis 150e-9 0.25e-9]
+write_case settled.txt $times $rf {0.031623 * sin(2 * $pi * 10e6 * $t)}
+write_case settled_dead.txt $times $rf {0.010 * sin(2 * $pi * 10e6 * $t)}
+
+# wake-up runs, released at 100 ns, 1.1 us long; rf is not read here
+set times [time_axis 1100e-9 1e-9]
+set envelope {($t < 100e-9 ? 0.0 : 1.0 - 0.9 * exp(-($t - 100e-9) / 100e-9))}
+write_case wake_envelope.txt $times 0 "0.031623 * $envelope * sin(2 * \$pi * 10e6 * \$t)"
+write_case wake_small.txt $times 0 {0.003 * sin(2 * $pi * 10e6 * $t)}
+write_case wake_settled.txt $times 0 {0.031623 * sin(2 * $pi * 10e6 * $t)}
+write_case wake_slow.txt $times 0 {0.031623 * ($t < 100e-9 ? 0.0 : 1.0 - 0.3 * exp(-($t - 100e-9) / 2e-6)) * sin(2 * $pi * 10e6 * $t)}
+write_case wake_dip.txt $times 0 "0.031623 * $envelope * (\$t > 500e-9 && \$t < 600e-9 ? 0.7 : 1.0) * sin(2 * \$pi * 10e6 * \$t)"
+write_case wake_bump.txt $times 0 "0.031623 * $envelope * (\$t > 500e-9 && \$t < 600e-9 ? 1.4 : 1.0) * sin(2 * \$pi * 10e6 * \$t)"
