@@ -11,6 +11,7 @@ test:
 	tclsh tests/all.tcl
 
 check: test
+	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,6 +1,5 @@
 ronquad double-sideband noise figure estimate, quad frozen
 .include cells/ronquad_core.spice
-.csparam temp_c={temper}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -25,24 +24,29 @@ xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
 xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
+* temperature readout for the source noise, not part of the circuit
+btemp temp_c 0 v=temper
+
 .control
+op
 noise v(if_p,if_n) vin lin 1 10e6 10e6
-let in_a = inoise_spectrum[0]
-let out_a = onoise_spectrum[0]
 alter vlop dc = -0.3
 alter vlon dc = 0.3
 noise v(if_p,if_n) vin lin 1 10e6 10e6
-let in_b = inoise_spectrum[0]
-let out_b = onoise_spectrum[0]
+let kelvin = op1.temp_c + 273.15
+let in_a = noise1.inoise_spectrum
+let in_b = noise2.inoise_spectrum
 
-* frozen-state noise at the IF is taken to reach the IF unchanged, while the
-* signal and the source noise of both sidebands see (2/pi)^2 each; this is
-* an estimate, since ngspice has no periodic noise analysis
-let source = 4 * 1.380649e-23 * (temp_c + 273.15) * 100
-let frozen_a = in_a^2 / source
-let frozen_b = in_b^2 / source
-let frozen = (frozen_a + frozen_b) / 2
-let dsb = frozen * pi^2 / 8
+* circuit noise, the input-referred noise less the 100 ohm source's own,
+* is taken to reach the IF as in the frozen states, while the signal of
+* each sideband sees (2/pi)^2 of the frozen gain; an estimate, because
+* ngspice has no periodic noise analysis
+let boltzmann = 1.380649e-23
+let source_here = 4 * boltzmann * kelvin * 100
+let source_290 = 4 * boltzmann * 290 * 100
+let circuit = (in_a * in_a + in_b * in_b) / 2 - source_here
+let frozen = 1 + circuit / source_290
+let dsb = 1 + circuit * pi * pi / 8 / source_290
 let nf_frozen_db = 10 * log10(frozen)
 let nf_dsb = 10 * log10(dsb)
 echo "nf_frozen_db = $&nf_frozen_db"

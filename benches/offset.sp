@@ -36,6 +36,8 @@ let state_b = v(if_p) - v(if_n)
 let cm_b = (v(if_p) + v(if_n)) / 2
 
 * a collapsed operating point must give no figure
+let state_a = op1.state_a
+let cm_a = op1.cm_a
 let cm_low = 0.4 * vdd_v
 let cm_high = 0.8 * vdd_v
 if cm_a > cm_low & cm_a < cm_high & cm_b > cm_low & cm_b < cm_high

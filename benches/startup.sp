@@ -1,51 +1,71 @@
-ronquad reference start-up from a supply ramp
+ronquad reference start-up from a supply ramp and from power-down
 .include cells/ronquad_core.spice
 .include cells/ronquad.spice
-.param iref=20u
-.csparam iref_a={iref}
+.csparam vdd_v={vdd}
 
-* two copies, one for each ramp, pd low throughout
+* slow and fast supply ramps with pd low, and a pd release 2 us after a
+* ramp with pd high, which holds the reference in its zero-current state
 vdd_slow vdd_slow 0 pwl(0 0 10u {vdd})
 vdd_fast vdd_fast 0 pwl(0 0 100n {vdd})
-vpd pd 0 0
+vdd_wake vdd_wake 0 pwl(0 0 100n {vdd})
+vpd_low pd_low 0 0
+vpd_wake pd_wake 0 pwl(0 0 100n {vdd} 2u {vdd} 2.0001u 0)
 
 rrf 0 rf 50
 vlop lo_src_p 0 0.6
 rlop lo_src_p lo_p 50
 rlon 0 lo_n 50
 
-xslow vdd_slow 0 rf rf lo_p lo_n if_p_slow if_n_slow pd ronquad
-xfast vdd_fast 0 rf rf lo_p lo_n if_p_fast if_n_fast pd ronquad
+xslow vdd_slow 0 rf rf lo_p lo_n if_p_slow if_n_slow pd_low ronquad
+xfast vdd_fast 0 rf rf lo_p lo_n if_p_fast if_n_fast pd_low ronquad
+xwake vdd_wake 0 rf rf lo_p lo_n if_p_wake if_n_wake pd_wake ronquad
+
+* temperature readout, not part of the circuit
+btemp temp_c 0 v=temper
 
 .control
-save @m.xslow.xref.xm_n2.msky130_fd_pr__nfet_01v8[id] @m.xfast.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
-save @m.xslow.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id] @m.xfast.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]
-save @m.xslow.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id] @m.xfast.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id]
+save v(temp_c)
+save @m.xslow.xref.xm_n2.msky130_fd_pr__nfet_01v8[id] @m.xfast.xref.xm_n2.msky130_fd_pr__nfet_01v8[id] @m.xwake.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
+save @m.xslow.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id] @m.xslow.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id]
+save @m.xfast.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id] @m.xfast.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id]
 tran 1n 13u 0 2n uic
 
 let ref_slow = @m.xslow.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
 let ref_fast = @m.xfast.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
-let final_slow = ref_slow[length(ref_slow) - 1]
-let final_fast = ref_fast[length(ref_fast) - 1]
-let branch_slow = abs(@m.xslow.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xslow.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id])
-let branch_fast = abs(@m.xfast.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xfast.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id])
-let branch_ua = 1e6 * branch_slow[length(branch_slow) - 1]
-if branch_fast[length(branch_fast) - 1] > branch_slow[length(branch_slow) - 1]
-  let branch_ua = 1e6 * branch_fast[length(branch_fast) - 1]
-end
+let ref_wake = @m.xwake.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
+let last = length(ref_slow) - 1
+let final_slow = ref_slow[last]
+let final_fast = ref_fast[last]
+let final_wake = ref_wake[last]
 let final_slow_ua = 1e6 * final_slow
 let final_fast_ua = 1e6 * final_fast
+let final_wake_ua = 1e6 * final_wake
 echo "iref_slow_ua = $&final_slow_ua"
 echo "iref_fast_ua = $&final_fast_ua"
+echo "iref_wake_ua = $&final_wake_ua"
+
+* start-up branch after start, the larger of the two ramps
+let branch_slow = abs(@m.xslow.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xslow.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id])
+let branch_fast = abs(@m.xfast.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xfast.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id])
+let branch_ua = 1e6 * branch_slow[last]
+if branch_fast[last] > branch_slow[last]
+  let branch_ua = 1e6 * branch_fast[last]
+end
 echo "branch_ua = $&branch_ua"
 
 * settled means within 2% of the final current, counted from the ramp end
+* or from the release
 let band_slow = abs(ref_slow - final_slow) - 0.02 * final_slow
 let band_fast = abs(ref_fast - final_fast) - 0.02 * final_fast
+let band_wake = abs(ref_wake - final_wake) - 0.02 * final_wake
 meas tran last_slow when band_slow=0 cross=last
 meas tran last_fast when band_fast=0 cross=last
+meas tran last_wake when band_wake=0 cross=last
 let settle_slow = last_slow - 10u
 let settle_fast = last_fast - 100n
+let settle_wake = last_wake - 2u
+let restart_ns = 1e9 * settle_wake
+echo "restart_ns = $&restart_ns"
 let settle = 0
 if settle_slow > settle
   let settle = settle_slow
@@ -53,10 +73,32 @@ end
 if settle_fast > settle
   let settle = settle_fast
 end
+if settle_wake > settle
+  let settle = settle_wake
+end
 let settle = 1e9 * settle
 
+* design current of the constant-gm reference at each corner of the
+* specification, from this design's own runs; anywhere else it has none,
+* so no figure is printed there
+let kelvin = v(temp_c)[0] + 273.15
+let design = 0
+if kelvin > 290 & kelvin < 310
+  let design = 20.4u
+end
+if kelvin > 223 & kelvin < 243
+  let design = 9.72u
+end
+if kelvin > 348 & kelvin < 368
+  let design = 36.7u
+end
+let design_ua = 1e6 * design
+echo "iref_design_ua = $&design_ua"
+
 * a dead or runaway reference gives no figure
-if final_slow > 0.5 * iref_a & final_slow < 1.5 * iref_a & final_fast > 0.5 * iref_a & final_fast < 1.5 * iref_a
+let low = 0.5 * design
+let high = 1.5 * design
+if final_slow > low & final_slow < high & final_fast > low & final_fast < high & final_wake > low & final_wake < high
   echo "settle_ns = $&settle"
 else
   echo "reference current outside 0.5 to 1.5 times its design value"

@@ -6,14 +6,16 @@ xm_sink_rf sink_rf vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=
 xm_sink_gp sink_gp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
 
 * tail bias
-* xm_level copies one pair finger with its gate on vcm_rf, so it holds xm_tail_copy at the tail's own source-drain voltage
+* xm_level copies two pair fingers with their gates on vcm_rf, so they hold xm_tail_copy at the tail's own source-drain voltage
 xm_tail_copy level vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one tail finger
-xm_level vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one pair finger
+xm_level_a vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA
+xm_level_b vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
 xm_sw_bp vbp en_i sink_bp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, its drop is harmless
 
 * input pair replica
 xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po w=1 l=17 $ 0.3 v tail headroom at 50 uA, tt
-xm_pair_copy vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one pair finger at 50 uA, sweep_pfet
+xm_pair_copy_a vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA, 8.3 uA/um
+xm_pair_copy_b vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
 xm_sw_rf vcm_rf en_i sink_rf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mv, vcm_rf sits low at ss_cold
 
 * pmos mirror
@@ -30,7 +32,8 @@ xm_cm_diode vbn_cm vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 a
 * quad replica
 xm_sw_top_lo lo_s pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5 times xm_sw_top_gp
 xm_lo_feed vcm_lo vgp lo_s vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 50 uA
-xm_switch_copy vcm_lo vcm_lo fold_copy vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 67 uA/um at 50 uA, the quad density at balance
+xm_switch_copy_a vcm_lo vcm_lo fold_copy vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two switch fingers at 50 uA, the quad's balance density
+xm_switch_copy_b vcm_lo vcm_lo fold_copy vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
 xr_fold fold_copy vss vss sky130_fd_pr__res_high_po w=1 l=30 $ fold target 0.45 v at 50 uA, tt
 
 * power-down clamps

@@ -7,13 +7,15 @@ xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as
 
 * input pair
 * 16.7 uA/um, low end of the flat noise minimum in sweep_pfet, for the least source-gate voltage
-xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
+xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 
 * degeneration between the sources
 * two 160 ohm strips in parallel, heads included
 xdeg_a source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 xdeg_b source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xdeg_c source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xdeg_d source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 
 * folding sinks
 * 1.2 mA at 0.45 v drain keeps 0.11 v over vdsat after the degeneration, narrow to spare the fold node

@@ -6,9 +6,9 @@
 * balance would need about 0.15 V more gate drive, which leaves vdd - vcm_lo under 0.12 V
 * at ss_cold. Three 1 um fingers rather than four because w=4 nf=4 falls in a model bin
 * that fails the BSIM4 parameter check at ss.
-xsw1 if_p lg_p fold_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xsw2 if_n lg_n fold_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xsw3 if_n lg_p fold_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xsw4 if_p lg_n fold_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xsw1 if_p lg_p fold_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xsw2 if_n lg_n fold_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xsw3 if_n lg_p fold_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xsw4 if_p lg_n fold_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
 .ends ronquad_quad
