@@ -2,7 +2,7 @@
 
 * sinks from vbn
 xm_sink_bp sink_bp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA, one tail finger
-xm_sink_rf sink_rf vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA, one pair finger
+xm_sink_rf sink_rf vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA, two pair fingers
 xm_sink_gp sink_gp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
 
 * tail bias

@@ -6,12 +6,13 @@ xtail_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as
 xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * input pair
-* 16.7 uA/um, low end of the flat noise minimum in sweep_pfet, for the least source-gate voltage
+* 8.3 uA/um, under the flat noise minimum of sweep_pfet (0.40 dB at 30 uA/um, 0.42 dB at 16.7).
+* the width doubles gm and the drain conductance that competes with the quad comes with it less than the gm.
 xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 
 * degeneration between the sources
-* two 160 ohm strips in parallel, heads included
+* four 160 ohm strips in parallel give 40 ohm, heads included
 xdeg_a source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 xdeg_b source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 xdeg_c source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54

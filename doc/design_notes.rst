@@ -24,7 +24,7 @@ gate difference, and the gain at tt came to 11.7 dB (sim, conv_gain). Note
 that the quad now runs far below its peak-fT density, because switches at
 67 uA/um or more cannot give the conductance that the fold node needs.
 
-The fold node now carries 178 fF beside 3.4 mS (AC admittance of a balanced
+The fold node now carries 178 fF beside 3.6 mS (AC admittance of a balanced
 fold node at 2.41 GHz and tt), over the plan's 80 fF budget. Part of the
 current that a frozen-state run counts into the quad at 2.41 GHz flows
 through the switches' gate capacitance to the LO nets, so that run does not
@@ -72,8 +72,9 @@ at ss_cold, where ref_startup then gives no figure.
 Open items of the first cut
 ---------------------------
 
-The tails run at 0.30 V source-drain against a saturation voltage of about
-0.37 V at tt, which costs about 0.5 dB of gain. The folding sinks' noise is
+The tails run at 0.32 V source-drain at tt, close to their saturation
+voltage, and a block run of the first pair size put the cost near 0.5 dB of
+gain. The folding sinks' noise is
 above the pair's, and the double-sideband noise figure estimate is 15.1 dB
 at tt against the 12 dB stretch row. The CMFB input pair tails sit at the
 edge of saturation at ss_cold.

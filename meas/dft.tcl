@@ -83,7 +83,8 @@ proc dft::segment {omega t0 x0 t1 x1} {
     return [list [expr {$real_part * $c - $imag_part * $s}] [expr {$real_part * $s + $imag_part * $c}]]
 }
 
-proc dft::value_at {times values time} {
+# index of the last time point at or before time
+proc dft::locate {times time} {
     set low 0
     set high [expr {[llength $times] - 1}]
     while {$high - $low > 1} {
@@ -94,6 +95,12 @@ proc dft::value_at {times values time} {
             set high $probe
         }
     }
+    return $low
+}
+
+proc dft::value_at {times values time} {
+    set low [locate $times $time]
+    set high [expr {$low + 1}]
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set x0 [lindex $values $low]

@@ -46,16 +46,8 @@ set running [dft::running $times $if_wave $option(fif)]
 
 proc integral_at {time} {
     global times running
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set probe [expr {($low + $high) / 2}]
-        if {[lindex $times $probe] <= $time} {
-            set low $probe
-        } else {
-            set high $probe
-        }
-    }
+    set low [dft::locate $times $time]
+    set high [expr {$low + 1}]
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set share [expr {($time - $t0) / ($t1 - $t0)}]

@@ -30,7 +30,35 @@ common-mode feedback amplifier.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/ronquad.toml` as
+`.ci/run` ran it on 2026-12-23, on the schematic with estimated wire loads
+and junction areas. Nothing is extracted from a layout yet, and the model
+rows have no model yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
+resistors and capacitors).
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Conversion gain, typical | at least 11 dB | 11.73 dB | tt | schematic | met |
+| Conversion gain, every corner | at least 8 dB | 10.74 dB | ff_hot (11.73 at most) | schematic | met |
+| Wake-up to 1 dB of final IF | at most 500 ns | 211 ns | ss_cold (102 at least) | schematic | met |
+| Power-down supply current | at most 1 uA | 0.202 uA | ff_hot | schematic | met |
+| Supply power | at most 6 mW | 4.73 mW | tt | schematic | met |
+| IF offset sigma, mean of the frozen LO states | at most 10 mV | 3.45 mV | tt, 30 samples | schematic | met |
+| IIP3 into 100 ohm | at least -5 dBm | none | | model | not built |
+| Model against transistors, gain | within 1 dB | none | | model | not built |
+| CMFB loop phase margin | at least 45 deg | 77.1 deg | ff_hot | schematic | met |
+| Reference start-up and restart | at most 1000 ns | 48.8 ns | ss_cold | schematic | met |
+| Start-up branch current after start (project row) | at most 1 uA | 0.199 uA | ff_hot | schematic | met |
+| DSB noise figure, stretch | at most 12 dB | 15.5 dB | ss_cold (15.1 at tt) | schematic, estimate from .noise | unmet |
+| Conversion gain at 2.3 GHz, stretch | at least 8 dB | 11.76 dB | tt | schematic | met |
+| Conversion gain at 2.5 GHz, stretch | at least 8 dB | 11.69 dB | tt | schematic | met |
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. It is taken from .noise with the quad frozen in each state, with
+the circuit noise referred to the input through the double-sideband
+conversion gain. The reference row holds the worst of a 10 us supply ramp,
+a 100 ns ramp and a pd release after the supply is up.
 
 ## Use
 
