@@ -1,5 +1,6 @@
 ronquad double-sideband noise figure estimate, quad frozen
 .include cells/ronquad_core.spice
+.include benches/next_stage.spice
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -19,10 +20,7 @@ vlon lo_src_n vcm_lo -0.3
 rlop lo_src_p lg_p 50
 rlon lo_src_n lg_n 50
 
-xrnext_p if_p if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
-xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
-xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xnext if_p if_n 0 ronquad_next_stage
 
 * temperature readout for the source noise, not part of the circuit
 btemp temp_c 0 v=temper

@@ -1,6 +1,7 @@
 ronquad power-down supply current
 .include cells/ronquad_core.spice
 .include cells/ronquad.spice
+.include benches/next_stage.spice
 
 vdd vdd 0 {vdd}
 vpd pd 0 {vdd}
@@ -15,10 +16,7 @@ rlon lo_src_n lo_n 50
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n pd ronquad
 
-xrnext_p if_p if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
-xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
-xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xnext if_p if_n 0 ronquad_next_stage
 
 .control
 save i(vdd)

@@ -1,6 +1,7 @@
 ronquad reference start-up from a supply ramp and from power-down
 .include cells/ronquad_core.spice
 .include cells/ronquad.spice
+.include benches/next_stage.spice
 .csparam vdd_v={vdd}
 
 * slow and fast supply ramps with pd low, and a pd release 2 us after a
@@ -19,6 +20,9 @@ rlon 0 lo_n 50
 xslow vdd_slow 0 rf rf lo_p lo_n if_p_slow if_n_slow pd_low ronquad
 xfast vdd_fast 0 rf rf lo_p lo_n if_p_fast if_n_fast pd_low ronquad
 xwake vdd_wake 0 rf rf lo_p lo_n if_p_wake if_n_wake pd_wake ronquad
+xnext_slow if_p_slow if_n_slow 0 ronquad_next_stage
+xnext_fast if_p_fast if_n_fast 0 ronquad_next_stage
+xnext_wake if_p_wake if_n_wake 0 ronquad_next_stage
 
 * temperature readout, not part of the circuit
 btemp temp_c 0 v=temper

@@ -1,15 +1,18 @@
 ronquad wake-up from power-down
 .param flo=2.4e9
 .param fif=10e6
+.param release=100n
+.csparam release_s={release + 50p}
 .csparam flo_hz={flo}
 .csparam fif_hz={fif}
 .include cells/ronquad_core.spice
 .include cells/ronquad.spice
+.include benches/next_stage.spice
 
 vdd vdd 0 {vdd}
 
-* pd released at 100 ns with a 100 ps edge
-vpd pd 0 pulse({vdd} 0 100n 100p 100p 10u 20u)
+* pd released with a 100 ps edge, timed from the middle of the edge
+vpd pd 0 pulse({vdd} 0 {release} 100p 100p 10u 20u)
 
 vrfp rf_src_p 0 sin(0 10m {flo+fif})
 vrfn rf_src_n 0 sin(0 -10m {flo+fif})
@@ -23,10 +26,7 @@ rlon lo_src_n lo_n 50
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n pd ronquad
 
-xrnext_p if_p if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
-xrnext_n if_n if_mid 0 sky130_fd_pr__res_high_po w=1 l=75.8
-xcnext_p if_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xcnext_n if_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xnext if_p if_n 0 ronquad_next_stage
 
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
@@ -45,6 +45,6 @@ let vif = v(if_p) - v(if_n)
 wrdata settled.txt vrf vif
 
 let frf = flo_hz + fif_hz
-echo "-frf $&frf -fif $&fif_hz -release 100.05e-9" > tones.txt
+echo "-frf $&frf -fif $&fif_hz -release $&release_s" > tones.txt
 .endc
 .end

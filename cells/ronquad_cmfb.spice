@@ -32,10 +32,11 @@ xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.
 xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * compensation
-* 3.2 pF beside about 0.9 pF of sink gates puts the loop near 24 MHz
+* 3.2 pF, far above the 0.11 pF of sink gates, sets the loop near 20 MHz
 xcc vsink vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * sink clamp
+* minimum size, it only holds a node that is already discharging
 xclamp vsink pd_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ronquad_cmfb

@@ -7,7 +7,7 @@ xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as
 
 * input pair
 * 8.3 uA/um, under the flat noise minimum of sweep_pfet (0.40 dB at 30 uA/um, 0.42 dB at 16.7).
-* the width doubles gm and the drain conductance that competes with the quad comes with it less than the gm.
+* twice the first width, because the gm rose faster than the drain conductance that competes with the quad.
 xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 

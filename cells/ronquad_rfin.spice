@@ -1,7 +1,7 @@
 .subckt ronquad_rfin vss rf_p rf_n g_p g_n vcm_rf
 
 * coupling
-* 1 pf against about 60 ff of pair gate, bottom plate on the pin side
+* 1 pf against about 120 ff of pair gate, bottom plate on the pin side
 xcc_p g_p rf_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcc_n g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
