@@ -88,13 +88,13 @@ let settle = 1e9 * settle
 let kelvin = v(temp_c)[0] + 273.15
 let design = 0
 if kelvin > 290 & kelvin < 310
-  let design = 20.4u
+  let design = 20.5u
 end
 if kelvin > 223 & kelvin < 243
-  let design = 9.72u
+  let design = 11.9u
 end
 if kelvin > 348 & kelvin < 368
-  let design = 36.7u
+  let design = 33.4u
 end
 let design_ua = 1e6 * design
 echo "iref_design_ua = $&design_ua"

@@ -7,15 +7,15 @@ xm_sink_gp sink_gp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1
 
 * tail bias
 * xm_level copies two pair fingers with their gates on vcm_rf, so they hold xm_tail_copy at the tail's own source-drain voltage
-xm_tail_copy level vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one tail finger
-xm_level_a vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA
-xm_level_b vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
+xm_tail_copy level vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one tail finger
+xm_level_a vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA
+xm_level_b vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
 xm_sw_bp vbp en_i sink_bp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, its drop is harmless
 
 * input pair replica
-xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po w=1 l=17 $ 0.3 v tail headroom at 50 uA, tt
-xm_pair_copy_a vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA, 8.3 uA/um
-xm_pair_copy_b vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
+xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po w=1 l=25 $ 0.39 v tail headroom at 50 uA, tt, and 0.2 v at ss_cold
+xm_pair_copy_a vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA, 8.3 uA/um
+xm_pair_copy_b vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
 xm_sw_rf vcm_rf en_i sink_rf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mv, vcm_rf sits low at ss_cold
 
 * pmos mirror
@@ -27,7 +27,7 @@ xm_sw_gp vgp en_i sink_gp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 * cmfb tail bias
 xm_sw_top_cm cm_s pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm_sw_top_gp
 xm_cm_feed vbn_cm vgp cm_s vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20 uA
-xm_cm_diode vbn_cm vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn contract device
+xm_cm_diode vbn_cm vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half a cmfb tail
 
 * quad replica
 xm_sw_top_lo lo_s pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5 times xm_sw_top_gp

@@ -27,9 +27,9 @@ xm2 vsink vref s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=
 xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * split tails
-* twice the 20 uA reference device each
-xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 40 uA each, twice xm_cm_diode. 24 um keeps them saturated at ff, 85 C and 1.62 V
+xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * compensation
 * 3.2 pF, far above the 0.11 pF of sink gates, sets the loop near 20 MHz

@@ -1,15 +1,17 @@
 .subckt ronquad_gm vdd vss g_p g_n fold_p fold_n vbp vsink
 
 * split tails
-* 0.8 mA at 0.3 v source-drain as copied by the bias block, l=0.5 for low off leakage
-xtail_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* 0.8 mA in sixteen 10 um fingers keeps vdsat under the copied headroom at every corner and crossing.
+* l=0.5 for low off leakage
+xtail_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * input pair
 * 8.3 uA/um, under the flat noise minimum of sweep_pfet (0.40 dB at 30 uA/um, 0.42 dB at 16.7).
-* twice the first width, because the gm rose faster than the drain conductance that competes with the quad.
-xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
-xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
+* l=0.18 halves the drain conductance that competes with the quad at the fold node
+* (0.43 against 0.91 mS at tt) for 3% less gm. l=0.25 lost the gain again in its gate capacitance.
+xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=96 l=0.18 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
+xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=96 l=0.18 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 
 * degeneration between the sources
 * four 160 ohm strips in parallel give 40 ohm, heads included

@@ -1,14 +1,14 @@
 .subckt ronquad_quad vss lg_p lg_n fold_p fold_n if_p if_n
 
 * switches
-* 0.2 mA each at balance is 8.3 uA/um, far under the fT peak that sweep_nfet finds at
-* 250 uA/um. A switch at 133 uA/um gave 1.3 mS against about 0.7 mS of pair and sink
-* conductance at the fold node, so only 60% of the RF current reached the loads.
-* Eight 3 um fingers because 4 to 6 um in four or more fingers falls in a model bin
+* 0.2 mA each at balance is 16.7 uA/um. make quad_density shows the gain flat from 18 to 36 um
+* and falling below, so the quad sits at the narrowest width that costs under 0.25 dB.
+* The fold node takes the two inner strips of each device, the IF node the three outer ones.
+* Four 3 um fingers because 4 to 6 um fingers in four or more fall in a model bin
 * that fails the BSIM4 parameter check at ss.
-xsw1 if_p lg_p fold_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xsw2 if_n lg_n fold_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xsw3 if_n lg_p fold_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xsw4 if_p lg_n fold_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xsw1 if_p lg_p fold_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.61 as=1.74 pd=19.74 ps=13.16
+xsw2 if_n lg_n fold_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.61 as=1.74 pd=19.74 ps=13.16
+xsw3 if_n lg_p fold_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.61 as=1.74 pd=19.74 ps=13.16
+xsw4 if_p lg_n fold_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.61 as=1.74 pd=19.74 ps=13.16
 
 .ends ronquad_quad

@@ -7,19 +7,19 @@ xm_pd_p pd_i en_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xm_pd_n pd_i en_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width
 
 * beta multiplier
-* the pmos side runs at the input pair's length and density (25 uA per 3 um finger, sweep_pfet), so the pair's gm follows 1/r.
+* the pmos side runs at the input pair's length and density, so the pair's gm follows 1/r.
 * xm_p2 is eight repeated fingers in a well tied to source_b, which keeps it on the same model bin as xm_p1 and free of body effect.
-xm_p1_1 vpg vpg source_a vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 20 uA in 2.4 um, the pair density
-xm_p1_2 vpg vpg source_a vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ repeated finger
-xm_p2_1 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_2 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_3 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_4 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_5 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_6 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_7 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xm_p2_8 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xr_deg top_b source_b vss sky130_fd_pr__res_high_po w=1 l=20.8 $ sets 20 uA in the vbn load at tt
+xm_p1_1 vpg vpg source_a vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 20 uA in 2.4 um, the pair density
+xm_p1_2 vpg vpg source_a vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ repeated finger
+xm_p2_1 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_2 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_3 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_4 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_5 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_6 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_7 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xm_p2_8 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
+xr_deg top_b source_b vss sky130_fd_pr__res_high_po w=1 l=19.8 $ sets 20 uA in the vbn load at tt
 xm_n1 drain_a vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn contract device
 xm_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn contract device
 
