@@ -2,7 +2,7 @@ CONFIG := signoff/ronquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test check sweeps cases clean
+.PHONY: all test check sweeps quad_density cases clean
 
 all:
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -19,8 +19,12 @@ check: test
 
 sweeps:
 	mkdir -p build/sweeps
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/sweeps/.spiceinit
 	cd build/sweeps && ngspice -b ../../benches/sweep_pfet.sp > sweep_pfet.log && ngspice -b ../../benches/sweep_nfet.sp > sweep_nfet.log
 	@grep -h . build/sweeps/sweep_pfet.log build/sweeps/sweep_nfet.log | tail -n 80
+
+quad_density:
+	tclsh benches/quad_density.tcl
 
 cases:
 	tclsh tests/cases/make_cases.tcl

@@ -3,6 +3,8 @@ ronquad reference start-up from a supply ramp and from power-down
 .include cells/ronquad.spice
 .include benches/next_stage.spice
 .csparam vdd_v={vdd}
+.param iref_design_ua=0
+.csparam iref_given_ua={iref_design_ua}
 
 * slow and fast supply ramps with pd low, and a pd release 2 us after a
 * ramp with pd high, which holds the reference in its zero-current state
@@ -83,8 +85,9 @@ end
 let settle = 1e9 * settle
 
 * design current of the constant-gm reference at each corner of the
-* specification, from this design's own runs; anywhere else it has none,
-* so no figure is printed there
+* specification, from this design's own runs. A corner that gives
+* iref_design_ua in uA overrides the table, and anywhere else the deck
+* has none, so no figure is printed there
 let kelvin = v(temp_c)[0] + 273.15
 let design = 0
 if kelvin > 290 & kelvin < 310
@@ -95,6 +98,9 @@ if kelvin > 223 & kelvin < 243
 end
 if kelvin > 348 & kelvin < 368
   let design = 33.4u
+end
+if iref_given_ua > 0
+  let design = 1e-6 * iref_given_ua
 end
 let design_ua = 1e6 * design
 echo "iref_design_ua = $&design_ua"

@@ -7,7 +7,7 @@ xtail_p source_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 a
 xtail_n source_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * input pair
-* 8.3 uA/um, under the flat noise minimum of sweep_pfet (0.40 dB at 30 uA/um, 0.42 dB at 16.7).
+* 8.3 uA/um, under the flat noise minimum of sweep_pfet (0.38 dB at 30 uA/um, 0.45 dB at 10).
 * l=0.18 halves the drain conductance that competes with the quad at the fold node
 * (0.43 against 0.91 mS at tt) for 3% less gm. l=0.25 lost the gain again in its gate capacitance.
 xpair_p fold_p g_p source_p vdd sky130_fd_pr__pfet_01v8 w=96 l=0.18 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
