@@ -1,8 +1,10 @@
 CONFIG := signoff/ronquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test check sweeps quad_density cases clean
+.PHONY: all test layout parasitics check sweeps quad_density crossings cases clean
 
 all:
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -10,7 +12,18 @@ all:
 test:
 	tclsh tests/all.tcl
 
-check: test
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ronquad_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -n 20 build/layout/magic.log; exit 1)
+	test -s build/layout/ronquad_core.gds
+
+# wiring capacitance of the core's critical nets, from its extraction
+parasitics: layout
+	signoff extract signoff/ronquad_core.toml ronquad_core
+	tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n
+
+check: test layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -25,6 +38,10 @@ sweeps:
 
 quad_density:
 	tclsh benches/quad_density.tcl
+
+# outside CI, about 10 minutes on three cores
+crossings:
+	tclsh crossings/run.tcl
 
 cases:
 	tclsh tests/cases/make_cases.tcl

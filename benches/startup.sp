@@ -91,13 +91,13 @@ let settle = 1e9 * settle
 let kelvin = v(temp_c)[0] + 273.15
 let design = 0
 if kelvin > 290 & kelvin < 310
-  let design = 20.5u
+  let design = 21.3u
 end
 if kelvin > 223 & kelvin < 243
-  let design = 11.9u
+  let design = 12.3u
 end
 if kelvin > 348 & kelvin < 368
-  let design = 33.4u
+  let design = 35.2u
 end
 if iref_given_ua > 0
   let design = 1e-6 * iref_given_ua

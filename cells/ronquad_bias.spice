@@ -1,9 +1,9 @@
 .subckt ronquad_bias vdd vss pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm
 
 * sinks from vbn
-xm_sink_bp sink_bp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA, one tail finger
-xm_sink_rf sink_rf vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 50 uA, two pair fingers
-xm_sink_gp sink_gp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+xm_sink_bp sink_bp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 50 uA, one tail finger
+xm_sink_rf sink_rf vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 50 uA, two pair fingers
+xm_sink_gp sink_gp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA
 
 * tail bias
 * xm_level copies two pair fingers with their gates on vcm_rf, so they hold xm_tail_copy at the tail's own source-drain voltage
@@ -13,10 +13,10 @@ xm_level_b vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 
 xm_sw_bp vbp en_i sink_bp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, its drop is harmless
 
 * input pair replica
-xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po w=1 l=25 $ 0.39 v tail headroom at 50 uA, tt, and 0.2 v at ss_cold
+xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po w=1 l=24 $ 0.38 v tail headroom at tt, 0.25 v at ss_cold
 xm_pair_copy_a vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA, 8.3 uA/um
 xm_pair_copy_b vcm_rf vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
-xm_sw_rf vcm_rf en_i sink_rf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mv, vcm_rf sits low at ss_cold
+xm_sw_rf vcm_rf en_i sink_rf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a few mv, vcm_rf sits under 0.2 v hot at 1.62 v
 
 * pmos mirror
 * the pmos mirror runs at low density so that xm_lo_feed keeps its current with little source-drain voltage

@@ -32,8 +32,5 @@ xsdeg_pb sink_p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xsdeg_na sink_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xsdeg_nb sink_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 
-* wire estimate, pair drains to sinks and quad
-cw_fold_p fold_p vss 8f
-cw_fold_n fold_n vss 8f
 
 .ends ronquad_gm

@@ -1,18 +1,25 @@
 .subckt ronquad_load vdd vss if_p if_n vcm
 
 * loads
-* 1.8 kohm with 174 um2 of body each, which keeps the load offset near 1.6 mV sigma
-xrl_p vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=30.45
-xrl_n vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=30.45
+* 1.8 kohm in two series segments, 167 um2 of body each, which keeps the load offset near 1.6 mV sigma
+xrl_p1 vdd rl_p vss sky130_fd_pr__res_high_po w=5.73 l=14.58
+xrl_p2 rl_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=14.58
+xrl_n1 vdd rl_n vss sky130_fd_pr__res_high_po w=5.73 l=14.58
+xrl_n2 rl_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=14.58
 
 * common-mode sense
-* 100 kohm each
-xrs_p if_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrs_n if_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* wire estimate
-cw_if_p if_p vss 20f
-* wire estimate
-cw_if_n if_n vss 20f
+* 100 kohm each in six series segments
+xrs_p1 if_p rs_p1 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_p2 rs_p1 rs_p2 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_p3 rs_p2 rs_p3 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_p4 rs_p3 rs_p4 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_p5 rs_p4 rs_p5 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_p6 rs_p5 vcm vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_n1 if_n rs_n1 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_n2 rs_n1 rs_n2 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_n3 rs_n2 rs_n3 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_n4 rs_n3 rs_n4 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_n5 rs_n4 rs_n5 vss sky130_fd_pr__res_high_po w=0.35 l=15.86
+xrs_n6 rs_n5 vcm vss sky130_fd_pr__res_high_po w=0.35 l=15.86
 
 .ends ronquad_load

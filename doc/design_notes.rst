@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was brought up, with its
+Each entry is a failure met while the design was brought up, with its
 cause and the fix. Figures name the run that made them. "sim" is
 ``signoff sim signoff/ronquad.toml BENCH --corner CORNER`` on the schematic
 with estimated wire loads.
@@ -69,12 +69,132 @@ the reference in its zero-current state. With the branch cut, that case
 restarts in 741 ns at tt, in 34 ns at ff_hot, and not at all within 11 us
 at ss_cold, where ref_startup then gives no figure.
 
-Open items of the first cut
----------------------------
+Too little typical gain to survive extraction
+---------------------------------------------
 
-The tails run at 0.32 V source-drain at tt, close to their saturation
-voltage, and a block run of the first pair size put the cost near 0.5 dB of
-gain. The folding sinks' noise is
-above the pair's, and the double-sideband noise figure estimate is 15.1 dB
-at tt against the 12 dB stretch row. The CMFB input pair tails sit at the
-edge of saturation at ss_cold.
+The first cut gave 11.73 dB at tt (sim, conv_gain) against the 11 dB that
+must hold on the extracted core. Scratch runs of the conv_gain deck with
+25 fF and 50 fF more on each fold node gave 11.47 dB and 11.18 dB, and a
+drawn fold node of 176 um of diffusion edge can add that much. Two losses
+were larger than they needed to be. The pair's drain conductance at
+L = 0.15 um was 0.91 mS at the fold node beside 4.6 mS in the conducting
+switch, and the 1 pF RF coupling capacitor against about 110 fF of gate
+passed only 0.91 of the pin voltage to the gates at 2.41 GHz (frozen-state
+AC run).
+
+The pair moved to L = 0.18 um, which halves its drain conductance (0.43 mS
+at tt) for 3% less gm. In scratch runs of the conv_gain deck this was worth
+0.45 dB, while L = 0.25 um gave back most of it in gate capacitance. The
+replica devices and the reference's PMOS side moved to the same length. The
+RF coupling became two 1 pF units a side with 7.5 kohm gate ties, which
+keeps the 15 ns time constant and was worth 0.41 dB. With the quad at
+12 um (see below) the schematic gives 12.54 dB at tt (sim, conv_gain).
+
+PMOS tails in triode
+--------------------
+
+The copied tail headroom is the replica current times xr_headroom, and it
+fell faster towards the cold corner than the tail's saturation voltage did.
+At ss_cold the tails ran at 0.157 V source-drain against 0.241 V of Vdsat,
+and at tt at 0.285 V against 0.364 V (operating point with the LO frozen).
+The tails are now 160 um wide in sixteen 10 um fingers, so the tail copy is
+one 10 um finger, and xr_headroom grew from 17 um to 25 um, which copies
+0.39 V at tt. The CMFB tails were at the edge of saturation at ff, 85 C and
+1.62 V (0.194 V against 0.226 V) and are now 24/1 with a 12/1 diode. The
+Vds - Vdsat margin of every current source at the three corners and five
+crossings is in crossings/report.md (make crossings).
+
+Quad density against gain
+-------------------------
+
+The specification places the quad near its peak-fT density, which
+sweep_nfet finds at 250 uA/um (56.5 GHz). At the quad's fixed current of
+0.4 mA a side that would be a 1.6 um switch. make quad_density runs the
+conv_gain deck at tt on the schematic for six switch widths, with the quad
+current held by the loads and the CMFB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width (um)
+     - Density at balance (uA/um)
+     - Gain at tt (dB)
+   * - 3
+     - 66.7
+     - 8.72
+   * - 6
+     - 33.3
+     - 11.77
+   * - 12
+     - 16.7
+     - 12.54
+   * - 18
+     - 11.1
+     - 12.71
+   * - 24
+     - 8.3
+     - 12.75
+   * - 36
+     - 5.6
+     - 12.69
+
+The loss at high density is the fold node. The conducting switch must
+present a conductance well above the pair's and the sink's drain
+conductance and the fold capacitance (about 2.7 mS of susceptance at
+2.41 GHz), and at fixed current a denser switch has less gm/Id. The quad
+now runs at 12 um, twice the density of the first cut, for 0.21 dB below
+the best width. It remains 15 times below the peak-fT density, and that
+departure from the specification's sizing rule stands.
+
+Reference current after the length change
+-----------------------------------------
+
+At L = 0.18 um the reference's PMOS side gave 19.25 uA at tt with the old
+20.8 um degeneration resistor, not more as the square law predicts, because
+the threshold rises with length. The resistor is now 19.8 um long, which
+gives 20.5 uA at tt. The corner spread narrowed to 11.9 uA at ss_cold and
+33.4 uA at ff_hot (sim, startup), and the startup deck's design currents
+were moved to these values.
+
+Scratch decks need the kit's compatibility mode
+-----------------------------------------------
+
+A scratch copy of the conv_gain deck run by plain ngspice read 12.04 dB and
+4.91 mW where the same netlist under signoff read 11.73 dB and 4.73 mW.
+ngspice had started without ngbehavior=hsa, which the kit's models need.
+make sweeps ran its two device sweeps the same way, and now writes a
+.spiceinit with that setting into build/sweeps first. The peak-fT density
+did not change, and the pfet sweep now runs at the pair's 0.18 um.
+
+Replica sink out of saturation at 85 C and 1.62 V
+-------------------------------------------------
+
+The first run of make crossings found xm_sink_rf, the NMOS sink under the
+input-pair replica, 17 mV into triode at ss, 85 C, 1.62 V with high
+resistors, and 4 mV at ff, 85 C, 1.62 V with low resistors. There vcm_rf
+falls to about 0.2 V, because the copied tail headroom and the pair's
+source-gate voltage both grow with temperature at the lowest supply. The
+mirrors on vbn ran at 5 uA/um at L = 1 um, which sets their saturation
+voltage. Every device on vbn doubled in width at the same current ratio
+(the reference pair 8/1, xm_sink_bp and xm_sink_rf 20/1, xm_sink_gp 8/1),
+xr_headroom went from 25 um to 24 um, and xm_sw_rf doubled to cut its
+drop. The worst margin of xm_sink_rf is now 17 mV, and the tails keep
+51 mV at ss, -40 C, 1.62 V with low resistors (crossings/saturation.sp
+runs in the crossings report).
+
+The wider vbn net slowed the reference's restart at ss_cold from 73 ns to
+216 ns (sim, startup). The reference current is within 2% after 87 ns, and
+the rest is a 2.3% bump near 200 ns when the bias mirrors wake and couple
+into vbn. Wider kick and cut devices in the start-up branch did not change
+it, so they were left at 1 um. Wake-up at ss_cold stayed at 247 ns
+(sim, wakeup).
+
+Reference current against supply
+--------------------------------
+
+The crossings report shows the reference at 26.5 uA at ff, 85 C, 1.62 V
+and 33.4 uA at 1.98 V with the same low resistors. The beta multiplier is
+not cascoded, and its PMOS side at L = 0.18 um has a large drain
+conductance. Gain follows resistor ratios and holds, while power at
+1.98 V follows the current. This is accepted, and the figures stand in
+the crossings report.

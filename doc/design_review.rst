@@ -38,8 +38,8 @@ shows the fix, or says plainly that it is not built yet.
        40 ohm, the pair has shared drains, and the fold node is budgeted at
        80 fF or less. The next stage is 50 kohm differential and the common
        mode sense is 100 kohm or more a side.
-     - conv_gain_typ and conv_gain at every corner. Fold capacitance is in
-       the design notes.
+     - conv_gain_typ and conv_gain at every corner on the extracted core.
+       The extracted fold capacitance is in the README.
    * - 3
      - A quad at peak-fT density at balance needs vcm_lo of about 1.63 V,
        above a 1.62 V supply at ss_cold.
@@ -47,15 +47,16 @@ shows the fix, or says plainly that it is not built yet.
      - The quad runs at half its peak-fT density at balance and its replica
        is fed by one wide PMOS. Bodies move to an isolated p-well if
        vdd - vcm_lo falls under 0.12 V at ss_cold.
-     - conv_gain at ss_cold. The crossings run that records vdd - vcm_lo is
-       not built yet (signoff/pending).
+     - conv_gain at ss_cold, and make crossings, which records vdd - vcm_lo
+       and the fold nodes at every corner and crossing
    * - 4
      - The pair's source-gate voltage was planned at 0.8 V at ss_cold, under
        threshold, so the tails keep 0.2 V and lose current.
      - high
      - vcm_rf comes from a diode-connected copy of one input finger at the
        pair's density, hanging from a tail copy that keeps 0.3 V.
-     - conv_gain at ss_cold. The crossings run is not built yet.
+     - conv_gain at ss_cold, and make crossings, which records the tails'
+       source-drain voltage
    * - 5
      - Start-up time counted from vdd crossing 1.62 V on a 10 us ramp
        measures the ramp itself (about 1800 ns at ff_hot), and no fast
@@ -121,9 +122,9 @@ shows the fix, or says plainly that it is not built yet.
        and low resistors give the largest tail and sink currents at the
        lowest supply, and a tail or sink can leave saturation.
      - medium
-     - The crossings target is to run every block's shortest bench at ff,
-       85 C, 1.62 V with low resistors, besides the plan's crossings.
-     - not built yet (signoff/pending)
+     - make crossings runs every bench at ff, 85 C, 1.62 V with low
+       resistors, besides the plan's crossings.
+     - make crossings and its committed report
    * - 13
      - A model gain fitted at 2.41 GHz into the IF loads carries their
        roll-off (about 17 dB), and a signed gain error of -17 dB meets a
@@ -133,3 +134,56 @@ shows the fix, or says plainly that it is not built yet.
        the load impedance at 10 MHz, and gain_error_db is the absolute
        difference.
      - model_gain, not built yet (signoff/pending)
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read block by block and its operating points
+were read at the corners and at two crossed conditions. Four more findings
+came out of that reading, each with the runs that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - conv_gain_typ was 11.73 dB on the schematic against 11 dB, which
+       must hold extracted. 25 fF and 50 fF more on each fold node gave
+       11.47 dB and 11.18 dB at tt. The pair's drain conductance at the
+       fold node was 0.86 mS beside 4.6 mS in the conducting switch.
+     - high
+     - The pair moved to L = 0.18 um (0.43 mS), the RF coupling to 2 pF a
+       side, and the schematic gives 12.54 dB at tt. The fold node is
+       kept compact in the drawn core and its extracted capacitance is
+       reported.
+     - conv_gain_typ and conv_gain on the extracted core, and
+       core_conv_gain in the drawn core's own configuration
+   * - 15
+     - The PMOS tails ran in triode at every corner (0.157 V source-drain
+       against 0.241 V of Vdsat at ss_cold), and the CMFB tails at ff,
+       85 C and 1.62 V.
+     - medium
+     - The tails are twice as wide and the copied headroom grew from
+       0.29 V to 0.39 V at tt. The CMFB tails are three times as wide.
+     - make crossings, whose report gives Vds - Vdsat of every current
+       source at the three corners and five crossings
+   * - 16
+     - The quad ran at 8.3 uA/um at balance, far from its peak-fT density,
+       and no run showed the trade.
+     - medium
+     - make quad_density runs the gain at tt against switch width. The
+       quad moved to 12 um (16.7 uA/um), 0.21 dB under the best width,
+       and the departure that remains is stated in the design notes.
+     - quad density run, recorded in the design notes
+   * - 17
+     - The noise figure estimate misses its stretch row, because the
+       folding sinks' noise is above the pair's.
+     - low
+     - None. The sinks' degeneration is bounded by the fold-node headroom
+       at ss_cold, and the row stays a listed stretch row.
+     - nf_dsb, printed at every corner and listed in signoff/pending

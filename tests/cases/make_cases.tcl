@@ -72,3 +72,26 @@ write_case wake_settled.txt $times 0 {0.031623 * sin(2 * $pi * 10e6 * $t)}
 write_case wake_slow.txt $times 0 {0.031623 * ($t < 100e-9 ? 0.0 : 1.0 - 0.3 * exp(-($t - 100e-9) / 2e-6)) * sin(2 * $pi * 10e6 * $t)}
 write_case wake_dip.txt $times 0 "0.031623 * $envelope * (\$t > 500e-9 && \$t < 600e-9 ? 0.7 : 1.0) * sin(2 * \$pi * 10e6 * \$t)"
 write_case wake_bump.txt $times 0 "0.031623 * $envelope * (\$t > 500e-9 && \$t < 600e-9 ? 1.4 : 1.0) * sin(2 * \$pi * 10e6 * \$t)"
+
+# extracted netlists for net_caps.tcl: fold_p carries 4 fF, 2 fF of it to vss,
+# and fold_n 5.5 fF; the second file has a capacitor with no value
+proc write_text {name text} {
+    global here
+    set channel [open [file join $here $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+write_text extracted.spice {* extracted capacitors in three units
+.subckt sample vdd vss fold_p fold_n
+X0 fold_p vsink sink_p vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.3
+C0 fold_p vss 2.0f
+C1 fold_n fold_p 1.5e-15
+C2 vdd fold_p 0.0005p
+C3 fold_n vss 4.0f
+.ends
+}
+write_text extracted_garbled.spice {* a capacitor with no value
+.subckt sample vss fold_p
+C0 fold_p vss
+.ends
+}
