@@ -2,6 +2,7 @@ CONFIG := signoff/ronquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all test layout parasitics check sweeps quad_density crossings cases clean
