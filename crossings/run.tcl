@@ -82,9 +82,17 @@ proc toml_read {path} {
 
 set corners {}
 set crossings {}
+set one_corner {}
+set stretch {}
 foreach {section entry} [toml_read $config] {
     if {$section eq "corner"} {
         dict set corners [dict get $entry name] $entry
+    }
+    if {$section eq "spec" && [dict exists $entry corners]} {
+        dict set one_corner [dict get $entry name] [dict get $entry corners]
+    }
+    if {$section eq "spec" && [dict exists $entry stretch] && [dict get $entry stretch] eq "true"} {
+        lappend stretch [dict get $entry name]
     }
 }
 foreach {section entry} [toml_read signoff/ronquad.toml] {
@@ -307,6 +315,7 @@ proc verdict {condition name} {
 # bench table
 
 set missed {}
+set missed_elsewhere {}
 set row_failures {}
 set sources {}
 set bench_table {}
@@ -324,7 +333,15 @@ foreach name $rows {
         lassign $found result value unit limit
         lappend cells "[number $value] $result"
         if {$result eq "missed"} {
-            lappend missed "$name at $condition: [number $value] $unit ($limit)"
+            set entry "$name at $condition: [number $value] $unit ($limit)"
+            if {$name in $stretch} {
+                append entry ", a stretch row"
+            }
+            if {[dict exists $one_corner $name]} {
+                lappend missed_elsewhere "$entry, a row stated at [join [dict get $one_corner $name] {, }]"
+            } else {
+                lappend missed $entry
+            }
         }
     }
     lappend bench_table "| $name | [join $cells { | }] |"
@@ -362,22 +379,38 @@ foreach {name label} [concat $margins $nodes] {
     lappend saturation_table "| $label | [join $cells { | }] |"
 }
 
-# where the figures came from, as signoff sim said
+# where the figures came from, from the line in which signoff sim names the
+# blocks that it simulated as schematics, "Not a sign-off. Schematic of A, B and 3 more;"
 
+set core_blocks {ronquad_core ronquad_gm ronquad_quad ronquad_load}
 foreach job $jobs {
-    if {[regexp {Not a sign-off\. (Schematic|Layout|Extracted|[^ ]+)} $::text($job) -> kind]} {
-        dict lappend sources [string tolower $kind] [join $job .]
-    } else {
-        dict lappend sources unknown [join $job .]
+    set kind unknown
+    if {[regexp {Not a sign-off\. Schematic of ([^;]*);} $::text($job) -> blocks]} {
+        set kind "extracted core"
+        if {[regexp {and [0-9]+ more} $blocks]} {
+            set kind "schematic core"
+        }
+        foreach block $core_blocks {
+            if {[string first $block $blocks] >= 0} {
+                set kind "schematic core"
+            }
+        }
     }
+    dict lappend sources $kind [join $job .]
 }
 set source_lines {}
 foreach kind [dict keys $sources] {
     set count [llength [dict get $sources $kind]]
-    if {$kind eq "schematic"} {
-        lappend source_lines "$count runs said that they simulated the schematic netlists."
-    } else {
-        lappend source_lines "$count runs did not say that they simulated the schematic ($kind): [join [dict get $sources $kind] {, }]."
+    switch -- $kind {
+        "extracted core" {
+            lappend source_lines "$count runs simulated the core's extracted netlist, with the reference, bias, coupling networks and CMFB as schematics."
+        }
+        "schematic core" {
+            lappend source_lines "$count runs simulated the core's schematic as well: [join [dict get $sources $kind] {, }]."
+        }
+        default {
+            lappend source_lines "$count runs did not say what they simulated: [join [dict get $sources $kind] {, }]."
+        }
     }
 }
 
@@ -455,6 +488,10 @@ lappend lines "Rows missed at a crossing:"
 lappend lines ""
 lappend lines {*}[items $missed "None."]
 lappend lines ""
+lappend lines "Rows that the limits state at one corner alone, outside their limit at a crossing, for information:"
+lappend lines ""
+lappend lines {*}[items $missed_elsewhere "None."]
+lappend lines ""
 lappend lines "Current sources with a negative margin:"
 lappend lines ""
 lappend lines {*}[items $negative "None."]
@@ -476,5 +513,5 @@ set channel [open $report w]
 puts $channel [join $lines \n]
 close $channel
 
-puts "wrote $report: [llength $missed] rows missed, [llength $negative] negative margins, [expr {[dict size $failures] + [llength $row_failures]}] runs or rows without a figure"
+puts "wrote $report: [llength $missed] rows missed, [llength $missed_elsewhere] outside a one-corner limit, [llength $negative] negative margins, [expr {[dict size $failures] + [llength $row_failures]}] runs or rows without a figure"
 exit [expr {[dict size $failures] > 0 || [llength $row_failures] > 0}]
