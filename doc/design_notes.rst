@@ -75,7 +75,8 @@ Too little typical gain to survive extraction
 The first cut gave 11.73 dB at tt (sim, conv_gain) against the 11 dB that
 must hold on the extracted core. Scratch runs of the conv_gain deck with
 25 fF and 50 fF more on each fold node gave 11.47 dB and 11.18 dB, and a
-drawn fold node of 176 um of diffusion edge can add that much. Two losses
+drawn fold node, which joins the pair's drains, the sinks' drains and the
+quad's sources, can add that much. Two losses
 were larger than they needed to be. The pair's drain conductance at
 L = 0.15 um was 0.91 mS at the fold node beside 4.6 mS in the conducting
 switch, and the 1 pF RF coupling capacitor against about 110 fF of gate
@@ -88,7 +89,9 @@ at tt) for 3% less gm. In scratch runs of the conv_gain deck this was worth
 replica devices and the reference's PMOS side moved to the same length. The
 RF coupling became two 1 pF units a side with 7.5 kohm gate ties, which
 keeps the 15 ns time constant and was worth 0.41 dB. With the quad at
-12 um (see below) the schematic gives 12.54 dB at tt (sim, conv_gain).
+12 um (see below) the schematic gave 12.54 dB at tt (sim, conv_gain), and
+12.65 dB after the bias change below. The drawn core gives 12.16 dB
+(.ci/run).
 
 PMOS tails in triode
 --------------------
@@ -192,9 +195,37 @@ it, so they were left at 1 um. Wake-up at ss_cold stayed at 247 ns
 Reference current against supply
 --------------------------------
 
-The crossings report shows the reference at 26.5 uA at ff, 85 C, 1.62 V
-and 33.4 uA at 1.98 V with the same low resistors. The beta multiplier is
+The crossings report shows the reference at 28.1 uA at ff, 85 C, 1.62 V
+and 35.2 uA at 1.98 V with the same low resistors. The beta multiplier is
 not cascoded, and its PMOS side at L = 0.18 um has a large drain
 conductance. Gain follows resistor ratios and holds, while power at
 1.98 V follows the current. This is accepted, and the figures stand in
 the crossings report.
+
+Extracted fold nodes
+--------------------
+
+The drawn core adds 34.9 fF and 34.1 fF of extracted capacitance to fold_p
+and fold_n (make parasitics), against the 8 fF that the schematic
+estimated. About 16 fF of each comes from the metal inside the generated pair
+and sink devices (an extraction of the unwired devices), which the
+transistor models do not hold, and the rest
+from the fold buses and their coupling to the source and gate nets. The
+pair's drain contacts were cut to the lowest fifth of each column, which
+took about 6 fF off each fold node, and the fold buses run on metal4
+between the pair and the sinks. fold_n reaches the quad on the far side of
+fold_p and crosses it on metal4 in the 2 um gap between the two halves of
+the core. The typical gain went from 12.65 dB to 12.16 dB (.ci/run).
+
+The first placement of the quad centred it under the loads, and the LO
+gate nets came to 6.7 fF and 6.5 fF against their 6 fF estimate. The quad
+was moved 10 um to the left, which gave 5.9 fF and 5.5 fF for about 1.3 fF
+more on each IF net.
+
+Magic found no technology file in CI
+------------------------------------
+
+The first .ci/run on a fresh clone stopped at make layout. .ci/run gives the
+project an empty home folder, and the kit's sky130A.magicrc falls back to a
+path under the home folder when PDK_ROOT is not in the environment. .ci/run
+and the Makefile now export PDK_ROOT.

@@ -34,7 +34,7 @@ shows the fix, or says plainly that it is not built yet.
        conducting switch and 60 to 100 fF on the fold node, only half of the
        RF current reaches the quad, and the slow corner lands near 8 dB.
      - high
-     - Quad and loads carry 0.4 mA a side with 1.8 kohm loads, R_deg/2 is
+     - Quad and loads carry 0.4 mA a side with 1.8 kohm loads, R_deg is
        40 ohm, the pair has shared drains, and the fold node is budgeted at
        80 fF or less. The next stage is 50 kohm differential and the common
        mode sense is 100 kohm or more a side.
@@ -157,10 +157,10 @@ came out of that reading, each with the runs that showed it.
        11.47 dB and 11.18 dB at tt. The pair's drain conductance at the
        fold node was 0.86 mS beside 4.6 mS in the conducting switch.
      - high
-     - The pair moved to L = 0.18 um (0.43 mS), the RF coupling to 2 pF a
-       side, and the schematic gives 12.54 dB at tt. The fold node is
-       kept compact in the drawn core and its extracted capacitance is
-       reported.
+     - The pair moved to L = 0.18 um (0.43 mS) and the RF coupling to 2 pF
+       a side. The schematic gave 12.65 dB at tt, and the extracted core
+       gives 12.16 dB (.ci/run). The fold nodes were kept compact in the
+       drawn core, and their extracted capacitance is in the README.
      - conv_gain_typ and conv_gain on the extracted core, and
        core_conv_gain in the drawn core's own configuration
    * - 15

@@ -15,9 +15,10 @@ by ratios of res_high_po resistors. It runs from 1.62 V to 1.98 V and from
                                    vsink ◄──────────── ronquad_cmfb ◄──────────────────────────────────┘
 ```
 
-ronquad_core holds ronquad_gm, ronquad_quad and ronquad_load. ronquad holds
+ronquad_core holds ronquad_gm, ronquad_quad and ronquad_load, and is drawn
+in Magic from the kit's device generators (layout/core.tcl). ronquad holds
 the core with the reference, the bias, both coupling networks and the
-common-mode feedback amplifier.
+common-mode feedback amplifier, which are schematics.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -30,29 +31,52 @@ common-mode feedback amplifier.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ronquad.toml` as
-`.ci/run` ran it on 2026-12-23, on the schematic with estimated wire loads
-and junction areas. Nothing is extracted from a layout yet, and the model
-rows have no model yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors).
+Every figure below comes from the `signoff run` of each configuration as
+`.ci/run` ran it on a fresh clone on 2026-12-23. Every bench simulates the
+core's extracted netlist (capacitance only) with the reference, bias,
+coupling networks and CMFB as schematics with junction areas and estimated
+wire loads. signoff calls such a row "met on the schematic", because not
+every block of the bench is drawn. The model rows have no model yet.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors
+and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and
+capacitors).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical | at least 11 dB | 11.73 dB | tt | schematic | met |
-| Conversion gain, every corner | at least 8 dB | 10.74 dB | ff_hot (11.73 at most) | schematic | met |
-| Wake-up to 1 dB of final IF | at most 500 ns | 211 ns | ss_cold (102 at least) | schematic | met |
-| Power-down supply current | at most 1 uA | 0.202 uA | ff_hot | schematic | met |
-| Supply power | at most 6 mW | 4.73 mW | tt | schematic | met |
-| IF offset sigma, mean of the frozen LO states | at most 10 mV | 3.45 mV | tt, 30 samples | schematic | met |
+| Conversion gain, typical | at least 11 dB | 12.16 dB | tt | extracted core | met |
+| Conversion gain, every corner | at least 8 dB | 11.13 dB | ff_hot (12.16 at most) | extracted core | met |
+| Conversion gain, core drawn and extracted (signoff/ronquad_core.toml) | at least 8 dB | 11.13 dB | ff_hot (12.16 at most) | extracted core | met, open on signoff/pending because the other blocks are not drawn |
+| Wake-up to 1 dB of final IF | at most 500 ns | 249 ns | ss_cold (101 at least) | extracted core | met |
+| Power-down supply current | at most 1 uA | 0.201 uA | ff_hot | extracted core | met |
+| Supply power | at most 6 mW | 4.99 mW | tt | extracted core | met |
+| IF offset sigma, mean of the frozen LO states | at most 10 mV | 3.65 mV | tt, 30 samples | extracted core | met |
 | IIP3 into 100 ohm | at least -5 dBm | none | | model | not built |
 | Model against transistors, gain | within 1 dB | none | | model | not built |
-| CMFB loop phase margin | at least 45 deg | 77.1 deg | ff_hot | schematic | met |
-| Reference start-up and restart | at most 1000 ns | 48.8 ns | ss_cold | schematic | met |
-| Start-up branch current after start (project row) | at most 1 uA | 0.199 uA | ff_hot | schematic | met |
-| DSB noise figure, stretch | at most 12 dB | 15.5 dB | ss_cold (15.1 at tt) | schematic, estimate from .noise | unmet |
-| Conversion gain at 2.3 GHz, stretch | at least 8 dB | 11.76 dB | tt | schematic | met |
-| Conversion gain at 2.5 GHz, stretch | at least 8 dB | 11.69 dB | tt | schematic | met |
+| CMFB loop phase margin | at least 45 deg | 78.3 deg | ss_cold | extracted core | met |
+| Reference start-up and restart | at most 1000 ns | 218 ns | ss_cold (27 at least) | extracted core | met |
+| Start-up branch current after start (project row) | at most 1 uA | 0.317 uA | ff_hot | extracted core | met |
+| DSB noise figure, stretch | at most 12 dB | 15.1 dB | ff_hot (14.7 at least) | extracted core, estimate from .noise | unmet |
+| Conversion gain at 2.3 GHz, stretch | at least 8 dB | 12.22 dB | tt | extracted core | met |
+| Conversion gain at 2.5 GHz, stretch | at least 8 dB | 12.10 dB | tt | extracted core | met |
+
+The drawn core is clean in the kit's KLayout DRC deck and in Magic's full
+rules, matches its schematic in LVS, and the planted crossed-drain fault
+fails LVS. Its area is 4957 um2 (83.0 by 59.7 um). `make parasitics` gives
+the extracted wiring capacitance of its critical nets, which the schematic
+left out or estimated:
+
+| Net | Extracted | Of it to vss | Schematic estimate |
+|---|---|---|---|
+| fold_p, fold_n | 34.9 fF, 34.1 fF | 3.5 fF, 1.8 fF | 8 fF |
+| if_p, if_n | 15.9 fF, 15.3 fF | 4.7 fF, 4.5 fF | 20 fF |
+| lg_p, lg_n | 5.9 fF, 5.5 fF | 2.6 fF, 2.2 fF | none inside the core |
+
+The figures count every capacitor of the extraction on the net, coupling to
+other nets included. The devices' own junction and overlap capacitance is
+in the transistor models and not in these figures. The typical gain was
+12.65 dB on the schematic with the wire estimates (signoff sim conv_gain
+at tt before the layout was listed) and is 12.16 dB with the core
+extracted.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is taken from .noise with the quad frozen in each state, with
@@ -60,20 +84,32 @@ the circuit noise referred to the input through the double-sideband
 conversion gain. The reference row holds the worst of a 10 us supply ramp,
 a 100 ns ramp and a pd release after the supply is up.
 
+The crossed conditions (ss at 85 C and ff at -40 C and 85 C at 1.62 V,
+ss cold with low resistors, ff hot at 1.98 V with high resistors) are run
+by `make crossings` outside CI. Its report, crossings/report.md, gives
+every bench figure and the Vds - Vdsat margin of every current source
+there. Every current source stays saturated at every corner and crossing,
+and every binding row that the specification states at every corner holds.
+
 ## Use
 
-The project needs ngspice, Tcl 8.6 with tcltest, make, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
-that every failing item stands in `signoff/pending`.
+The project needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcltest,
+make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending`.
 
 ```
-make            # conversion gain and power at tt (CORNER=ss_cold or ff_hot for others)
-make check      # tcltest cases, then signoff run on each configuration in signoff/
+make              # conversion gain and power at tt (CORNER=ss_cold or ff_hot for others)
+make layout       # draws the core into build/layout/ronquad_core.gds
+make check        # tcltest cases, the layout, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the measurement scripts' tcltest cases alone, and
-`make sweeps` runs the device current-density sweeps behind the sizing.
+`make test` runs the measurement scripts' tcltest cases alone.
+`make parasitics` extracts the core and sums the capacitance of its
+critical nets. `make sweeps` runs the device current-density sweeps behind
+the sizing, `make quad_density` the gain against switch width, and
+`make crossings` the crossed conditions (about 20 minutes on three cores).
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
 ## Layout of the project
@@ -81,15 +117,18 @@ CI runs `.ci/run`, which installs its packages and calls `make check`.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the ronquad_core and ronquad levels |
-| benches/ | ngspice decks, one for each figure, and the two device sweeps |
-| meas/ | fft.tcl and wake.tcl, the DFT measurements behind conv_gain and wakeup |
-| tests/ | tcltest cases, synthetic waveforms in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | core.tcl, the Magic script that draws ronquad_core |
+| benches/ | ngspice decks, one for each figure, the two device sweeps and the switch-width sweep |
+| meas/ | fft.tcl and wake.tcl, the DFT measurements behind conv_gain and wakeup, and net_caps.tcl |
+| tests/ | tcltest cases, synthetic inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| crossings/ | the crossed-conditions configuration, its saturation deck, driver and generated report |
 | doc/ | design review and design notes |
 
 ## Not built yet
 
-The real-number model with its fit and bench (rows iip3 and model_gain),
-the drawn and extracted core with its own configuration, the crossed
-conditions run outside CI, and the planted model and layout faults are not
-built yet. Each stands in `signoff/pending` with its reason.
+The real-number model with its fit and bench (rows iip3 and model_gain) and
+the planted circuit fault that moves a model figure are not built yet. The
+reference, bias, coupling networks and CMFB are not drawn, so signoff holds
+the drawn core's own row open. Each stands in `signoff/pending` with its
+reason.

@@ -1,6 +1,6 @@
 # Ronquad at the crossed conditions
 
-This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-23 07:32 UTC from commit 5dac1e8.
+This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-23 07:59 UTC from commit 25257b8, with uncommitted changes to tracked files.
 
 The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Every bench of signoff/ronquad.toml was run once at each of them with `signoff sim -j 1 crossings/crossings.toml`, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions. Logs are in build/crossings/logs/.
 
@@ -68,14 +68,17 @@ Margins are |Vds| - |Vdsat| from the operating point of the reference, bias, cor
 
 Rows missed at a crossing:
 
-- conv_gain_typ at ff_cold_low: 10.78 dB (at least 11)
-- conv_gain_typ at ff_hot_low: 10.26 dB (at least 11)
-- power at ff_hot_highres: 6.143 mW (at most 6)
-- nf_dsb at ss_hot_low: 15.53 dB (at most 12)
-- nf_dsb at ff_cold_low: 14.57 dB (at most 12)
-- nf_dsb at ff_hot_low: 15.48 dB (at most 12)
-- nf_dsb at ss_cold_lowres: 14.19 dB (at most 12)
-- nf_dsb at ff_hot_highres: 15.2 dB (at most 12)
+- nf_dsb at ss_hot_low: 15.53 dB (at most 12), a stretch row
+- nf_dsb at ff_cold_low: 14.57 dB (at most 12), a stretch row
+- nf_dsb at ff_hot_low: 15.48 dB (at most 12), a stretch row
+- nf_dsb at ss_cold_lowres: 14.19 dB (at most 12), a stretch row
+- nf_dsb at ff_hot_highres: 15.2 dB (at most 12), a stretch row
+
+Rows that the limits state at one corner alone, outside their limit at a crossing, for information:
+
+- conv_gain_typ at ff_cold_low: 10.78 dB (at least 11), a row stated at tt
+- conv_gain_typ at ff_hot_low: 10.26 dB (at least 11), a row stated at tt
+- power at ff_hot_highres: 6.143 mW (at most 6), a row stated at tt
 
 Current sources with a negative margin:
 
@@ -87,4 +90,4 @@ None.
 
 ## Sources
 
-Every figure above is simulated. crossings/saturation.sp always runs with --schematic, since its device probes need the schematic's instance names. The bench runs use whatever netlist signoff sim chooses for the configuration. 43 runs said that they simulated the schematic netlists.
+Every figure above is simulated. crossings/saturation.sp always runs with --schematic, since its device probes need the schematic's instance names. The bench runs use whatever netlist signoff sim chooses for the configuration. 35 runs simulated the core's extracted netlist, with the reference, bias, coupling networks and CMFB as schematics. 8 runs simulated the core's schematic as well: saturation.tt, saturation.ss_cold, saturation.ff_hot, saturation.ss_hot_low, saturation.ff_cold_low, saturation.ff_hot_low, saturation.ss_cold_lowres, saturation.ff_hot_highres.
