@@ -229,3 +229,16 @@ The first .ci/run on a fresh clone stopped at make layout. .ci/run gives the
 project an empty home folder, and the kit's sky130A.magicrc falls back to a
 path under the home folder when PDK_ROOT is not in the environment. .ci/run
 and the Makefile now export PDK_ROOT.
+
+Startup deck silent at the crossings
+------------------------------------
+
+The first crossings runs of the startup deck printed no settle_ns at
+ss, -40 C, 1.62 V with low resistors. The deck keys its design current by
+temperature alone, so it held that condition's 18.1 uA reference to the
+11.9 uA of ss_cold and gave no figure. The deck now takes an optional
+iref_design_ua parameter, which the crossings configuration sets from the
+saturation deck's operating point at each condition, and falls back to its
+table at the three CI corners, where its figures did not change (sim,
+startup at tt, ss_cold and ff_hot). crossings/saturation.sp holds the same
+table for its collapse check, so the two must be changed together.
