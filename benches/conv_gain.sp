@@ -1,6 +1,7 @@
 ronquad conversion gain and supply power
 .param flo=2.4e9
 .param fif=10e6
+.param lo_v=0.6
 .csparam flo_hz={flo}
 .csparam fif_hz={fif}
 .csparam vdd_v={vdd}
@@ -17,9 +18,9 @@ vrfn rf_src_n 0 sin(0 -10m {flo+fif})
 rrfp rf_src_p rf_p 50
 rrfn rf_src_n rf_n 50
 
-* lo, 1.2 V peak-to-peak differential, 40 ps edges, 2 x 50 ohm
-vlop lo_src_p 0 pulse(0 0.6 0 40p 40p {0.5/flo-40p} {1/flo})
-vlon lo_src_n 0 pulse(0.6 0 0 40p 40p {0.5/flo-40p} {1/flo})
+* lo, 2 lo_v peak-to-peak differential (1.2 V), 40 ps edges, 2 x 50 ohm
+vlop lo_src_p 0 pulse(0 {lo_v} 0 40p 40p {0.5/flo-40p} {1/flo})
+vlon lo_src_n 0 pulse({lo_v} 0 0 40p 40p {0.5/flo-40p} {1/flo})
 rlop lo_src_p lo_p 50
 rlon lo_src_n lo_n 50
 
