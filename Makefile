@@ -5,7 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test layout parasitics check sweeps quad_density crossings cases clean
+RECORDS_OUT ?= build/records
+
+.PHONY: all test layout parasitics check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet cases clean
 
 all:
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -43,6 +45,22 @@ quad_density:
 # outside CI, about 10 minutes on three cores
 crossings:
 	tclsh crossings/run.tcl
+
+# outside CI, three simulations at a time: about 10, 15 and 5 minutes
+records: records_transistors records_model records_wakeup
+
+records_transistors:
+	tclsh records/run.tcl -out $(RECORDS_OUT) transistors
+
+records_model:
+	tclsh records/run.tcl -out $(RECORDS_OUT) model
+
+records_wakeup:
+	tclsh records/run.tcl -out $(RECORDS_OUT) wakeup
+
+datasheet: layout
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh doc/plots.tcl
 
 cases:
 	tclsh tests/cases/make_cases.tcl

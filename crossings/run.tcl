@@ -3,82 +3,13 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source records/jobs.tcl
+source records/toml.tcl
 
 set config crossings/crossings.toml
 set out build/crossings
 set report crossings/report.md
 set most 3
-
-# toml reading, enough for the project's configurations
-
-proc toml_value {text} {
-    set text [string trim $text]
-    switch -- [string index $text 0] {
-        \" {
-            return [string range $text 1 [string first \" $text 1]-1]
-        }
-        \[ {
-            set items {}
-            foreach item [regexp -all -inline {"[^"]*"|[^,\[\]\s]+} $text] {
-                lappend items [string trim $item \"]
-            }
-            return $items
-        }
-        \{ {
-            set pairs {}
-            foreach pair [split [string trim $text "{} "] ,] {
-                if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $pair -> key value]} {
-                    dict set pairs $key [toml_value $value]
-                }
-            }
-            return $pairs
-        }
-    }
-    return $text
-}
-
-# every table of a configuration and its includes, in order
-proc toml_read {path} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set tables {}
-    set section ""
-    set entry {}
-    set includes {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
-            if {$section ne ""} {
-                lappend tables $section $entry
-            }
-            set section $name
-            set entry {}
-            continue
-        }
-        if {![regexp {^([\w.]+)\s*=\s*(.*)$} $line -> key value]} {
-            continue
-        }
-        if {$section eq "" && $key eq "include"} {
-            lappend includes [toml_value $value]
-        } elseif {$section ne ""} {
-            dict set entry $key [toml_value $value]
-        }
-    }
-    if {$section ne ""} {
-        lappend tables $section $entry
-    }
-
-    set result {}
-    foreach include $includes {
-        lappend result {*}[toml_read $include]
-    }
-    return [concat $result $tables]
-}
 
 set corners {}
 set crossings {}
@@ -165,109 +96,23 @@ proc options {bench} {
     return {}
 }
 
-# signoff sim exits 1 where it judges a row missed, which is a result and not a failed run
-proc ran {job} {
-    if {$::exit($job) eq "0"} {
-        return 1
-    }
-    return [expr {$::exit($job) eq "exit 1" && [regexp -line {^row [^,]+, missed } $::text($job)]}]
-}
-
 file delete -force $out/logs
 file mkdir $out/logs
 
-set running 0
-set waiting $jobs
-set finished 0
-
-proc launch {} {
-    global running waiting most config out
-    while {$running < $most && [llength $waiting] > 0} {
-        set waiting [lassign $waiting job]
-        lassign $job bench condition
-        # -j 1 keeps each signoff sim at one simulation, so three of them run three at most
-        set command [list signoff sim -j 1 $config $bench --corner $condition \
-            --out $out/$bench.$condition {*}[options $bench]]
-        set ::command($job) $command
-        set ::text($job) ""
-        set ::started($job) [clock seconds]
-        if {[catch {open |[concat $command {2>@1}] r} channel]} {
-            set ::text($job) $channel
-            set ::exit($job) "could not start"
-            finish $job
-            continue
-        }
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $job]
-        incr running
-    }
-}
-
-proc collect {channel job} {
-    append ::text($job) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set ::exit($job) 0
-    if {[catch {close $channel} message details]} {
-        set code [dict get $details -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set ::exit($job) "exit [lindex $code 2]"
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set ::exit($job) "killed by [lindex $code 2]"
-        } else {
-            set ::exit($job) $message
-        }
-    }
-    incr ::running -1
-    finish $job
-    launch
-}
-
-proc finish {job} {
-    global out jobs
+# -j 1 keeps each signoff sim at one simulation, so three of them run three at most
+foreach job $jobs {
     lassign $job bench condition
-    set seconds [expr {[clock seconds] - $::started($job)}]
-    set channel [open $out/logs/$bench.$condition.log w]
-    puts $channel [join $::command($job)]
-    puts $channel $::text($job)
-    puts $channel "status: $::exit($job), $seconds s"
-    close $channel
-    incr ::finished
-    puts [format "%2d/%d %-10s %-15s %s, %d s" $::finished [llength $jobs] $bench $condition \
-        [expr {[ran $job] ? "done" : $::exit($job)}] $seconds]
-    if {$::finished == [llength $jobs]} {
-        set ::done 1
-    }
+    jobs::add $job [list signoff sim -j 1 $config $bench --corner $condition \
+        --out $out/$bench.$condition {*}[options $bench]] \
+        $out/logs/$bench.$condition.log [format "%-10s %-15s" $bench $condition]
 }
-
-launch
-vwait done
-
-# figures as printed, the line "BENCH CONDITION[ AT]: name=value, ..."
-
-proc figures {job} {
-    lassign $job bench condition
-    set result {}
-    foreach line [split $::text($job) \n] {
-        if {![regexp "^${bench} ${condition}(?: \[^:\]*)?: (.*)\$" $line -> list]} {
-            continue
-        }
-        foreach pair [split $list ,] {
-            if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] && [string is double -strict $value]} {
-                dict set result $name $value
-            }
-        }
-    }
-    return $result
-}
+jobs::run $most
 
 proc failure {job} {
-    if {![ran $job]} {
-        return "failed ($::exit($job))"
+    if {![jobs::ran $job]} {
+        return "failed ($jobs::exit($job))"
     }
-    if {[string match "*collapsed operating point*" $::text($job)]} {
+    if {[string match "*collapsed operating point*" $jobs::text($job)]} {
         return "failed (collapsed operating point)"
     }
     return "failed (no figure)"
@@ -275,12 +120,13 @@ proc failure {job} {
 
 set failures {}
 proc value {job name} {
-    if {![info exists ::exit($job)]} {
-        set ::exit($job) "not run"
-        set ::text($job) ""
+    if {![info exists jobs::exit($job)]} {
+        set jobs::exit($job) "not run"
+        set jobs::text($job) ""
     }
-    set found [figures $job]
-    if {[ran $job] && [dict exists $found $name]} {
+    lassign $job bench condition
+    set found [jobs::figures $jobs::text($job) $bench $condition]
+    if {[jobs::ran $job] && [dict exists $found $name]} {
         return [dict get $found $name]
     }
     dict lappend ::failures $job $name
@@ -296,10 +142,10 @@ proc number {value} {
 proc verdict {condition name} {
     global jobs
     foreach job $jobs {
-        if {[lindex $job 1] ne $condition || ![info exists ::text($job)]} {
+        if {[lindex $job 1] ne $condition || ![info exists jobs::text($job)]} {
             continue
         }
-        foreach line [split $::text($job) \n] {
+        foreach line [split $jobs::text($job) \n] {
             if {![string match "row $name, *" $line]} {
                 continue
             }
@@ -379,24 +225,10 @@ foreach {name label} [concat $margins $nodes] {
     lappend saturation_table "| $label | [join $cells { | }] |"
 }
 
-# where the figures came from, from the line in which signoff sim names the
-# blocks that it simulated as schematics, "Not a sign-off. Schematic of A, B and 3 more;"
+# where the figures came from
 
-set core_blocks {ronquad_core ronquad_gm ronquad_quad ronquad_load}
 foreach job $jobs {
-    set kind unknown
-    if {[regexp {Not a sign-off\. Schematic of ([^;]*);} $::text($job) -> blocks]} {
-        set kind "extracted core"
-        if {[regexp {and [0-9]+ more} $blocks]} {
-            set kind "schematic core"
-        }
-        foreach block $core_blocks {
-            if {[string first $block $blocks] >= 0} {
-                set kind "schematic core"
-            }
-        }
-    }
-    dict lappend sources $kind [join $job .]
+    dict lappend sources [jobs::netlist $jobs::text($job)] [join $job .]
 }
 set source_lines {}
 foreach kind [dict keys $sources] {
@@ -437,13 +269,7 @@ foreach condition $conditions {
 
 # report
 
-if {[catch {exec git rev-parse --short HEAD} commit]} {
-    set commit unknown
-}
-set tree ""
-if {[catch {exec git diff --quiet HEAD}]} {
-    set tree ", with uncommitted changes to tracked files"
-}
+lassign [jobs::commit] commit tree
 set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
 proc items {list empty} {
