@@ -52,13 +52,3 @@ proc reduce::compression {levels gains {drop 1.0}} {
     }
     error "the gain never falls $drop dB below [format %.2f $reference] dB"
 }
-
-# the larger of the two third-order products, the one that sets IIP3
-proc reduce::worst_im3 {low high} {
-    foreach value [list $low $high] {
-        if {![string is double -strict $value] || $value < 0} {
-            error "IM3 amplitude must be a number of 0 or more, not $value"
-        }
-    }
-    return [expr {max($low, $high)}]
-}

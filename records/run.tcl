@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: run.tcl ?-out DIR? PART...
-# PART is transistors, model, wakeup or readme; every part but readme runs its
-# simulations and rewrites its records in records/, and every call ends by
-# rewriting records/README.md from the records found there
+# usage: run.tcl ?-out DIR? transistors|model|wakeup|readme ...
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,6 +7,7 @@ cd $root
 source records/jobs.tcl
 source records/toml.tcl
 source records/reduce.tcl
+source records/record.tcl
 
 set config signoff/ronquad.toml
 set out build/records
@@ -18,7 +16,7 @@ set most 3
 set parts {}
 while {[llength $argv] > 0} {
     set argv [lassign $argv word]
-    if {$word eq "-out"} {
+    if {$word eq "-out" && [llength $argv] > 0} {
         set argv [lassign $argv out]
     } elseif {$word in {transistors model wakeup readme}} {
         lappend parts $word
@@ -118,6 +116,10 @@ proc netlist_words {kind} {
     return "not stated"
 }
 
+proc failed_rows {rows} {
+    return [llength [lsearch -all -not -exact [lmap row $rows {lindex $row end}] ok]]
+}
+
 proc duration {seconds} {
     return [format "%.1f min" [expr {$seconds / 60.0}]]
 }
@@ -150,26 +152,6 @@ proc write_record {name title part header columns rows} {
     puts "wrote records/$name"
 }
 
-proc read_record {path} {
-    set header {}
-    set rows {}
-    set columns {}
-    set channel [open $path r]
-    while {[gets $channel line] >= 0} {
-        if {[regexp {^# ([\w ]+): (.*)$} $line -> key text]} {
-            dict lappend header $key $text
-        } elseif {[regexp {^# (.*)$} $line -> text]} {
-            dict set header title $text
-        } elseif {$columns eq ""} {
-            set columns [split $line ,]
-        } else {
-            lappend rows [split $line ,]
-        }
-    }
-    close $channel
-    return [list $header $columns $rows]
-}
-
 # conversion gain and power against f_LO and against LO amplitude, at tt
 
 proc transistors {} {
@@ -189,6 +171,7 @@ proc transistors {} {
 
     set rows {}
     set gains {}
+    set powers {}
     dict for {flo job} $by_frequency {
         set found [figures $job]
         set status [missing $job gain_db]
@@ -203,11 +186,12 @@ proc transistors {} {
         }
         if {[dict exists $found power_mw] && [jobs::ran $job]} {
             set power [dict get $found power_mw]
+            lappend powers $power
         }
         lappend rows [list [format %.2f [expr {$flo / 1e9}]] [format %.2f [expr {($flo + 10e6) / 1e9}]] \
             [number $gain %.3f] [number $power %.3f] $status]
     }
-    set results [gain_results $gains "f_LO" "GHz"]
+    set results [concat [gain_results $gains "f_LO" "GHz"] [power_results $powers]]
     set common [list \
         corner [corner_words tt] \
         figures transistors \
@@ -223,6 +207,7 @@ proc transistors {} {
 
     set rows {}
     set gains {}
+    set powers {}
     dict for {lo_v job} $by_amplitude {
         set found [figures $job]
         set status [missing $job gain_db]
@@ -237,11 +222,12 @@ proc transistors {} {
         }
         if {[dict exists $found power_mw] && [jobs::ran $job]} {
             set power [dict get $found power_mw]
+            lappend powers $power
         }
         lappend rows [list [format %.2f $lo_v] [format %.2f [expr {2 * $lo_v}]] \
             [number $gain %.3f] [number $power %.3f] $status]
     }
-    set results [gain_results $gains "lo_v" "V"]
+    set results [concat [gain_results $gains "lo_v" "V"] [power_results $powers]]
     write_record gain_lo_amplitude.csv "Ronquad conversion gain and supply power against LO amplitude" transistors \
         [concat $common [list \
             command "signoff sim -j 1 signoff/ronquad.toml conv_gain --corner tt --at flo=2.4e9 --at lo_v=LO_V, one run a row; the 0.6 V row is the 2.4 GHz run of gain_frequency.csv" \
@@ -264,6 +250,14 @@ proc gain_results {pairs what unit} {
     return [list \
         "result lowest gain" [format "%.2f dB at %s = %s %s" $low $what $low_at $unit] \
         "result highest gain" [format "%.2f dB at %s = %s %s" $high $what $high_at $unit]]
+}
+
+proc power_results {powers} {
+    if {[llength $powers] == 0} {
+        return [list "result supply power" "none, no run printed it"]
+    }
+    set sorted [lsort -real $powers]
+    return [list "result supply power" [format "%.3f mW to %.3f mW" [lindex $sorted 0] [lindex $sorted end]]]
 }
 
 # the model bench's fitted parameters, as ronquad_model::run takes them
@@ -304,48 +298,25 @@ proc model {} {
     set seconds [run_all]
     set failed 0
 
-    # compression, single tone, 1 dB steps until 3 dB past the 1 dB point
+    # compression, then two tones up to the 1 dB point
     set found [figures $base]
     set status [missing $base a1]
-    set start [clock seconds]
-    set rows {}
-    set levels {}
-    set gains {}
-    set reference ""
-    set beyond ""
     if {$status eq "" && [catch {model_parameters $found} parameters]} {
         set status "failed ($parameters)"
     }
-    for {set step 0} {$step <= 60 && $status eq ""} {incr step} {
-        set level [expr {-40.0 + $step}]
-        set amp [reduce::amplitude $level]
-        set point [dict merge $parameters [dict create amp $amp tones 1 f_lo 2.4e9 f_if 10e6 lo_v 0.6]]
-        if {[catch {ronquad_model::run [file join $out model_runs tone.$step] $point} result]} {
-            lappend rows [list [format %.1f $level] [format %.4g [expr {1e3 * $amp}]] "" "" "failed ([lindex [split $result \n] 0])"]
-            incr failed
-            continue
-        }
-        set if_v [dict get $result if_v]
-        set gain [expr {20.0 * log10($if_v / $amp)}]
-        lappend rows [list [format %.1f $level] [format %.4g [expr {1e3 * $amp}]] [format %.4g [expr {1e3 * $if_v}]] [format %.3f $gain] ok]
-        lappend levels $level
-        lappend gains $gain
-        if {$reference eq ""} {
-            set reference $gain
-        }
-        if {$beyond eq "" && $gain < $reference - 1.0} {
-            set beyond $level
-        }
-        if {$beyond ne "" && $level >= $beyond + 3.0} {
-            break
-        }
+    set start [clock seconds]
+    set rows {}
+    set reference ""
+    if {$status eq ""} {
+        lassign [compression_sweep $parameters] rows levels gains reference
     }
     set tone_seconds [expr {[clock seconds] - $start}]
     set results {}
     if {$status ne ""} {
         lappend rows [list "" "" "" "" $status]
-        incr failed
         lappend results "result input P1dB" "none, $status"
+    } elseif {$reference eq ""} {
+        lappend results "result input P1dB" "none, every level failed"
     } elseif {[catch {reduce::compression $levels $gains} p1db]} {
         lappend results "result input P1dB" "none, $p1db"
         incr failed
@@ -366,35 +337,17 @@ proc model {} {
             {*}$results \
             time "model bench runs in [duration $seconds] (five, three at a time), model runs in [duration $tone_seconds]"]] \
         {input_dbm input_mv if_mv gain_db status} $rows
+    incr failed [failed_rows $rows]
 
-    # two tones 1 MHz apart, 2 dB steps from -40 dBm each up to the 1 dB point
     set start [clock seconds]
     set rows {}
     set intercept ""
-    set top -10.0
-    if {[info exists p1db] && [string is double -strict $p1db]} {
-        set top [expr {ceil($p1db)}]
-    }
-    for {set level -40.0} {$level <= $top + 1e-9 && $status eq ""} {set level [expr {$level + 2.0}]} {
-        set amp [reduce::amplitude $level]
-        set point [dict merge $parameters [dict create amp $amp tones 2 f_lo 2.4e9 f_if 10e6 f_space 1e6 lo_v 0.6]]
-        set name [format "two.%d" [expr {int(-$level)}]]
-        if {[catch {
-            set result [ronquad_model::run [file join $out model_runs $name] $point]
-            set fund [expr {0.5 * ([dict get $result if_v] + [dict get $result if2_v])}]
-            set im3 [reduce::worst_im3 [dict get $result im3_low_v] [dict get $result im3_high_v]]
-            set iip3 [ronquad_model::iip3_dbm $amp $fund $im3]
-        } message]} {
-            lappend rows [list [format %.1f $level] "" "" "" "failed ([lindex [split $message \n] 0])"]
-            incr failed
-            continue
+    if {$status eq ""} {
+        set top -10.0
+        if {[info exists p1db] && [string is double -strict $p1db]} {
+            set top [expr {ceil($p1db)}]
         }
-        set fund_dbm [reduce::dbm $fund]
-        set im3_dbm [expr {$im3 > 0 ? [reduce::dbm $im3] : ""}]
-        lappend rows [list [format %.1f $level] [format %.3f $fund_dbm] [number $im3_dbm %.3f] [format %.3f $iip3] ok]
-        if {$intercept eq ""} {
-            set intercept [list $level $fund_dbm $iip3]
-        }
+        lassign [two_tone_sweep $parameters $top] rows intercept
     }
     set two_seconds [expr {[clock seconds] - $start}]
     set results {}
@@ -418,6 +371,7 @@ proc model {} {
             {*}$results \
             time "model runs in [duration $two_seconds]"]] \
         {input_dbm fund_dbm im3_dbm iip3_dbm status} $rows
+    incr failed [failed_rows $rows]
 
     # IIP3 against LO amplitude
     set rows {}
@@ -434,7 +388,6 @@ proc model {} {
             lappend pairs [list [dict get $found iip3_dbm] $lo_v]
         } else {
             lappend row $reason
-            incr failed
         }
         lappend rows $row
     }
@@ -457,8 +410,71 @@ proc model {} {
             {*}$results \
             time "counted in compression.csv"] \
         {lo_v lo_vpp_diff iip3_dbm gain_model_db gain_transistor_db gain_error_db status} $rows
+    incr failed [failed_rows $rows]
 
     return [expr {$failed > 0}]
+}
+
+# single tone, 1 dB steps from -40 dBm until 3 dB past the 1 dB point, 61 levels at most
+proc compression_sweep {parameters} {
+    global out
+    set rows {}
+    set levels {}
+    set gains {}
+    set reference ""
+    set beyond ""
+    for {set step 0} {$step <= 60} {incr step} {
+        set level [expr {-40.0 + $step}]
+        set amp [reduce::amplitude $level]
+        set point [dict merge $parameters [dict create amp $amp tones 1 f_lo 2.4e9 f_if 10e6 lo_v 0.6]]
+        if {[catch {ronquad_model::run [file join $out model_runs tone.$step] $point} result]} {
+            lappend rows [list [format %.1f $level] [format %.4g [expr {1e3 * $amp}]] "" "" "failed ([lindex [split $result \n] 0])"]
+            continue
+        }
+        set if_v [dict get $result if_v]
+        set gain [dict get $result gain_db]
+        lappend rows [list [format %.1f $level] [format %.4g [expr {1e3 * $amp}]] [format %.4g [expr {1e3 * $if_v}]] [format %.3f $gain] ok]
+        lappend levels $level
+        lappend gains $gain
+        if {$reference eq ""} {
+            set reference $gain
+        }
+        if {$beyond eq "" && $gain < $reference - 1.0} {
+            set beyond $level
+        }
+        if {$beyond ne "" && $level >= $beyond + 3.0} {
+            break
+        }
+    }
+    return [list $rows $levels $gains $reference]
+}
+
+# two tones 1 MHz apart, 2 dB steps from -40 dBm each up to top; the intercept
+# is taken at the lowest level that ran
+proc two_tone_sweep {parameters top} {
+    global out
+    set rows {}
+    set intercept ""
+    for {set step 0} {$step <= 30 && -40.0 + 2.0 * $step <= $top + 1e-9} {incr step} {
+        set level [expr {-40.0 + 2.0 * $step}]
+        set amp [reduce::amplitude $level]
+        set point [dict merge $parameters [dict create amp $amp tones 2 f_lo 2.4e9 f_if 10e6 f_space 1e6 lo_v 0.6]]
+        if {[catch {
+            set result [ronquad_model::run [file join $out model_runs two.$step] $point]
+            set fund [expr {0.5 * ([dict get $result if_v] + [dict get $result if2_v])}]
+            set im3 [ronquad_model::worst_im3 [dict get $result im3_low_v] [dict get $result im3_high_v]]
+            set iip3 [ronquad_model::iip3_dbm $amp $fund $im3]
+        } message]} {
+            lappend rows [list [format %.1f $level] "" "" "" "failed ([lindex [split $message \n] 0])"]
+            continue
+        }
+        set fund_dbm [reduce::dbm $fund]
+        lappend rows [list [format %.1f $level] [format %.3f $fund_dbm] [format %.3f [reduce::dbm $im3]] [format %.3f $iip3] ok]
+        if {$intercept eq ""} {
+            set intercept [list $level $fund_dbm $iip3]
+        }
+    }
+    return [list $rows $intercept]
 }
 
 proc parameter_words {job} {
@@ -584,7 +600,7 @@ proc readme {} {
             lappend table "| $name | $figure | | | not recorded yet | | |"
             continue
         }
-        lassign [read_record records/$name] header columns rows
+        lassign [record::read records/$name] header columns rows
         set results {}
         dict for {key texts} $header {
             if {[string match "result *" $key]} {

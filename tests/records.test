@@ -90,14 +90,6 @@ test compression-5 {a garbled gain fails} -body {
     catch {reduce::compression {-40 -30 -20} {12.0 x 10.0}}
 } -result 1
 
-test im3-1 {the larger product is taken in either order} -body {
-    list [reduce::worst_im3 1e-5 3e-5] [reduce::worst_im3 3e-5 1e-5]
-} -result {3e-5 3e-5}
-
-test im3-2 {a garbled or negative product fails} -body {
-    list [catch {reduce::worst_im3 1e-5 nan}] [catch {reduce::worst_im3 -1e-5 1e-5}] [catch {reduce::worst_im3 {} 1e-5}]
-} -result {1 1 1}
-
 set printed {conv_gain tt flo=2400000000.0 lo_v=0.4: idd=-0.0027717, power_mw=4.9891, gain_db=12.022
 row conv_gain, met on the schematic: 12.0217 dB (at least 8) at tt flo=2400000000.0 lo_v=0.4
 Not a sign-off. Schematic of ronquad_ref, ronquad_bias, ronquad_rfin, ronquad_loin, ronquad_cmfb; runs in spec}
