@@ -95,3 +95,48 @@ write_text extracted_garbled.spice {* a capacitor with no value
 C0 fold_p vss
 .ends
 }
+
+# two-column tables (x, y) for polyfit.tcl and settle.tcl
+proc write_pairs {name variable values script} {
+    global here pi
+    set channel [open [file join $here $name] w]
+    foreach $variable $values {
+        puts $channel [format " %.9e %.9e" [set $variable] [expr $script]]
+    }
+    close $channel
+}
+
+# cubics with 1e-6 of deterministic noise on an uneven, unsorted grid:
+# c1 = -7.75, c3 = 20.6 as the transconductor gives, then c3 doubled and swapped
+set xs {}
+for {set k 0} {$k < 121} {incr k} {
+    lappend xs [expr {-0.06 + 0.001 * $k + 0.0004 * ([uniform] - 0.5)}]
+}
+set xs [lreverse $xs]
+set noise {1e-6 * ([uniform] - 0.5)}
+write_pairs cubic.txt x $xs "0.002 + 0.05 * pow(\$x, 2) - 7.75 * \$x + 20.6 * pow(\$x, 3) - 900 * pow(\$x, 5) + $noise"
+write_pairs cubic_double.txt x $xs "0.002 + 0.05 * pow(\$x, 2) - 7.75 * \$x + 41.2 * pow(\$x, 3) - 900 * pow(\$x, 5) + $noise"
+write_pairs cubic_swapped.txt x $xs "0.002 + 0.05 * pow(\$x, 2) - 7.75 * \$x - 20.6 * pow(\$x, 3) - 900 * pow(\$x, 5) + $noise"
+write_pairs cubic_short.txt x [lmap k {0 30 60 90 120} {lindex $xs $k}] {-7.75 * $x + 20.6 * pow($x, 3)}
+write_pairs cubic_flat.txt x [lrepeat 20 0.01] {-7.75 * $x}
+set channel [open [file join $here cubic.txt] r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+set channel [open [file join $here cubic_garbled.txt] w]
+set index 0
+foreach line $lines {
+    puts $channel [expr {$index == 60 ? "[lindex $line 0] 1.2.3" : $line}]
+    incr index
+}
+close $channel
+
+# steps released at 100 ns, 1.6 us long: 1 - 0.9 exp(-t/100 ns) enters the
+# 1 dB band 211.34 ns after release, 1 + 0.5 exp(-t/100 ns) 141.05 ns after
+set times [time_axis 1600e-9 1e-9]
+set rise {($t < 100e-9 ? 0.0 : 1.0 - 0.9 * exp(-($t - 100e-9) / 100e-9))}
+write_pairs step_rise.txt t $times "-0.155 * $rise"
+write_pairs step_swapped.txt t $times "0.155 * $rise"
+write_pairs step_over.txt t $times {-0.155 * ($t < 100e-9 ? 0.0 : 1.0 + 0.5 * exp(-($t - 100e-9) / 100e-9))}
+write_pairs step_dip.txt t $times "-0.155 * $rise * (\$t > 500e-9 && \$t < 520e-9 ? 0.8 : 1.0)"
+write_pairs step_slow.txt t $times {-0.155 * ($t < 100e-9 ? 0.0 : 1.0 - 0.9 * exp(-($t - 100e-9) / 1e-6))}
+write_pairs step_early.txt t $times {-0.155 * ($t < 100e-9 ? 0.95 : 1.0)}
