@@ -242,3 +242,55 @@ saturation deck's operating point at each condition, and falls back to its
 table at the three CI corners, where its figures did not change (sim,
 startup at tt, ss_cold and ff_hot). crossings/saturation.sp holds the same
 table for its collapse check, so the two must be changed together.
+
+Frozen IF impedance put the model above the transistors
+-------------------------------------------------------
+
+The first fit took the IF impedance at 10 MHz with the quad frozen, and
+its conversion gain read 12.81 dB at tt, 12.59 dB at ss_cold and 11.67 dB
+at ff_hot (sim, model, printed as cg_frozen_load_db) against 12.16, 11.90
+and 11.13 dB for the whole mixer, 0.54 to 0.69 dB high. A run of the
+commutation deck with the IF nodes free gave the whole mixer's gain, so
+the commutation and the RF current were right. The quad carries charge
+from one IF node to the other at every LO edge, a shunt across the IF
+whose conductance doubled from 1.2 GHz to 2.4 GHz of LO, about 41 kohm
+differential at 2.4 GHz. The fit now measures the IF impedance with a
+10 MHz test current while the bench LO runs (2894 ohm against 3114 ohm
+frozen at tt), and the model agrees with the transistors within 0.05 dB
+at every corner (sim, model).
+
+Cubic term from too wide a sweep
+--------------------------------
+
+A degree-5 fit of the frozen-quad DC transfer over +-100 mV read the cubic
+coefficient 14% low at tt and 47% high at ff_hot, because the fifth and
+seventh orders bend the curve there and the fold nodes clip near +-0.2 V.
+The fit now uses a degree-7 polynomial over +-50 mV, where the output
+keeps within 2% of its tangent.
+
+Model samples on the LO crossing
+--------------------------------
+
+The first tone bench of the model sampled on a grid that met the LO's zero
+crossings exactly, and sgn(lo) took the sign of a rounding error there.
+The two IM3 products read 15% apart (8.8e-5 and 6.9e-5 V against
+7.64e-5 V). The sample grid now starts 1 fs after the LO, and the bench
+stops on a sample that lands on a crossing. Both products read within
+0.004 dB of the analytic value.
+
+An LO-coupling slip does not show in the gain
+---------------------------------------------
+
+The circuit fault for the model was first planned as a slip in the LO
+coupling capacitors (22.2 by 2.22 um, about 0.1 pF against 1 pF), which
+the fit does not see because it drives the quad's gates directly. The
+whole mixer still converted at 12.11 dB against 12.16 dB at tt
+(sim, conv_gain), because the quad at 16.7 uA/um switches fully on a
+small LO. Gain against LO amplitude (records/gain_lo_amplitude.csv) stays
+within 0.14 dB above 0.8 V peak-to-peak. A slip of the top level that
+ties the LO gate resistors to vcm_rf instead of vcm_lo gave -38.9 dB
+(sim, conv_gain), a dead mixer rather than a model figure that moves. The
+planted fault is a tail copy drawn at the full tail size in the bias
+block, which leaves each tail at 50 uA. The model then gives -3.94 dBm of
+IIP3 at tt and -6.52 dBm at ss_cold (sim, model), so iip3 fails at
+ss_cold.

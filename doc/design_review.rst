@@ -27,8 +27,9 @@ shows the fix, or says plainly that it is not built yet.
        ronquad_loin) outside the core. DC and noise benches drive g_p, g_n,
        lg_p and lg_n through 50 ohm at the replica voltages, with the LO
        frozen at vcm_lo plus and minus 0.3 V.
-     - offset and noise benches, which print each frozen state. The model
-       fit's slope check is not built yet (signoff/pending).
+     - offset and noise benches, which print each frozen state, and the
+       model bench, whose fit stops when the DC sweep's slope and the
+       100 kHz AC gain differ by more than 1 dB
    * - 2
      - The fold-node pole was left out of the gain budget. With 1 mS in the
        conducting switch and 60 to 100 fF on the fold node, only half of the
@@ -82,7 +83,7 @@ shows the fix, or says plainly that it is not built yet.
      - Gain comes from an AC run at f_RF of the core with the quad frozen,
        times a commutation factor from a transient of the quad alone. Only
        a3/a1 comes from the DC sweep.
-     - model_gain, not built yet (signoff/pending)
+     - model_gain at every corner (model bench)
    * - 8
      - A 300 ns reference restart, CMFB slewing and a window that ends at
        its time point add to about 530 ns at ss_cold.
@@ -130,10 +131,10 @@ shows the fix, or says plainly that it is not built yet.
        roll-off (about 17 dB), and a signed gain error of -17 dB meets a
        lone maximum of 1 dB.
      - high
-     - The fit takes the AC signal current into the loads at f_RF times
-       the load impedance at 10 MHz, and gain_error_db is the absolute
-       difference.
-     - model_gain, not built yet (signoff/pending)
+     - The fit takes the AC signal current into the shorted IF nodes at
+       f_RF times the IF impedance at 10 MHz, and gain_error_db is the
+       absolute difference.
+     - model_gain at every corner (model bench)
 
 Review of the first circuit
 ---------------------------
