@@ -211,7 +211,7 @@ set xlabel "Time (ns)"
 set ylabel "IF amplitude over one IF cycle (mV)"
 set y2label "pd (V)"
 set ytics nomirror
-set y2tics 0.5
+set y2tics 0, 0.5, 2
 set y2range [-0.1:4]
 set yrange [0:final * 1.35]
 set xrange [0:1000]

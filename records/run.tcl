@@ -262,22 +262,18 @@ proc power_results {powers} {
 
 # the model bench's fitted parameters, as ronquad_model::run takes them
 proc model_parameters {found} {
-    foreach name {a1 a3 f_pole_mhz t_wake_ns} {
+    foreach name {a1 a3 f_pole_mhz t_wake_ns idd_on_ma idd_pd_ua} {
         if {![dict exists $found $name]} {
             error "the model bench printed no $name"
         }
     }
-    set parameters [dict create \
+    return [dict create \
         a1 [dict get $found a1] \
         a3 [dict get $found a3] \
         f_pole [expr {[dict get $found f_pole_mhz] * 1e6}] \
-        t_wake [expr {[dict get $found t_wake_ns] * 1e-9}]]
-    foreach name {idd_on idd_pd} {
-        if {[dict exists $found $name]} {
-            dict set parameters $name [dict get $found $name]
-        }
-    }
-    return $parameters
+        t_wake [expr {[dict get $found t_wake_ns] * 1e-9}] \
+        idd_on [expr {[dict get $found idd_on_ma] * 1e-3}] \
+        idd_pd [expr {[dict get $found idd_pd_ua] * 1e-6}]]
 }
 
 # compression and two-tone sweeps of the model with the parameters of one model
@@ -480,7 +476,7 @@ proc two_tone_sweep {parameters top} {
 proc parameter_words {job} {
     set found [figures $job]
     set words {}
-    foreach name {a1 a3 f_pole_mhz t_wake_ns idd_on idd_pd} {
+    foreach name {a1 a3 f_pole_mhz t_wake_ns idd_on_ma idd_pd_ua} {
         if {[dict exists $found $name]} {
             lappend words "$name = [dict get $found $name]"
         }
