@@ -8,9 +8,9 @@ These records hold sweeps that run too long for CI. Each is a CSV file whose hea
 |---|---|---|---|---|---|---|
 | gain_frequency.csv | Conversion gain and power against RF frequency | tt | transistors | lowest gain 12.10 dB at f_LO = 2.5 GHz<br>highest gain 12.22 dB at f_LO = 2.3 GHz<br>supply power 4.987 mW to 4.987 mW | 39fff05 | 2026-12-23 09:09 UTC |
 | gain_lo_amplitude.csv | Conversion gain and power against LO amplitude | tt | transistors | lowest gain 8.40 dB at lo_v = 0.2 V<br>highest gain 12.16 dB at lo_v = 0.6 V<br>supply power 4.987 mW to 4.990 mW | 39fff05 | 2026-12-23 09:09 UTC |
-| compression.csv | Conversion gain against RF input level | | | not recorded yet | | |
-| two_tone.csv | Two-tone fundamental and IM3 against RF input level | | | not recorded yet | | |
-| iip3_lo_amplitude.csv | IIP3 against LO amplitude | | | not recorded yet | | |
+| compression.csv | Conversion gain against RF input level | tt | model | small-signal gain 12.17 dB at -40 dBm<br>input P1dB -5.02 dBm | 2c3d1ee | 2026-12-23 09:34 UTC |
+| two_tone.csv | Two-tone fundamental and IM3 against RF input level | tt | model | IIP3 4.61 dBm, extrapolated from -40 dBm each<br>OIP3 16.78 dBm<br>IIP3 of the model bench 4.60 dBm | 2c3d1ee | 2026-12-23 09:34 UTC |
+| iip3_lo_amplitude.csv | IIP3 against LO amplitude | tt | model, except gain_transistor_db | lowest IIP3 0.14 dBm at lo_v = 0.3 V<br>highest IIP3 4.74 dBm at lo_v = 0.5 V | 2c3d1ee | 2026-12-23 09:34 UTC |
 | wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 248.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 77.55 mV<br>release 100.05 ns | 39fff05 | 2026-12-23 09:18 UTC |
 
 | Target | Records | Runs |
@@ -20,5 +20,3 @@ These records hold sweeps that run too long for CI. Each is a CSV file whose hea
 | make records_wakeup | wakeup_ss_cold.csv | one wakeup run at ss_cold |
 
 `make records` runs all three. Each writes its simulations under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file.
-
-Not recorded yet: compression.csv, two_tone.csv, iip3_lo_amplitude.csv.
