@@ -46,7 +46,7 @@ quad_density:
 crossings:
 	tclsh crossings/run.tcl
 
-# outside CI, three simulations at a time: about 10, 15 and 5 minutes
+# outside CI, three simulations at a time: about 9, 11 and 6 minutes
 records: records_transistors records_model records_wakeup
 
 records_transistors:

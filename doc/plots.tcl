@@ -172,9 +172,10 @@ proc iip3 {} {
 set xlabel "RF input level, each tone (dBm into 100 ohm differential)"
 set ylabel "IF output, each tone (dBm, 100 ohm equivalent)"
 set key top left
-set xrange [low - 2 : iip3 + 5]
+set xrange [low - 2 : iip3 + 12]
+set yrange [*:oip3 + 10]
 set arrow 1 from iip3, graph 0 to iip3, oip3 nohead dt 3 lc rgb "#555555"
-set label 2 sprintf("IIP3 %.1f dBm", iip3) at iip3, oip3 right offset -1, 0.5
+set label 2 sprintf("IIP3 %.1f dBm", iip3) at iip3, oip3 left offset 1, 0
 set object 1 circle at iip3, oip3 size char 0.4 fc rgb "#555555" fs solid
 plot $data using 1:2 with points pt 7 lc rgb "#1f5fa8" title "fundamental", \
      $data using 1:3 with points pt 5 lc rgb "#b04020" title "IM3", \

@@ -377,7 +377,11 @@ proc model {} {
         set reason [missing $job iip3_dbm]
         set row [list [format %.2f $lo_v] [format %.2f [expr {2 * $lo_v}]]]
         foreach name {iip3_dbm gain_model_db gain_transistor_db gain_error_db} {
-            lappend row [expr {[dict exists $found $name] && [jobs::ran $job] ? [format %.3f [dict get $found $name]] : ""}]
+            if {[dict exists $found $name] && [jobs::ran $job]} {
+                lappend row [format %.3f [dict get $found $name]]
+            } else {
+                lappend row ""
+            }
         }
         if {$reason eq ""} {
             lappend row ok
