@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RECORDS_OUT ?= build/records
 
-.PHONY: all test layout parasitics check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet cases clean
+.PHONY: all test layout parasitics check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
 
 all:
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -61,6 +61,11 @@ records_wakeup:
 datasheet: layout
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
 	tclsh doc/plots.tcl
+
+# the datasheet's electrical characteristics from a finished make check in RUN
+characteristics:
+	test -n "$(RUN)" && test -n "$(LABEL)"
+	tclsh doc/characteristics.tcl $(RUN) "$(LABEL)"
 
 cases:
 	tclsh tests/cases/make_cases.tcl

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# writes doc/plots/gain_frequency.png, gain_lo_amplitude.png, compression.png,
-# iip3.png, iip3_lo_amplitude.png, wakeup_ss_cold.png and core_layout.png with
+# writes doc/plots/gain_frequency.png, gain_lo_amplitude.png, iip3.png,
+# wakeup_ss_cold.png and core_layout.png with
 # gnuplot, from the records in records/ and build/layout/ronquad_core.gds
 # (make layout); the gnuplot scripts are left in build/plots/
 package require Tcl 8.6
@@ -140,25 +140,6 @@ plot $data using 1:2 with linespoints pt 7 lw 2 lc rgb "#1f5fa8" title "conversi
 }] \n]
 }
 
-# single-tone gain against input level, with the 1 dB point
-
-proc compression {} {
-    global common
-    lassign [columns compression.csv {input_dbm gain_db}] header rows left
-    set p1db [header_number $header "result input P1dB"]
-    set gain [header_number $header "result small-signal gain"]
-    gnuplot compression [join [list $common [note compression.csv $header $left] [data_block data $rows] \
-        "p1db = $p1db" "gain = $gain" {
-set xlabel "RF input level (dBm into 100 ohm differential)"
-set ylabel "Conversion gain (dB)"
-set key bottom left
-set arrow 1 from p1db, graph 0 to p1db, graph 1 nohead dt 3 lc rgb "#555555"
-set label 2 sprintf("input P1dB %.1f dBm", p1db) at p1db, graph 0.92 right offset -0.5, 0
-plot $data using 1:2 with linespoints pt 7 ps 0.6 lw 2 lc rgb "#1f5fa8" title "conversion gain", \
-     gain - 1 with lines dt 2 lc rgb "#555555" title "1 dB below small-signal gain"
-}] \n]
-}
-
 # two-tone fundamental and IM3 with the 1:1 and 3:1 lines to the intercept
 
 proc iip3 {} {
@@ -181,20 +162,6 @@ plot $data using 1:2 with points pt 7 lc rgb "#1f5fa8" title "fundamental", \
      $data using 1:3 with points pt 5 lc rgb "#b04020" title "IM3", \
      [u=low:iip3] oip3 + (u - iip3) with lines dt 2 lc rgb "#1f5fa8" title "1:1", \
      [u=low:iip3] oip3 + 3 * (u - iip3) with lines dt 2 lc rgb "#b04020" title "3:1"
-}] \n]
-}
-
-# IIP3 of the model bench against LO amplitude
-
-proc iip3_lo_amplitude {} {
-    global common
-    lassign [columns iip3_lo_amplitude.csv {lo_vpp_diff iip3_dbm}] header rows left
-    gnuplot iip3_lo_amplitude [join [list $common [note iip3_lo_amplitude.csv $header $left] [data_block data $rows] {
-set xlabel "LO amplitude at the sources (V peak-to-peak differential)"
-set ylabel "IIP3 (dBm into 100 ohm differential)"
-set xrange [0.5:1.3]
-set key bottom right
-plot $data using 1:2 with linespoints pt 7 lw 2 lc rgb "#1f5fa8" title "IIP3"
 }] \n]
 }
 
@@ -256,7 +223,7 @@ unset key} \
 }
 
 set failed 0
-foreach name {gain_frequency gain_lo_amplitude compression iip3 iip3_lo_amplitude wakeup_ss_cold core_layout} {
+foreach name {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold core_layout} {
     if {[catch {$name} message]} {
         puts stderr "$plots/$name.png not written: $message"
         incr failed
