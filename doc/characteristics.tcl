@@ -78,6 +78,22 @@ proc source_of {row} {
     }
 }
 
+proc status_of {row least most} {
+    if {$least eq ""} {
+        return "no figure"
+    }
+    if {[dict get $row min] ne ""} {
+        set met [expr {$least >= [dict get $row min]}]
+    } else {
+        set met [expr {$most <= [dict get $row max]}]
+    }
+    set status [expr {$met ? "met" : "missed"}]
+    if {[dict get $row stretch] eq "true"} {
+        append status ", stretch"
+    }
+    return $status
+}
+
 proc limit_of {row} {
     if {[dict get $row min] ne ""} {
         return "at least [dict get $row min]"
@@ -147,9 +163,9 @@ puts $channel [join $lines \n]
 close $channel
 
 # markdown for the README
-puts "| Row | Limit | Min | Typ | Max | Unit | Source |"
-puts "|---|---|---|---|---|---|---|"
+puts "| Row | Limit | Min | Typ | Max | Unit | Source | Status |"
+puts "|---|---|---|---|---|---|---|---|"
 foreach entry $table {
     lassign $entry row least typical most wheres
-    puts "| [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row] |"
+    puts "| [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row] | [status_of $row $least $most] |"
 }

@@ -1,0 +1,301 @@
+Ronquad datasheet
+=================
+
+Ronquad is a downconversion mixer IP for a 2.4 GHz receiver in SKY130. It
+converts RF at 2.41 GHz to a 10 MHz differential IF with a folded Gilbert
+cell. A PMOS transconductor hands its RF current through NMOS folding sinks
+to an NMOS switching quad, so no RF device is stacked on another and the
+slow, cold corner keeps its headroom. The IP carries its own constant-gm
+bias and a power-down pin, so a duty-cycled radio can turn it off between
+bursts. Gain is set by ratios of res_high_po resistors.
+
+The IP is built from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of
+the sky130A PDK, and runs from 1.62 V to 1.98 V and from -40 C to 85 C.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    pd ──► ronquad_ref ──vbn──► ronquad_bias ──► vbp, vcm_rf, vcm_lo, vbn_cm, pd_i, en_i
+    rf_p, rf_n ──► ronquad_rfin ──g_p, g_n──► ronquad_gm ──fold_p, fold_n──► ronquad_quad ──if_p, if_n──► ronquad_load ──► IF pins
+    lo_p, lo_n ──► ronquad_loin ──lg_p, lg_n────────────────────────────────────┘                    vcm │
+                                      vsink ◄──────────── ronquad_cmfb ◄──────────────────────────────────┘
+
+ronquad_core contains the transconductor (ronquad_gm), the quad
+(ronquad_quad) and the loads with the common-mode sense (ronquad_load), and
+is the drawn part of the IP. The reference, the bias, the two coupling
+networks and the common-mode feedback amplifier are delivered as
+schematics.
+
+The transconductor is a pair of pfet_01v8 with split 0.8 mA tails and a
+40 ohm degeneration resistor between the two sources. Each folding sink
+carries the tail current plus 0.4 mA for its side of the quad and loads.
+The quad commutates that 0.4 mA into 1.8 kohm loads. The common-mode
+feedback amplifier compares the sensed IF common mode with 0.6 of vdd and
+steers the folding sinks, so the quad current settles where the IF common
+mode equals the divider. Because the reference holds gm R constant and the
+degeneration, the loads and the reference resistor are all res_high_po,
+the conversion gain tracks resistor ratios over the corners.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - rf_p, rf_n
+     - input
+     - RF, AC-coupled inside the IP through 2 pF a side
+   * - lo_p, lo_n
+     - input
+     - LO, AC-coupled inside the IP through 1 pF a side
+   * - if_p, if_n
+     - output
+     - IF, DC-coupled, common mode held at 0.6 of vdd
+   * - pd
+     - input
+     - power-down, CMOS level, high turns every branch off
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - RF frequency
+     - 2.3
+     - 2.41
+     - 2.5
+     - GHz
+   * - LO amplitude, differential peak-to-peak
+     -
+     - 1.2
+     - 1.2
+     - V
+   * - IF frequency
+     -
+     - 10
+     -
+     - MHz
+
+The figures below hold for an RF source of 100 ohm differential, an LO
+from two complementary 0.6 V pulse sources with 40 ps edges through 50 ohm
+each, and an IF load of 50 kohm differential with 0.3 pF on each output.
+Conversion gain is taken from the differential RF pin voltage to the
+differential IF voltage at a level of 20 mV peak.
+
+Electrical characteristics
+--------------------------
+
+Each figure is the least, the typical (tt) and the largest value over the
+corners at which its row is judged. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
+1.98 V, 85 C, low resistors and capacitors). "Extracted core" means that
+ronquad_core was simulated from its extracted netlist (capacitance only)
+and the other blocks from their schematics with junction areas and
+estimated wire loads. "Model" means the real-number model fitted at that
+corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+The noise figure is an estimate from .noise with the quad frozen, because
+ngspice has no periodic noise analysis.
+
+The figures come from the signoff runs of .ci/run on a fresh clone of
+commit e1db29e on 2026-12-23, and the table is generated from them by
+doc/characteristics.tcl. The project's README holds the same table.
+
+.. include:: characteristics.rst
+
+The noise figure, a stretch row, is not met. The folding sinks contribute
+more noise than the input pair, and their degeneration is bounded by the
+fold-node headroom at ss_cold. The drawn core's own conversion-gain row is
+met at every corner, but the sign-off holds it open because the blocks
+around the core are not drawn (see the README, section Open items).
+
+Supply current while converting is 2.77 mA at tt, 1.74 mA at ss_cold and
+4.32 mA at ff_hot, at the operating point of the model bench's frozen-quad
+deck in the same run.
+
+Typical performance
+-------------------
+
+The curves below were made by ``make records`` at tt with the core
+extracted, and drawn by ``make datasheet``. Each plot names the record and
+commit that made it.
+
+.. figure:: plots/gain_frequency.png
+
+   Conversion gain and supply power against RF frequency, transistors
+   (records/gain_frequency.csv). The gain falls from 12.22 dB at 2.31 GHz to
+   12.10 dB at 2.51 GHz.
+
+.. figure:: plots/gain_lo_amplitude.png
+
+   Conversion gain against LO amplitude, transistors
+   (records/gain_lo_amplitude.csv). The gain is within 0.14 dB of its
+   value at 1.2 V peak-to-peak from 0.8 V up, and 8.40 dB at 0.4 V.
+
+.. figure:: plots/iip3.png
+
+   Two-tone fundamental and third-order products against input level, model
+   fitted at tt (records/two_tone.csv), with the 1:1 and 3:1 lines meeting
+   at the intercept of 4.61 dBm.
+
+The model at tt compresses by 1 dB at an input of -5.02 dBm
+(records/compression.csv). Its IIP3 against LO amplitude
+(records/iip3_lo_amplitude.csv) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO, differential peak-to-peak (V)
+     - 0.6
+     - 0.8
+     - 1.0
+     - 1.2
+   * - IIP3 (dBm), model
+     - 0.14
+     - 3.68
+     - 4.74
+     - 4.60
+   * - Model against transistors, gain (dB)
+     - 0.19
+     - 0.062
+     - 0.024
+     - 0.008
+
+Power-down and wake-up
+----------------------
+
+With pd high, the reference is cut, every mirror gate is clamped to its
+rail and every branch has at least two off devices in series, so the IP
+draws only leakage. After pd is released, the reference restarts through
+its start-up branch, the mirrors and coupling networks settle, and the
+common-mode feedback loop brings the IF common mode back. The wake-up time
+is counted from the middle of the pd edge until the IF amplitude, taken
+over one IF cycle, stays within 1 dB of its settled value.
+
+.. figure:: plots/wakeup_ss_cold.png
+
+   IF amplitude over one IF cycle after the release of pd at ss_cold,
+   transistors (records/wakeup_ss_cold.csv). The IF is within 1 dB of final
+   248.9 ns after release.
+
+The wake-up time is 249 ns at ss_cold, 115 ns at tt and 101 ns at ff_hot,
+and the power-down current is 0.201 uA at ff_hot (.ci/run above). pd must
+stay low for conversion. Its threshold is that of a CMOS inverter on vdd.
+
+Real-number model
+-----------------
+
+model/ronquad.sv is a real-number SystemVerilog model for system
+simulation. Its IF output is
+
+.. code-block:: text
+
+    if_out = w(t) * LPF{ (a1 x + a3 x^3) * sgn(lo) }
+
+where x is the differential RF pin voltage, LPF is one pole at f_pole with
+unit DC gain, and w(t) is zero while pd is high and steps to one t_wake
+after pd is released. Its supply current is idd_on when converting and
+idd_pd in power-down. The single-tone conversion gain of the model is
+(2/pi) a1 |H(f_IF)|, and its input-referred third-order intercept is
+sqrt(4/3 a1/|a3|) in amplitude.
+
+The parameters are fitted at each corner by the model bench
+(model/fit.tcl) from block runs of the extracted core with the reference,
+bias and CMFB. The RF current into the shorted IF nodes at 2.41 GHz with
+the quad frozen, the commutation factor and the IF impedance at 10 MHz
+with the bench LO running give a1. A degree-7 fit of the frozen-quad DC
+transfer over +-50 mV gives a3/a1, referred to the RF pins through the
+coupling network. t_wake and idd_pd come from a pd release and a
+power-down run. The values of the run above are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a1
+     - a3 (1/V^2)
+     - f_pole (MHz)
+     - t_wake (ns)
+     - idd_on (mA)
+     - idd_pd (nA)
+   * - tt
+     - 6.384
+     - -14.71
+     - 282.8
+     - 96.4
+     - 2.770
+     - 0.86
+   * - ss_cold
+     - 6.206
+     - -21.76
+     - 223.5
+     - 195.7
+     - 1.740
+     - 0.09
+   * - ff_hot
+     - 5.644
+     - -33.97
+     - 386.3
+     - 64.8
+     - 4.320
+     - 200.7
+
+The model's t_wake comes from a deck without the coupling networks and
+with the quad frozen, so it is shorter than the transistors' wake-up time.
+The model is meant for gain, linearity and power-down behaviour in system
+simulation. It has no noise, no offset and no LO feedthrough.
+
+Logic
+-----
+
+Ronquad contains no clocked logic. The only digital input, pd, is buffered
+by two transistor inverters in the reference, which drive the power-down
+switches and clamps, and they are simulated as transistors in every bench.
+The sign-off's logic checks (a self-checking bench of the logic around the
+model, a reset test in Icarus and the stock OpenROAD flow with its slack
+at the slow and fast corners) therefore do not apply. There is no logic to
+synthesise, place or time. The power-down behaviour is judged on
+transistors by the pd_current and wakeup rows.
+
+Layout
+------
+
+.. figure:: plots/core_layout.png
+
+   ronquad_core as drawn by layout/core.tcl, 83.0 by 59.7 um (4957 um2).
+
+The core is drawn in Magic from the PDK's device generators. The input pair
+and its tails are placed in a common-centroid ABBA pattern, the folding
+sinks likewise with dummies, the quad is a cross-coupled array with
+dummies in a p-tap ring, the degeneration resistors are placed with
+dummies, and the load and sense resistors are interdigitated with dummies. The core is clean in DRC and matches its
+schematic in LVS. Its extracted fold nodes carry 34.9 fF and 34.1 fF of
+wiring. Ports are labelled on metal in the top cell.

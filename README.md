@@ -31,33 +31,42 @@ common-mode feedback amplifier, which are schematics.
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration as
-`.ci/run` ran it on a fresh clone on 2026-12-23. Every bench simulates the
-core's extracted netlist (capacitance only) with the reference, bias,
-coupling networks and CMFB as schematics with junction areas and estimated
-wire loads. signoff calls such a row "met on the schematic", because not
-every block of the bench is drawn. The model rows have no model yet.
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors
-and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and
-capacitors).
+Every figure below comes from the `signoff run` of each configuration in
+`.ci/run` on a fresh clone of commit e1db29e on 2026-12-23 (18 min 46 s on
+8 cores). `signoff run signoff/ronquad.toml` ended in SIGNOFF PASS, and
+`signoff run signoff/ronquad_core.toml` in SIGNOFF OPEN, for the reason
+given under Open items. Every transistor bench simulates the core's
+extracted netlist (capacitance only) with the reference, bias, coupling
+networks and CMFB as schematics with junction areas and estimated wire
+loads. signoff calls such a row "met on the schematic", because not every
+block of the bench is drawn. The model rows come from the real-number model
+fitted at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
+resistors and capacitors). Typ is the tt figure. The table is written by
+`make characteristics` (doc/characteristics.tcl) from that run, and the
+datasheet's electrical characteristics come from the same run.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| Conversion gain, typical | at least 11 dB | 12.16 dB | tt | extracted core | met |
-| Conversion gain, every corner | at least 8 dB | 11.13 dB | ff_hot (12.16 at most) | extracted core | met |
-| Conversion gain, core drawn and extracted (signoff/ronquad_core.toml) | at least 8 dB | 11.13 dB | ff_hot (12.16 at most) | extracted core | met, open on signoff/pending because the other blocks are not drawn |
-| Wake-up to 1 dB of final IF | at most 500 ns | 249 ns | ss_cold (101 at least) | extracted core | met |
-| Power-down supply current | at most 1 uA | 0.201 uA | ff_hot | extracted core | met |
-| Supply power | at most 6 mW | 4.99 mW | tt | extracted core | met |
-| IF offset sigma, mean of the frozen LO states | at most 10 mV | 3.65 mV | tt, 30 samples | extracted core | met |
-| IIP3 into 100 ohm | at least -5 dBm | none | | model | not built |
-| Model against transistors, gain | within 1 dB | none | | model | not built |
-| CMFB loop phase margin | at least 45 deg | 78.3 deg | ss_cold | extracted core | met |
-| Reference start-up and restart | at most 1000 ns | 218 ns | ss_cold (27 at least) | extracted core | met |
-| Start-up branch current after start (project row) | at most 1 uA | 0.317 uA | ff_hot | extracted core | met |
-| DSB noise figure, stretch | at most 12 dB | 15.1 dB | ff_hot (14.7 at least) | extracted core, estimate from .noise | unmet |
-| Conversion gain at 2.3 GHz, stretch | at least 8 dB | 12.22 dB | tt | extracted core | met |
-| Conversion gain at 2.5 GHz, stretch | at least 8 dB | 12.10 dB | tt | extracted core | met |
+| Row | Limit | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| conv_gain_typ | at least 11 | 12.16 | 12.16 | 12.16 | dB | extracted core | met |
+| conv_gain | at least 8 | 11.13 | 12.16 | 12.16 | dB | extracted core | met |
+| wakeup | at most 500 | 101 | 115 | 249 | ns | extracted core | met |
+| pd_current | at most 1 | 0.201 |  | 0.201 | uA | extracted core | met |
+| power | at most 6 | 4.99 | 4.99 | 4.99 | mW | extracted core | met |
+| offset | at most 10 | 3.65 | 3.65 | 3.65 | mV | extracted core | met |
+| iip3 | at least -5 | 0.420 | 4.60 | 4.60 | dBm | model | met |
+| model_gain | at most 1 | 0.008 | 0.008 | 0.042 | dB | model against extracted core | met |
+| cmfb_stability | at least 45 | 78.35 | 78.38 | 78.43 | deg | extracted core | met |
+| ref_startup | at most 1000 | 27.33 | 86.96 | 218 | ns | extracted core | met |
+| nf_dsb | at most 12 | 14.67 | 14.68 | 15.07 | dB | extracted core | missed, stretch |
+| conv_gain_2g3 | at least 8 | 12.22 | 12.22 | 12.22 | dB | extracted core | met, stretch |
+| conv_gain_2g5 | at least 8 | 12.10 | 12.10 | 12.10 | dB | extracted core | met, stretch |
+| startup_branch | at most 1 | 0.001 | 0.064 | 0.317 | uA | extracted core | met |
+| core_conv_gain | at least 8 | 11.13 | 12.16 | 12.16 | dB | extracted core | met, held open by signoff (see Open items) |
+
+core_conv_gain is the drawn core's own row in signoff/ronquad_core.toml,
+and startup_branch is a row of the project's own. The offset is the sigma
+of 30 fixed-seed mismatch samples at tt.
 
 The drawn core is clean in the kit's KLayout DRC deck and in Magic's full
 rules, matches its schematic in LVS, and the planted crossed-drain fault
@@ -87,17 +96,82 @@ a 100 ns ramp and a pd release after the supply is up.
 The crossed conditions (ss at 85 C and ff at -40 C and 85 C at 1.62 V,
 ss cold with low resistors, ff hot at 1.98 V with high resistors) are run
 by `make crossings` outside CI. Its report, crossings/report.md, gives
-every bench figure and the Vds - Vdsat margin of every current source
+the figures of every transistor bench and the Vds - Vdsat margin of every current source
 there. Every current source stays saturated at every corner and crossing,
 and every binding row that the specification states at every corner holds.
+The report was made before the model bench existed, so it holds no model
+figures.
+
+## Model
+
+model/ronquad.sv is a real-number SystemVerilog model,
+IF = w(t) LPF{(a1 x + a3 x^3) sgn(lo)}, with x the differential RF pin
+voltage, a one-pole LPF at f_pole, and w(t) zero in power-down and one from
+t_wake after pd is released. It runs in Icarus Verilog (iverilog -g2012).
+The model bench (model/fit.tcl) fits it at each corner from block runs of
+the extracted core with the reference, bias and CMFB, and then compares it
+with the whole mixer on transistors:
+
+- the RF current into the shorted IF nodes at 2.41 GHz with the quad
+  frozen, from the RF pins through the coupling network (model/frozen.sp)
+- the commutation factor and the IF impedance at 10 MHz with the bench LO
+  switching the quad (model/commutation.sp)
+- a3/a1 from a degree-7 fit of the DC transfer of the gate nets into the
+  frozen quad over +-50 mV (model/sweep.sp), which stops the fit if its
+  slope and the 100 kHz AC gain differ by more than 1 dB
+- t_wake from a release of pd with the quad frozen (model/wake.sp), and
+  the power-down current from a transient with pd high (model/pd.sp)
+- IIP3 from a two-tone run of the model at 20 mV a tone, and gain_error_db
+  against a run of the conv_gain deck and meas/fft.tcl
+
+| Corner | a1 | a3 (1/V2) | f_pole (MHz) | Commutation | t_wake (ns) | IIP3 (dBm) | Model gain (dB) | Transistor gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.384 | -14.71 | 282.8 | 0.6365 | 96.4 | 4.60 | 12.168 | 12.160 |
+| ss_cold | 6.206 | -21.76 | 223.5 | 0.6360 | 195.7 | 2.78 | 11.916 | 11.899 |
+| ff_hot | 5.644 | -33.97 | 386.3 | 0.6386 | 64.8 | 0.42 | 11.091 | 11.133 |
+
+The model bench's t_wake is shorter than the wakeup row's figure because
+its deck has no coupling networks and holds the quad frozen.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and
+each was caught in the run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cut_startup | the start-up kick device's gate on vss | ref_startup, no figure in two of the three corner runs |
+| tail_copy_full_width | the bias block's tail copy drawn at the full tail size, so each tail carries 50 uA | iip3, -6.52 dBm at ss_cold (the model fitted to the faulty circuit) |
+| fft_half_db | meas/fft.tcl reads 0.5 dB high | make test |
+| cross_quad_drains | a quad riser on the wrong IF bus in layout/core.tcl | lvs |
+
+## Records and datasheet
+
+doc/datasheet.rst is the reference manual for an integrator. `make records`
+runs, outside CI, the sweeps that are too long for it and writes the
+records in records/ with the command, commit and netlist that made them:
+conversion gain and power against RF frequency and LO amplitude on
+transistors, compression, two-tone output and IIP3 against LO amplitude
+from the model, and the wake-up waveform at ss_cold. `make datasheet`
+draws doc/plots/ from the records and the drawn core.
+
+## Logic
+
+Ronquad has no clocked logic. pd is buffered by two transistor inverters
+in the reference, which are simulated as transistors in every bench. The
+sign-off's logic checks (a self-checking bench of the logic, a reset test
+in Icarus, and the stock OpenROAD flow with its slack at the slow and fast
+corners) therefore do not apply, and signoff reports the models-kind logic
+check as not applicable because the mixer has no Liberty view.
 
 ## Use
 
-The project needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcltest,
-make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`.
+The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6
+with tcltest and tcllib, make, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
+item stands in `signoff/pending`. `make datasheet` needs gnuplot and
+$PYTHON_EXE with the klayout module.
 
 ```
 make              # conversion gain and power at tt (CORNER=ss_cold or ff_hot for others)
@@ -105,12 +179,16 @@ make layout       # draws the core into build/layout/ronquad_core.gds
 make check        # tcltest cases, the layout, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the measurement scripts' tcltest cases alone.
-`make parasitics` extracts the core and sums the capacitance of its
-critical nets. `make sweeps` runs the device current-density sweeps behind
-the sizing, `make quad_density` the gain against switch width, and
-`make crossings` the crossed conditions (about 20 minutes on three cores).
-CI runs `.ci/run`, which installs its packages and calls `make check`.
+`make test` runs the tcltest cases alone, among them the model's
+self-checking testbench. `make parasitics` extracts the core and sums the
+capacitance of its critical nets. `make sweeps` runs the device
+current-density sweeps behind the sizing, `make quad_density` the gain
+against switch width, `make crossings` the crossed conditions (about 20
+minutes on three cores), and `make records` the long records (about 25
+minutes on three cores). `make characteristics RUN=DIR LABEL=TEXT` writes
+the datasheet's table and this README's table from a finished `make check`
+in DIR. CI runs `.ci/run`, which installs its packages and calls
+`make check`.
 
 ## Layout of the project
 
@@ -119,16 +197,25 @@ CI runs `.ci/run`, which installs its packages and calls `make check`.
 | cells/ | one hand-written SPICE subcircuit for each block, and the ronquad_core and ronquad levels |
 | layout/ | core.tcl, the Magic script that draws ronquad_core |
 | benches/ | ngspice decks, one for each figure, the two device sweeps and the switch-width sweep |
-| meas/ | fft.tcl and wake.tcl, the DFT measurements behind conv_gain and wakeup, and net_caps.tcl |
+| model/ | the real-number model, its tone and self-checking testbenches, and the fit with its block decks |
+| meas/ | the DFT, wake-up, settling, polynomial-fit and net-capacitance measurements |
 | tests/ | tcltest cases, synthetic inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | the crossed-conditions configuration, its saturation deck, driver and generated report |
-| doc/ | design review and design notes |
+| records/ | the generator of the long records and the records it wrote |
+| doc/ | datasheet, plots, design review and design notes |
 
-## Not built yet
+## Open items
 
-The real-number model with its fit and bench (rows iip3 and model_gain) and
-the planted circuit fault that moves a model figure are not built yet. The
-reference, bias, coupling networks and CMFB are not drawn, so signoff holds
-the drawn core's own row open. Each stands in `signoff/pending` with its
-reason.
+These stand in `signoff/pending`, each with its reason:
+
+- core_conv_gain keeps `signoff/ronquad_core.toml` at SIGNOFF OPEN.
+  signoff counts a row as extracted only when every block of its bench is
+  drawn, and the specification draws the core alone, so it reports the
+  row as met on the schematic. Its own item core_conv_gain/schematic
+  simulates the extracted core with the other blocks as schematics and is
+  met at every corner (11.13 dB at ff_hot, 12.16 dB at tt). Drawing the
+  other blocks is work beyond the specification.
+- nf_dsb, a stretch row, is printed and unmet at 14.67 to 15.07 dB against
+  12 dB, because the folding sinks' noise is above the pair's.
+- The operating-point table of the plan does not match the design.
