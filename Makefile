@@ -6,23 +6,29 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RECORDS_OUT ?= build/records
+BLOCKS := core ref bias cmfb rfin loin
+LAYOUTS := $(foreach block,$(BLOCKS),build/layout/ronquad_$(block).gds)
 
 .PHONY: all test layout parasitics check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
 
-all:
+all: $(LAYOUTS)
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
 
 test:
 	tclsh tests/all.tcl
 
-layout:
+layout: $(LAYOUTS)
+
+# each block's gds is built by its own script
+build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	rm -f build/layout/ronquad_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -n 20 build/layout/magic.log; exit 1)
-	test -s build/layout/ronquad_core.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -n 20 build/layout/$*.log; exit 1)
+	grep -q '^magic drc: 0 errors' build/layout/$*.log || (grep '^magic drc' build/layout/$*.log; exit 1)
+	test -s $@
 
 # wiring capacitance of the core's critical nets, from its extraction
-parasitics: layout
+parasitics: $(LAYOUTS)
 	signoff extract signoff/ronquad_core.toml ronquad_core
 	tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n
 

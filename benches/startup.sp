@@ -19,27 +19,47 @@ vlop lo_src_p 0 0.6
 rlop lo_src_p lo_p 50
 rlon 0 lo_n 50
 
-xslow vdd_slow 0 rf rf lo_p lo_n if_p_slow if_n_slow pd_low ronquad
-xfast vdd_fast 0 rf rf lo_p lo_n if_p_fast if_n_fast pd_low ronquad
-xwake vdd_wake 0 rf rf lo_p lo_n if_p_wake if_n_wake pd_wake ronquad
+* the start-up branch has a supply pin of its own, so its current is read
+* from a meter source; the reference current is read from the drop across
+* xr_deg, whose value at the corner comes from a copy of it in the bench
+.subckt startup_mixer vdd vss start rf lo_p lo_n if_p if_n pd
+xref vdd vss pd pd_i en_i vbn start ronquad_ref
+xbias vdd vss pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm ronquad_bias
+xrfin vss rf rf g_p g_n vcm_rf ronquad_rfin
+xloin vss lo_p lo_n lg_p lg_n vcm_lo ronquad_loin
+xcore vdd vss g_p g_n lg_p lg_n if_p if_n vbp vsink vcm ronquad_core
+xcmfb vdd vss vcm vsink vbn_cm pd_i en_i ronquad_cmfb
+.ends startup_mixer
+
+vstart_slow vdd_slow start_slow 0
+vstart_fast vdd_fast start_fast 0
+vstart_wake vdd_wake start_wake 0
+xslow vdd_slow 0 start_slow rf lo_p lo_n if_p_slow if_n_slow pd_low startup_mixer
+xfast vdd_fast 0 start_fast rf lo_p lo_n if_p_fast if_n_fast pd_low startup_mixer
+xwake vdd_wake 0 start_wake rf lo_p lo_n if_p_wake if_n_wake pd_wake startup_mixer
 xnext_slow if_p_slow if_n_slow 0 ronquad_next_stage
 xnext_fast if_p_fast if_n_fast 0 ronquad_next_stage
 xnext_wake if_p_wake if_n_wake 0 ronquad_next_stage
+
+* copy of xr_deg, same model and length, at 10 uA
+.param r_deg_l=28.37
+imeter 0 meter 10u
+xr_meter meter 0 0 sky130_fd_pr__res_high_po_1p41 l={r_deg_l}
 
 * temperature readout, not part of the circuit
 btemp temp_c 0 v=temper
 
 .control
-save v(temp_c)
-save @m.xslow.xref.xm_n2.msky130_fd_pr__nfet_01v8[id] @m.xfast.xref.xm_n2.msky130_fd_pr__nfet_01v8[id] @m.xwake.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
-save @m.xslow.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id] @m.xslow.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id]
-save @m.xfast.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id] @m.xfast.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id]
+save v(temp_c) v(meter) i(vstart_slow) i(vstart_fast)
+save v(xslow.xref.top_b) v(xslow.xref.source_b) v(xfast.xref.top_b) v(xfast.xref.source_b)
+save v(xwake.xref.top_b) v(xwake.xref.source_b)
 tran 1n 13u 0 2n uic
 
-let ref_slow = @m.xslow.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
-let ref_fast = @m.xfast.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
-let ref_wake = @m.xwake.xref.xm_n2.msky130_fd_pr__nfet_01v8[id]
-let last = length(ref_slow) - 1
+let last = length(v(meter)) - 1
+let r_deg = v(meter)[last] / 10u
+let ref_slow = (v(xslow.xref.top_b) - v(xslow.xref.source_b)) / r_deg
+let ref_fast = (v(xfast.xref.top_b) - v(xfast.xref.source_b)) / r_deg
+let ref_wake = (v(xwake.xref.top_b) - v(xwake.xref.source_b)) / r_deg
 let final_slow = ref_slow[last]
 let final_fast = ref_fast[last]
 let final_wake = ref_wake[last]
@@ -50,9 +70,9 @@ echo "iref_slow_ua = $&final_slow_ua"
 echo "iref_fast_ua = $&final_fast_ua"
 echo "iref_wake_ua = $&final_wake_ua"
 
-* start-up branch after start, the larger of the two ramps
-let branch_slow = abs(@m.xslow.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xslow.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id])
-let branch_fast = abs(@m.xfast.xref.xm_su_pull.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xfast.xref.xm_su_kick.msky130_fd_pr__nfet_01v8[id])
+* start-up branch supply after start, the larger of the two ramps
+let branch_slow = abs(i(vstart_slow))
+let branch_fast = abs(i(vstart_fast))
 let branch_ua = 1e6 * branch_slow[last]
 if branch_fast[last] > branch_slow[last]
   let branch_ua = 1e6 * branch_fast[last]

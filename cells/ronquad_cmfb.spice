@@ -3,11 +3,11 @@
 * reference divider at 0.6 vdd
 * five 40.7 kohm units draw 9 uA, and the switches add under 1% to the ratio
 xdsw_p vdd pd_i dtop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xr1 dtop dm1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr2 dm1 vref vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr3 vref dm2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr4 dm2 dm3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr5 dm3 dbot vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr1 dtop dm1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xr2 dm1 vref vss sky130_fd_pr__res_high_po_0p35 l=40
+xr3 vref dm2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xr4 dm2 dm3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xr5 dm3 dbot vss sky130_fd_pr__res_high_po_0p35 l=40
 xdsw_n dbot en_i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * supply switch and mirror
@@ -24,12 +24,12 @@ xhold mir en_i top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xm1 mir vcm s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xm2 vsink vref s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * 20.7 kohm sets the loop bandwidth and widens the input range against slewing
-xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrdeg s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * split tails
 * 40 uA each, twice xm_cm_diode. 24 um keeps them saturated at ff, 85 C and 1.62 V
-xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd=50.32 ps=60.48
+xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd=50.32 ps=60.48
 
 * compensation
 * 3.2 pF, far above the 0.11 pF of sink gates, sets the loop near 20 MHz

@@ -15,10 +15,10 @@ xpair_n fold_n g_n source_n vdd sky130_fd_pr__pfet_01v8 w=96 l=0.18 nf=32 ad=13.
 
 * degeneration between the sources
 * four 160 ohm strips in parallel give 40 ohm, heads included
-xdeg_a source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xdeg_b source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xdeg_c source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
-xdeg_d source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xdeg_a source_p source_n vss sky130_fd_pr__res_high_po_5p73 l=1.54
+xdeg_b source_p source_n vss sky130_fd_pr__res_high_po_5p73 l=1.54
+xdeg_c source_p source_n vss sky130_fd_pr__res_high_po_5p73 l=1.54
+xdeg_d source_p source_n vss sky130_fd_pr__res_high_po_5p73 l=1.54
 
 * folding sinks
 * 1.2 mA at 0.45 v drain keeps 0.11 v over vdsat after the degeneration, narrow to spare the fold node
@@ -27,10 +27,10 @@ xsink_n fold_n vsink sink_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 
 
 * sink degeneration
 * 100 ohm a side from two 200 ohm strips, the most the 0.35 v fold at ss_cold allows
-xsdeg_pa sink_p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xsdeg_pb sink_p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xsdeg_na sink_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xsdeg_nb sink_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xsdeg_pa sink_p vss vss sky130_fd_pr__res_high_po_5p73 l=2.24
+xsdeg_pb sink_p vss vss sky130_fd_pr__res_high_po_5p73 l=2.24
+xsdeg_na sink_n vss vss sky130_fd_pr__res_high_po_5p73 l=2.24
+xsdeg_nb sink_n vss vss sky130_fd_pr__res_high_po_5p73 l=2.24
 
 
 .ends ronquad_gm

@@ -7,8 +7,8 @@ xcc_n lg_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gate ties
 * 15 kohm with 1 pf gives 15 ns, under the 20 ns wake-up share
-xrb_p lg_p vcm_lo vss sky130_fd_pr__res_high_po w=0.69 l=31
-xrb_n lg_n vcm_lo vss sky130_fd_pr__res_high_po w=0.69 l=31
+xrb_p lg_p vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=31
+xrb_n lg_n vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=31
 
 * wire estimate, pin to both quad gates
 cw_lg_p lg_p vss 6f

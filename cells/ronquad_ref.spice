@@ -1,4 +1,4 @@
-.subckt ronquad_ref vdd vss pd pd_i en_i vbn
+.subckt ronquad_ref vdd vss pd pd_i en_i vbn vdd_start
 
 * pd buffers
 xm_en_p en_i pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges of a few ns into 100 ff
@@ -19,7 +19,7 @@ xm_p2_5 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0
 xm_p2_6 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
 xm_p2_7 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
 xm_p2_8 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xr_deg top_b source_b vss sky130_fd_pr__res_high_po w=1 l=19.8 $ sets 20 uA in the vbn load at tt
+xr_deg top_b source_b vss sky130_fd_pr__res_high_po_1p41 l=28.37 $ sets 20 uA in the vbn load at tt
 xm_n1 drain_a vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ vbn contract device, 2.5 uA/um
 xm_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ vbn contract device
 
@@ -35,8 +35,8 @@ xm_clamp_n vbn pd_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 
 * start-up
 * the pull-up gate sits on vbn, so it is strong at zero current and draws tens of na once the reference runs
-xm_su_pull sense vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.2 uA at ff_hot
-xm_su_hold sense en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets sense for a fast restart
+xm_su_pull sense vbn vdd_start vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.2 uA at ff_hot
+xm_su_hold sense en_i vdd_start vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets sense for a fast restart
 xm_su_sense sense vbn sense_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks far more than the pull-up
 xm_su_sense_sw sense_s en_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xm_su_cut1 vpg en_i kick_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum

@@ -11,7 +11,7 @@ ronquad frozen-quad RF transconductance, IF impedance and supply current
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-xref vdd 0 pd pd_i en_i vbn ronquad_ref
+xref vdd 0 pd pd_i en_i vbn vdd ronquad_ref
 xbias vdd 0 pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm ronquad_bias
 xrfin 0 rf_p rf_n g_p g_n vcm_rf ronquad_rfin
 xcore vdd 0 g_p g_n lg_p lg_n if_p if_n vbp vsink vcm ronquad_core

@@ -5,7 +5,7 @@ ronquad power-down supply current of the frozen-quad path
 vdd vdd 0 {vdd}
 vpd pd 0 {vdd}
 
-xref vdd 0 pd pd_i en_i vbn ronquad_ref
+xref vdd 0 pd pd_i en_i vbn vdd ronquad_ref
 xbias vdd 0 pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm ronquad_bias
 xcore vdd 0 g_p g_n lg_p lg_n if_p if_n vbp vsink vcm ronquad_core
 xcmfb vdd 0 vcm vsink vbn_cm pd_i en_i ronquad_cmfb

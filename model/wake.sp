@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 * pd released with a 100 ps edge, timed from the middle of the edge
 vpd pd 0 pulse({vdd} 0 {release} 100p 100p 10u 20u)
 
-xref vdd 0 pd pd_i en_i vbn ronquad_ref
+xref vdd 0 pd pd_i en_i vbn vdd ronquad_ref
 xbias vdd 0 pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm ronquad_bias
 xcore vdd 0 g_p g_n lg_p lg_n if_p if_n vbp vsink vcm ronquad_core
 xcmfb vdd 0 vcm vsink vbn_cm pd_i en_i ronquad_cmfb
