@@ -7,11 +7,10 @@ xcc_n lg_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gate ties
 * 15 kohm with 1 pf gives 15 ns, under the 20 ns wake-up share
-xrb_p lg_p vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=31
-xrb_n lg_n vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=31
-
-* wire estimate, pin to both quad gates
-cw_lg_p lg_p vss 6f
-cw_lg_n lg_n vss 6f
+* two 15.5 um segments each, so that the row is no taller than a coupling unit
+xrb_p1 lg_p rb_p vss sky130_fd_pr__res_high_po_0p69 l=15.5
+xrb_p2 rb_p vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=15.5
+xrb_n1 lg_n rb_n vss sky130_fd_pr__res_high_po_0p69 l=15.5
+xrb_n2 rb_n vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=15.5
 
 .ends ronquad_loin

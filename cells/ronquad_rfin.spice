@@ -12,8 +12,4 @@ xcc_nb g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xrb_p g_p vcm_rf vss sky130_fd_pr__res_high_po_0p69 l=15.5
 xrb_n g_n vcm_rf vss sky130_fd_pr__res_high_po_0p69 l=15.5
 
-* wire estimate, pin to pair gate
-cw_g_p g_p vss 4f
-cw_g_n g_n vss 4f
-
 .ends ronquad_rfin
