@@ -29,15 +29,38 @@ build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
 
 # wiring capacitance of the core's critical nets, from its extraction
 parasitics: $(LAYOUTS)
-	signoff extract signoff/ronquad_core.toml ronquad_core
-	tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n
+	signoff extract signoff/ronquad_core.toml ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_core
+	tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n vbp vsink
+	tclsh meas/net_caps.tcl build/extracted/ronquad_ref.spice vbn
+	tclsh meas/net_caps.tcl build/extracted/ronquad_bias.spice vbn vbp vcm_rf vcm_lo vbn_cm
+	tclsh meas/net_caps.tcl build/extracted/ronquad_cmfb.spice vsink vcm
+	tclsh meas/net_caps.tcl build/extracted/ronquad_rfin.spice g_p g_n vcm_rf
+	tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
 
+# the configurations run side by side, the mixer's own first, within 8 cores
+JOBS_ronquad := 3
+JOBS_ronquad_bias := 2
 check: test layout
 	@echo "signoff/pending:"; cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check; \
+	started=""; \
+	for config in signoff/ronquad.toml $(filter-out signoff/ronquad.toml,$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		case $$name in ronquad) jobs=$(JOBS_ronquad);; ronquad_bias) jobs=$(JOBS_ronquad_bias);; *) jobs=1;; esac; \
+		signoff run -j $$jobs $$config > build/check/$$name.log 2>&1 & \
+		started="$$started $$!:$$name"; \
+	done; \
+	failed=""; \
+	for entry in $$started; do \
+		wait $${entry%%:*} || failed="$$failed $${entry#*:}"; \
+	done; \
+	for entry in $$started; do \
+		echo; echo "signoff run signoff/$${entry#*:}.toml"; cat build/check/$${entry#*:}.log; \
+	done; \
+	echo; for entry in $$started; do \
+		echo "$${entry#*:}: $$(tail -n 1 build/check/$${entry#*:}.log)"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 sweeps:
 	mkdir -p build/sweeps
@@ -45,26 +68,26 @@ sweeps:
 	cd build/sweeps && ngspice -b ../../benches/sweep_pfet.sp > sweep_pfet.log && ngspice -b ../../benches/sweep_nfet.sp > sweep_nfet.log
 	@grep -h . build/sweeps/sweep_pfet.log build/sweeps/sweep_nfet.log | tail -n 80
 
-quad_density:
+quad_density: $(LAYOUTS)
 	tclsh benches/quad_density.tcl
 
-# outside CI, about 10 minutes on three cores
-crossings:
+# outside CI, about 20 minutes on three cores
+crossings: $(LAYOUTS)
 	tclsh crossings/run.tcl
 
 # outside CI, three simulations at a time: about 9, 11 and 6 minutes
 records: records_transistors records_model records_wakeup
 
-records_transistors:
+records_transistors: $(LAYOUTS)
 	tclsh records/run.tcl -out $(RECORDS_OUT) transistors
 
-records_model:
+records_model: $(LAYOUTS)
 	tclsh records/run.tcl -out $(RECORDS_OUT) model
 
-records_wakeup:
+records_wakeup: $(LAYOUTS)
 	tclsh records/run.tcl -out $(RECORDS_OUT) wakeup
 
-datasheet: layout
+datasheet: $(LAYOUTS)
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
 	tclsh doc/plots.tcl
 

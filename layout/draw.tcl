@@ -18,14 +18,6 @@ proc place {generator name params x y} {
     select clear
 }
 
-# the bounding box of a placed device, in um
-proc extent {name} {
-    select cell $name
-    set box [box values]
-    select clear
-    lmap value $box {expr {$value * [cif scale out] / 1000.0}}
-}
-
 # tap ring of diffusion, local interconnect and metal1 around a box
 # kind p is a substrate tap, kind n an n-well tap (the well is drawn apart)
 proc tap_ring {kind x0 y0 x1 y1 {width 0.34}} {
