@@ -302,8 +302,8 @@ foreach {layer x0 y0 x1 y1} [concat {*}$cuts] {
 }
 foreach {row key name} $pins {
     set y [expr {[string match gate* $key] ? $track($row,gate) : $track($row,$key)}]
-    port $name m2 [expr {$right - 0.5}] [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+    pin $name m2 [expr {$right - 0.5}] [expr {$y - 0.16}] $right [expr {$y + 0.16}]
 }
-port vss m1 20.0 0 21.0 0.34
+pin vss m1 20.0 0 21.0 0.34
 
 finish ronquad_bias

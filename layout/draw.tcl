@@ -44,7 +44,7 @@ proc tap_ring {kind x0 y0 x1 y1 {width 0.34}} {
     }
 }
 
-proc port {name layer x0 y0 x1 y1} {
+proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
 }

@@ -73,11 +73,11 @@ mirror via2 [expr {$gate_x - 0.14}] $cut_y0 [expr {$gate_x + 0.14}] $cut_y1
 mirror via3 [expr {$gate_x - 0.16}] $cut_y0 [expr {$gate_x + 0.16}] $cut_y1
 rect via1 [expr {$centre - 0.3}] [expr {$top_y0 + 0.2}] [expr {$centre + 0.3}] $cut_y1
 
-port lo_p m3 12.5 0 14.5 0.5
-port lo_n m3 [expr {$width - 14.5}] 0 [expr {$width - 12.5}] 0.5
-port lg_p m4 $outer_x0 [expr {$height - 0.5}] $outer_x1 $height
-port lg_n m4 [expr {$width - $outer_x1}] [expr {$height - 0.5}] [expr {$width - $outer_x0}] $height
-port vcm_lo m2 [expr {$centre - 0.4}] [expr {$height - 0.5}] [expr {$centre + 0.4}] $height
-port vss m1 0 12.0 0.34 14.0
+pin lo_p m3 12.5 0 14.5 0.5
+pin lo_n m3 [expr {$width - 14.5}] 0 [expr {$width - 12.5}] 0.5
+pin lg_p m4 $outer_x0 [expr {$height - 0.5}] $outer_x1 $height
+pin lg_n m4 [expr {$width - $outer_x1}] [expr {$height - 0.5}] [expr {$width - $outer_x0}] $height
+pin vcm_lo m2 [expr {$centre - 0.4}] [expr {$height - 0.5}] [expr {$centre + 0.4}] $height
+pin vss m1 0 12.0 0.34 14.0
 
 finish ronquad_loin

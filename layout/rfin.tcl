@@ -68,11 +68,11 @@ mirror via2 27.875 [expr {$gate_y0 + 0.1}] 28.155 [expr {$gate_y1 - 0.1}]
 mirror via3 27.855 [expr {$gate_y0 + 0.1}] 28.175 [expr {$gate_y1 - 0.1}]
 rect via1 [expr {$centre - 0.3}] [expr {$bias_y0 + 0.2}] [expr {$centre + 0.3}] [expr {$bias_y1 - 0.1}]
 
-port rf_p m3 12.5 0 14.5 0.5
-port rf_n m3 [expr {$width - 14.5}] 0 [expr {$width - 12.5}] 0.5
-port g_p m4 25.86 [expr {$height - 0.5}] 26.66 $height
-port g_n m4 [expr {$width - 26.66}] [expr {$height - 0.5}] [expr {$width - 25.86}] $height
-port vcm_rf m2 [expr {$centre - 0.4}] [expr {$height - 0.5}] [expr {$centre + 0.4}] $height
-port vss m1 0 20.0 0.34 22.0
+pin rf_p m3 12.5 0 14.5 0.5
+pin rf_n m3 [expr {$width - 14.5}] 0 [expr {$width - 12.5}] 0.5
+pin g_p m4 25.86 [expr {$height - 0.5}] 26.66 $height
+pin g_n m4 [expr {$width - 26.66}] [expr {$height - 0.5}] [expr {$width - 25.86}] $height
+pin vcm_rf m2 [expr {$centre - 0.4}] [expr {$height - 0.5}] [expr {$centre + 0.4}] $height
+pin vss m1 0 20.0 0.34 22.0
 
 finish ronquad_rfin
