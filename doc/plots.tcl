@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # writes doc/plots/gain_frequency.png, gain_lo_amplitude.png, iip3.png,
-# wakeup_ss_cold.png and core_layout.png with
-# gnuplot, from the records in records/ and build/layout/ronquad_core.gds
+# wakeup_ss_cold.png and BLOCK_layout.png for each drawn block with
+# gnuplot, from the records in records/ and build/layout/ronquad_BLOCK.gds
 # (make layout); the gnuplot scripts are left in build/plots/
 package require Tcl 8.6
 
@@ -12,7 +12,6 @@ source records/jobs.tcl
 
 set plots doc/plots
 set work build/plots
-set gds build/layout/ronquad_core.gds
 set lyp [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech klayout tech sky130A.lyp]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
@@ -193,16 +192,17 @@ plot $data using 1:2 with lines lw 2 lc rgb "#1f5fa8" title "IF amplitude", \
 }] \n]
 }
 
-# the drawn core, rendered by klayout and framed in um
+# a drawn block, rendered by klayout and framed in um
 
-proc core_layout {} {
-    global common gds lyp python work
+proc block_layout {block} {
+    global common lyp python work
+    set gds build/layout/ronquad_$block.gds
     foreach path [list $gds $lyp] {
         if {![file readable $path]} {
             error "cannot read $path"
         }
     }
-    set box [exec $python doc/layout_image.py $gds $lyp $work/core_raw.png 520 2>@1]
+    set box [exec $python doc/layout_image.py $gds $lyp $work/${block}_raw.png 520 2>@1]
     if {[llength $box] != 6} {
         error "doc/layout_image.py printed \"$box\" for the box"
     }
@@ -210,8 +210,8 @@ proc core_layout {} {
     set step [expr {($x1 - $x0) / $width}]
     set size [format "%.1f by %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
     lassign [jobs::commit] commit
-    gnuplot core_layout [join [list $common \
-        "set label 1 \"doc/plots.tcl from $gds (ronquad_core as drawn, $size, commit $commit)\" at screen 0.01, screen 0.025 font \",8\" textcolor rgb \"#555555\"" \
+    gnuplot ${block}_layout [join [list $common \
+        "set label 1 \"doc/plots.tcl from $gds (ronquad_$block as drawn, $size, commit $commit)\" at screen 0.01, screen 0.025 font \",8\" textcolor rgb \"#555555\"" \
         "set xrange \[$x0:$x1\]" "set yrange \[$y0:$y1\]" {
 set size ratio -1
 set grid front
@@ -219,12 +219,18 @@ set xlabel "x (um)"
 set ylabel "y (um)"
 set tics out
 unset key} \
-        "plot \"$work/core_raw.png\" binary filetype=png dx=$step dy=$step origin=($x0, $y0) with rgbimage notitle"] \n]
+        "plot \"$work/${block}_raw.png\" binary filetype=png dx=$step dy=$step origin=($x0, $y0) with rgbimage notitle"] \n]
 }
 
 set failed 0
-foreach name {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold core_layout} {
-    if {[catch {$name} message]} {
+foreach name {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold
+        core_layout ref_layout bias_layout cmfb_layout rfin_layout loin_layout} {
+    if {[regexp {^(.*)_layout$} $name -> block]} {
+        set command [list block_layout $block]
+    } else {
+        set command $name
+    }
+    if {[catch $command message]} {
         puts stderr "$plots/$name.png not written: $message"
         incr failed
         continue
