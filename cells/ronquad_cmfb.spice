@@ -33,7 +33,12 @@ xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd
 
 * compensation
 * 3.2 pF, far above the 0.11 pF of sink gates, sets the loop near 20 MHz
-xcc vsink vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* four units, since a mim unit is at most 30 um a side
+* 2 fF/um2 over (w + 0.15 um) squared gives 3.226 pF, against 3.224 pF for one 40 um square
+xcc_a vsink vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+xcc_b vsink vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+xcc_c vsink vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+xcc_d vsink vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
 
 * sink clamp
 * minimum size, it only holds a node that is already discharging
