@@ -302,12 +302,12 @@ foreach {layer x0 y0 x1 y1} $cuts {
 }
 
 # ports
-port vss metal2 [expr {$width - 0.5}] 0 $width 0.6
-port vbn_cm metal2 [expr {$width - 0.5}] 5.58 $width 5.9
-port vcm metal2 [expr {$width - 0.5}] 6.24 $width 6.56
-port vdd metal2 [expr {$width - 0.5}] 17.34 $width 17.66
-port pd_i metal2 [expr {$width - 0.5}] 18.0 $width 18.32
-port en_i metal2 [expr {$width - 0.5}] 18.6 $width 18.92
-port vsink metal3 63.82 [expr {$height - 0.5}] 64.18 $height
+pin vss metal2 [expr {$width - 0.5}] 0 $width 0.6
+pin vbn_cm metal2 [expr {$width - 0.5}] 5.58 $width 5.9
+pin vcm metal2 [expr {$width - 0.5}] 6.24 $width 6.56
+pin vdd metal2 [expr {$width - 0.5}] 17.34 $width 17.66
+pin pd_i metal2 [expr {$width - 0.5}] 18.0 $width 18.32
+pin en_i metal2 [expr {$width - 0.5}] 18.6 $width 18.92
+pin vsink metal3 63.82 [expr {$height - 0.5}] 64.18 $height
 
 finish ronquad_cmfb
