@@ -30,12 +30,18 @@ build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
 # wiring capacitance of the core's critical nets, from its extraction
 parasitics: $(LAYOUTS)
 	signoff extract signoff/ronquad_core.toml ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_core
-	tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n vbp vsink
-	tclsh meas/net_caps.tcl build/extracted/ronquad_ref.spice vbn
-	tclsh meas/net_caps.tcl build/extracted/ronquad_bias.spice vbn vbp vcm_rf vcm_lo vbn_cm
-	tclsh meas/net_caps.tcl build/extracted/ronquad_cmfb.spice vsink vcm
-	tclsh meas/net_caps.tcl build/extracted/ronquad_rfin.spice g_p g_n vcm_rf
-	tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
+	@echo "ronquad_core:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n vbp vsink
+	@echo "ronquad_ref:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad_ref.spice vbn
+	@echo "ronquad_bias:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad_bias.spice vbn vbp vcm_rf vcm_lo vbn_cm
+	@echo "ronquad_cmfb:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad_cmfb.spice vsink vcm
+	@echo "ronquad_rfin:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad_rfin.spice g_p g_n vcm_rf
+	@echo "ronquad_loin:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
 
 # the configurations run side by side, the mixer's own first, within 8 cores
 JOBS_ronquad := 3

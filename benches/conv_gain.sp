@@ -1,4 +1,6 @@
 ronquad conversion gain and supply power
+* klu runs the extracted blocks 1.5 times faster. .noise keeps the default solver, which klu breaks
+.option klu
 .param flo=2.4e9
 .param fif=10e6
 .param lo_v=0.6
@@ -33,7 +35,7 @@ save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd)
 let settle = 200n
 let window = 5 / fif_hz
 let stop = settle + window
-tran 5p $&stop 0 5p
+tran 10p $&stop 0 10p
 
 meas tran idd avg i(vdd) from=$&settle to=$&stop
 meas tran if_cm avg v(if_p) from=$&settle to=$&stop

@@ -1,4 +1,6 @@
 ronquad power-down supply current
+* klu runs the extracted blocks 1.5 times faster. .noise keeps the default solver, which klu breaks
+.option klu
 .include cells/ronquad_core.spice
 .include cells/ronquad.spice
 .include benches/next_stage.spice

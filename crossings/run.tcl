@@ -234,6 +234,9 @@ set source_lines {}
 foreach kind [dict keys $sources] {
     set count [llength [dict get $sources $kind]]
     switch -- $kind {
+        "extracted blocks" {
+            lappend source_lines "$count runs simulated the extracted netlist of every block."
+        }
         "extracted core" {
             lappend source_lines "$count runs simulated the core's extracted netlist, with the reference, bias, coupling networks and CMFB as schematics."
         }

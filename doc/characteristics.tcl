@@ -73,8 +73,8 @@ proc figure {value} {
 proc source_of {row} {
     switch -glob -- [dict get $row figure] {
         model.iip3* { return "model" }
-        model.* { return "model against extracted core" }
-        default { return "extracted core" }
+        model.* { return "model against extracted blocks" }
+        default { return "extracted blocks" }
     }
 }
 
@@ -104,6 +104,11 @@ proc limit_of {row} {
 set configurations {
     ronquad signoff/ronquad.toml
     ronquad_core signoff/ronquad_core.toml
+    ronquad_ref signoff/ronquad_ref.toml
+    ronquad_bias signoff/ronquad_bias.toml
+    ronquad_cmfb signoff/ronquad_cmfb.toml
+    ronquad_rfin signoff/ronquad_rfin.toml
+    ronquad_loin signoff/ronquad_loin.toml
 }
 cd $root
 

@@ -294,3 +294,75 @@ planted fault is a tail copy drawn at the full tail size in the bias
 block, which leaves each tail at 50 uA. The model then gives -3.94 dBm of
 IIP3 at tt and -6.52 dBm at ss_cold (sim, model), so iip3 fails at
 ss_cold.
+
+Bias sinks at the edge of saturation at 85 C
+--------------------------------------------
+
+The crossings run on the drawn core gave 17 mV of Vds - Vdsat for
+xbias.xm_sink_rf at ss, 85 C, 1.62 V and 25 mV for xcmfb.xt2 at ff, 85 C,
+1.62 V (crossings/report.md before this change). Every device on vbn runs
+at the reference's own density, so its Vdsat cannot be lowered by sizing
+alone, and vcm_rf, the sink's drain, falls to 0.15 V there. xm_sink_rf now
+hangs from vbn_cm, whose diode and the CMFB tails moved to l = 0.5, a
+third of vbn's density per square. A first try at l = 1 gave the margins
+but cut the tails' own to 33 mV at ss, -40 C with low resistors, because
+the longer mirror chain copies about 8% less current at cold. xr_headroom
+was then raised by 5%. The smallest margin is now 56 mV (the tails at ss,
+-40 C, 1.62 V, low resistors) and xm_sink_rf keeps 60 mV (saturation deck
+at all eight conditions, schematic).
+
+Reference restart disturbed by the bias waking up
+-------------------------------------------------
+
+ref_startup read 245 ns at ss_cold (sim, startup, schematic) although the
+reference current reached 2% of final in 90 ns. A transient of the release
+showed why. vcm_rf was clamped to vdd in power-down and slewed down 1.35 V
+into the 4 pF of the RF coupling network at 50 uA for 300 ns. Meanwhile
+the level devices were off, so vbp fell to vss, the tails ran fully on,
+and xm_sink_bp sat in deep triode. When vbp came back, the charge of its
+gate moved vbn by 2 mV and the reference current by 2.7%. vcm_rf is now
+clamped to vss in power-down, and a switch (xm_sw_copy) opens the pair
+replica there, so vcm_rf rises 0.25 V after release instead of falling
+1.35 V. The restart at ss_cold came to 49 ns (sim, startup, schematic,
+read from the vbn device) and is 74 ns on the extracted reference (sim,
+startup at ss_cold, read from xr_deg), against 218 ns before. The wake-up
+at ss_cold stayed at 220 ns (sim, wakeup, schematic).
+
+Start-up figures read from nets
+-------------------------------
+
+benches/startup.sp read the reference and start-up branch currents from
+device probes, which extraction renames. The reference current is now the
+drop across xr_deg divided by the resistance of a bench copy of xr_deg at
+the same corner, and the start-up branch has a supply pin of its own
+(vdd_start) with a meter source in the bench. The branch figure now counts
+what the branch draws from its supply, so the kick device's current into
+vbn is no longer part of it. The two readings of the reference settle
+differently. At ss_cold on the schematic the drop across xr_deg settles
+in 150 ns after a pd release against 49 ns for the vbn device, because the
+drop approaches its final value by a slow creep of about 1% that the vbn
+device does not show. The cause of the creep was not traced.
+
+Gate straps on the wrong row of the reference layout
+----------------------------------------------------
+
+The first build of layout/ref.tcl had 48 metal1 minimum-area errors on
+gate contacts. The gate height w / 2 was computed in integer arithmetic
+for the devices of integral width, so their straps sat at the middle of
+the device and left the contacts bare. The script divides by 2.0.
+
+Resistor lengths on the generator's grid
+----------------------------------------
+
+The res_high_po generators round l to 10 nm, so xr_headroom at 36.07 um
+drawn as two equal segments would have extracted as two 18.04 um strips.
+It is drawn as 18.04 plus 18.03 um, which LVS matches to the schematic.
+
+MIM units add compensation on vsink
+-----------------------------------
+
+The extraction of each cap_mim_m3_1 unit adds about 36 fF of metal4 to
+metal3 coupling beside the device, so vsink carries 170 fF of wiring in
+the drawn CMFB amplifier (make parasitics), about 5% more compensation
+than the 3.2 pF of the schematic. The loop's phase margin at ss_cold
+moved from 78.3 to 78.9 deg (sim, cmfb_loop, extracted).

@@ -188,3 +188,116 @@ came out of that reading, each with the runs that showed it.
      - None. The sinks' degeneration is bounded by the fold-node headroom
        at ss_cold, and the row stays a listed stretch row.
      - nf_dsb, printed at every corner and listed in signoff/pending
+
+Review of the drawn core, the model and the plan for the drawn blocks
+----------------------------------------------------------------------
+
+The drawn core, the model and the datasheet were read and run again, and
+the plan for drawing the other five blocks was read against the built
+project and the sign-off command's manual. Rows 18 to 22 come from the
+first reading and rows 23 to 27 from the second. Rows 18 and 21 are not
+covered yet, because they belong to the macro's work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The noise bench takes .noise at 10 MHz with the quad frozen, where
+       the folding sinks' 1/f noise dominates. In the switching mixer the
+       quad moves fold-node noise at 10 MHz to f_LO plus and minus 10 MHz.
+       Evaluated at 2.41 GHz, the same estimate reads about 10.7 dB
+       against 14.7 dB printed.
+     - medium
+     - Not built yet. The noise bench is to refer the circuit noise to the
+       input at f_RF, print the 10 MHz figure beside it as an upper bound,
+       and a transient with a test current at a fold node is to show the
+       reason.
+     - not yet covered, the next work on the macro; nf_dsb stays listed in
+       signoff/pending
+   * - 19
+     - xbias.xm_sink_rf kept 17 mV of Vds - Vdsat at ss, 85 C, 1.62 V, and
+       xcmfb.xt2 25 mV at ff, 85 C, 1.62 V.
+     - medium
+     - xm_sink_rf hangs from vbn_cm at a third of vbn's density, the CMFB
+       tails and their diode moved to l = 0.5, and xr_headroom rose by 5%.
+       Every current source keeps 56 mV or more at the three corners and
+       five crossings.
+     - make crossings, saturation table of crossings/report.md
+   * - 20
+     - ronquad_core.toml stayed SIGNOFF OPEN, because its row's bench held
+       five undrawn blocks, and its pending row blamed the sign-off command.
+     - medium
+     - Every block is drawn, each has its own configuration of kind analog
+       with one row, and every configuration lists every leaf with its
+       layout. The pending row is gone.
+     - SIGNOFF PASS of every configuration in .ci/run
+   * - 21
+     - The model's IIP3 has never been compared with a two-tone transistor
+       run, which differs from it by up to 1.5 dB.
+     - low
+     - Not built yet. A two-tone transistor record at the three corners is
+       to go into make records and the datasheet.
+     - not yet covered, the next work on the macro
+   * - 22
+     - ref_startup at ss_cold had grown from 73 ns to 218 ns and set most of
+       the 249 ns wake-up there.
+     - low
+     - The bias woke with vcm_rf clamped to vdd, so vbp collapsed and the
+       charge of a triode mirror device disturbed vbn. vcm_rf is now
+       clamped to vss in power-down behind a switch in the pair replica.
+       The restart from a pd release is 74 ns at ss_cold on the extracted
+       reference.
+     - ref_startup and wakeup at every corner, and the restart_ns figure
+       that the startup bench prints
+   * - 23
+     - benches/startup.sp read its currents from device probes, which vanish
+       from an extracted netlist, so ref_startup could not run on the
+       drawn reference.
+     - high
+     - The reference current is read from the drop across xr_deg, scaled
+       by a bench copy of the resistor, and the start-up branch has a
+       supply pin of its own (vdd_start) with a meter source in the bench.
+     - ref_startup and startup_branch on the extracted reference, in
+       ronquad.toml and ronquad_ref.toml
+   * - 24
+     - cut_startup and tail_copy_full_width patched schematics only, so
+       once the blocks were drawn signoff would simulate the unpatched
+       extraction and miss both faults.
+     - high
+     - Each patch changes the block's layout script as well as its
+       schematic, and its fault entry rebuilds the layouts with make
+       layout.
+     - faults check of ronquad.toml in .ci/run
+   * - 25
+     - Five more configurations run one after another would take CI past
+       30 minutes.
+     - medium
+     - make check starts every configuration side by side, ronquad.toml
+       first with three cores, waits for all, prints each verdict and
+       fails if any fails. The transient decks use the KLU solver, which
+       runs the extracted blocks 1.5 times faster.
+     - .ci/run on a fresh clone, with its wall and CPU time in the README
+   * - 26
+     - Magic extracts each res_high_po as its width-specific model, while
+       the schematics named the generic model, some at widths that no
+       generator draws.
+     - medium
+     - Every resistor is at a generator width and the schematics name the
+       width-specific model. At the five generator widths the two models
+       give the same value in this kit, so only the three resistors at
+       1 um needed new lengths. signoff extract matches every block.
+     - LVS of every block, and conv_gain at tt on the schematic against the
+       extraction
+   * - 27
+     - xm_p2 of the reference has its body on source_b and xm_p1 on vdd, so
+       one shared n-well would either fail LVS or short source_b to vdd.
+     - medium
+     - xm_p2 sits in its own n-well on source_b with its own tap ring and
+       edge dummies, beside xm_p1's vdd well.
+     - LVS of ronquad_ref, and ref_startup

@@ -1,4 +1,6 @@
 ronquad quad commutation and switched IF impedance under the bench LO
+* klu runs the extracted blocks 1.5 times faster. .noise keeps the default solver, which klu breaks
+.option klu
 .param flo=2.4e9
 .param fif=10e6
 .param lo_v=0.6
@@ -54,7 +56,7 @@ echo "frozen_s = $&frozen"
 * if current with the quad switching
 * 20 ns is ample, because the first if cycle already reads within 0.01% of
 * the third at every corner, with no coupling network in the deck
-tran 5p $&stop_s 0 5p
+tran 10p $&stop_s 0 10p
 let x = v(g_p) - v(g_n)
 let i_if = (i(vprobe_p) - i(vprobe_n)) / 2
 wrdata commutation.txt x i_if
@@ -64,7 +66,7 @@ alter cprobe_p c = 1e-18
 alter cprobe_n c = 1e-18
 alter @vdrive[sin] = [ 0 0 $&frf_hz ]
 alter @itest[sin] = [ 0 $&test_amp $&fif_hz ]
-tran 5p $&stop_s 0 5p
+tran 10p $&stop_s 0 10p
 let v_if = v(if_p) - v(if_n)
 wrdata impedance.txt v_if
 echo "test_current_a = $&test_amp"

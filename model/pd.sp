@@ -1,4 +1,6 @@
 ronquad power-down supply current of the frozen-quad path
+* klu runs the extracted blocks 1.5 times faster. .noise keeps the default solver, which klu breaks
+.option klu
 .param lo_v=0.6
 .include benches/next_stage.spice
 

@@ -1,4 +1,6 @@
 ronquad wake-up of the frozen-quad path from a pd release
+* klu runs the extracted blocks 1.5 times faster. .noise keeps the default solver, which klu breaks
+.option klu
 .param lo_v=0.6
 .param drive=20m
 .param release=100n

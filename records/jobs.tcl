@@ -115,8 +115,12 @@ proc jobs::figures {text bench condition} {
 }
 
 # what a run simulated, from the line in which signoff sim names the blocks that
-# it simulated as schematics, "Not a sign-off. Schematic of A, B and 3 more;"
+# it simulated as schematics, "Not a sign-off. Schematic of A, B and 3 more;",
+# or says that every block was simulated as configured, here all extracted
 proc jobs::netlist {text} {
+    if {[regexp {Not a sign-off\. Configured netlists;} $text]} {
+        return "extracted blocks"
+    }
     if {![regexp {Not a sign-off\. Schematic of ([^;]*);} $text -> blocks]} {
         return unknown
     }

@@ -106,6 +106,9 @@ proc netlists {jobs} {
 
 proc netlist_words {kind} {
     switch -- $kind {
+        "extracted blocks" {
+            return "every block extracted"
+        }
         "extracted core" {
             return "extracted core, with the reference, bias, coupling networks and CMFB as schematics"
         }

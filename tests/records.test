@@ -116,6 +116,10 @@ test netlist-2 {a core block or a shortened list among the schematics} -body {
         [jobs::netlist "Not a sign-off. Schematic of ronquad_ref, ronquad_bias and 3 more; runs"]
 } -result {{schematic core} {schematic core}}
 
+test netlist-4 {every block as configured, all of them drawn} -body {
+    jobs::netlist "row pd_current, met: 0.2 uA (at most 1) at ff_hot\nNot a sign-off. Configured netlists; runs in build/x/spec"
+} -result {extracted blocks}
+
 test netlist-3 {no such line} -body {
     jobs::netlist "error: the bench failed"
 } -result unknown
