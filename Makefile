@@ -43,9 +43,9 @@ parasitics: $(LAYOUTS)
 	@echo "ronquad_loin:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
 
-# the configurations run side by side, the mixer's own first, within 8 cores
-JOBS_ronquad := 3
-JOBS_ronquad_bias := 2
+# the configurations run side by side, the mixer's own first on four cores, each block's on one
+JOBS_ronquad := 4
+JOBS_ronquad_bias := 1
 check: test layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build/check; \

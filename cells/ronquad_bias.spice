@@ -14,7 +14,7 @@ xm_level_b vbp vcm_rf level vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 
 xm_sw_bp vbp en_i sink_bp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, its drop is harmless
 
 * input pair replica
-xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po_1p41 l=36.07 $ 0.38 v tail headroom at tt, 0.25 v at ss_cold
+xr_headroom vdd pair_s vss sky130_fd_pr__res_high_po_1p41 l=35.14 $ 0.42 v tail headroom at tt, 0.26 v at ss_cold
 xm_pair_copy_a copy_d vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair fingers at 50 uA, 8.3 uA/um
 xm_pair_copy_b copy_d vcm_rf pair_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
 xm_sw_copy copy_d en_i vcm_rf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lets vcm_rf sit at vss in power-down

@@ -138,7 +138,8 @@ proc number {value} {
 }
 
 # signoff sim's own verdict on a row, from its line
-# "row NAME, met on the schematic: VALUE UNIT (LIMIT) at CONDITION ..."
+# "row NAME, met: VALUE UNIT (LIMIT) at CONDITION ...", where a row with an
+# undrawn block in its bench says "met on the schematic"
 proc verdict {condition name} {
     global jobs
     foreach job $jobs {
@@ -149,7 +150,7 @@ proc verdict {condition name} {
             if {![string match "row $name, *" $line]} {
                 continue
             }
-            if {[regexp "^row $name, (met|missed) on the \[^:\]+: (\\S+) (\\S+) \\((\[^)\]*)\\)" $line -> result value unit limit]} {
+            if {[regexp "^row $name, (met|missed)(?: on the \[^:\]+)?: (\\S+) (\\S+) \\((\[^)\]*)\\)" $line -> result value unit limit]} {
                 return [list $result $value $unit $limit]
             }
             return [list failed $line]

@@ -366,3 +366,19 @@ metal3 coupling beside the device, so vsink carries 170 fF of wiring in
 the drawn CMFB amplifier (make parasitics), about 5% more compensation
 than the 3.2 pF of the schematic. The loop's phase margin at ss_cold
 moved from 78.3 to 78.9 deg (sim, cmfb_loop, extracted).
+
+Extracted blocks slowed every transient
+---------------------------------------
+
+With every block extracted, one conv_gain run at tt took 420 s against
+90 s on the schematic (sim, conv_gain), and the wake-up run at ss_cold
+716 s. Magic extracts every finger as a device of its own, so the bias,
+CMFB and reference went from 76 instances to 174, and every wire adds a
+capacitor. The estimated CI load was over 200 CPU-minutes. The transient
+decks now use the KLU solver, 1.5 times faster on the same deck, and the
+RF decks cap the step at 10 ps instead of 5 ps, which leaves four points
+on each 40 ps LO edge and cuts the time points by 44%. On the schematic
+at tt the gain moved from 12.811 dB to 12.818 dB with the 10 ps cap
+(ngspice on the conv_gain deck, both read by meas/fft.tcl). A 100 ns
+settling time gave the same gain as 200 ns to 0.0001 dB, but the deck
+keeps 200 ns.

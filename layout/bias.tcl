@@ -250,9 +250,9 @@ strap p2 en_i {xm_clamp_bp xm_clamp_gp}
 # resistors, two series strips each
 set res sky130::sky130_fd_pr__res_high_po_1p41
 place $res xr_fold [dict merge [${res}_defaults] {l 21.38 nx 2 guard 0}] 0.9 2.1
-# The generator rounds l to 10 nm, so xr_headroom is split 18.04 plus 18.03 to keep its 36.07 um.
-place $res xr_headroom_a [dict merge [${res}_defaults] {l 18.04 guard 0}] 4.9 9.84
-place $res xr_headroom_b [dict merge [${res}_defaults] {l 18.03 guard 0}] 6.79 9.85
+# The generator rounds l to 10 nm, so the two halves of xr_headroom keep a length on that grid.
+place $res xr_headroom_a [dict merge [${res}_defaults] {l 17.57 guard 0}] 4.9 10.31
+place $res xr_headroom_b [dict merge [${res}_defaults] {l 17.57 guard 0}] 6.79 10.31
 rect m1 0.95 25.8 4.15 27.7
 rect m1 4.95 10.0 8.15 11.9
 foreach {x y row net} {1.605 4.0 n1 vss 3.495 3.4 n1 fold_copy 5.605 31.8 p2 vdd 7.495 31.2 p2 pair_s} {
