@@ -118,7 +118,7 @@ foreach {name config} $configurations {
     foreach row [read_rows $config] {
         set key [dict get $row name]
         if {![dict exists $values $key]} {
-            lappend table [list $row {} {} {} {}]
+            lappend table [list $row {} {} {} {} $name]
             continue
         }
         set numbers {}
@@ -133,7 +133,7 @@ foreach {name config} $configurations {
             }
         }
         set numbers [lsort -real $numbers]
-        lappend table [list $row [lindex $numbers 0] $typical [lindex $numbers end] [lsort -unique $wheres]]
+        lappend table [list $row [lindex $numbers 0] $typical [lindex $numbers end] [lsort -unique $wheres] $name]
     }
 }
 
@@ -168,9 +168,9 @@ puts $channel [join $lines \n]
 close $channel
 
 # markdown for the README
-puts "| Row | Limit | Min | Typ | Max | Unit | Source | Status |"
-puts "|---|---|---|---|---|---|---|---|"
+puts "| Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |"
+puts "|---|---|---|---|---|---|---|---|---|"
 foreach entry $table {
-    lassign $entry row least typical most wheres
-    puts "| [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row] | [status_of $row $least $most] |"
+    lassign $entry row least typical most wheres name
+    puts "| $name | [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row] | [status_of $row $least $most] |"
 }

@@ -117,35 +117,37 @@ Electrical characteristics
 Each figure is the least, the typical (tt) and the largest value over the
 corners at which its row is judged. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
-1.98 V, 85 C, low resistors and capacitors). "Extracted core" means that
-ronquad_core was simulated from its extracted netlist (capacitance only)
-and the other blocks from their schematics with junction areas and
-estimated wire loads. "Model" means the real-number model fitted at that
-corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+1.98 V, 85 C, low resistors and capacitors). "Extracted blocks" means
+that every block was simulated from its extracted netlist (capacitance
+only). "Model" means the real-number model fitted at that corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
 The noise figure is an estimate from .noise with the quad frozen, because
 ngspice has no periodic noise analysis.
 
 The figures come from the signoff runs of .ci/run on a fresh clone of
-commit e1db29e on 2026-12-23, and the table is generated from them by
-doc/characteristics.tcl. The project's README holds the same table.
+commit ad6cfac on 2026-12-23, and the table is generated from them by
+doc/characteristics.tcl. The project's README holds the same table with
+the configuration of each row. The rows of the block configurations
+repeat the mixer's own, on the same benches.
 
 .. include:: characteristics.rst
 
 The noise figure, a stretch row, is not met. The folding sinks contribute
 more noise than the input pair, and their degeneration is bounded by the
-fold-node headroom at ss_cold. The drawn core's own conversion-gain row is
-met at every corner, but the sign-off holds it open because the blocks
-around the core are not drawn (see the README, section Open items).
+fold-node headroom at ss_cold. The estimate is taken at 10 MHz, where the
+sinks' 1/f noise dominates, and is an upper bound for the switching mixer.
 
-Supply current while converting is 2.77 mA at tt, 1.74 mA at ss_cold and
-4.32 mA at ff_hot, at the operating point of the model bench's frozen-quad
+Supply current while converting is 2.84 mA at tt, 1.83 mA at ss_cold and
+4.38 mA at ff_hot, at the operating point of the model bench's frozen-quad
 deck in the same run.
 
 Typical performance
 -------------------
 
 The curves below were made by ``make records`` at tt with the core
-extracted, and drawn by ``make datasheet``. Each plot names the record and
+extracted and the other blocks as schematics, before those blocks were
+drawn and before the saturation repair, and were not run again. The
+conversion gain at tt moved from 12.16 dB to 12.21 dB between the two.
+They are drawn by ``make datasheet``, and each plot names the record and
 commit that made it.
 
 .. figure:: plots/gain_frequency.png
@@ -193,7 +195,8 @@ Power-down and wake-up
 ----------------------
 
 With pd high, the reference is cut, every mirror gate is clamped to its
-rail and every branch has at least two off devices in series, so the IP
+rail, vcm_rf is held at vss behind an open switch in its replica, and
+every branch has at least two off devices in series, so the IP
 draws only leakage. After pd is released, the reference restarts through
 its start-up branch, the mirrors and coupling networks settle, and the
 common-mode feedback loop brings the IF common mode back. The wake-up time
@@ -203,11 +206,12 @@ over one IF cycle, stays within 1 dB of its settled value.
 .. figure:: plots/wakeup_ss_cold.png
 
    IF amplitude over one IF cycle after the release of pd at ss_cold,
-   transistors (records/wakeup_ss_cold.csv). The IF is within 1 dB of final
-   248.9 ns after release.
+   transistors (records/wakeup_ss_cold.csv, before the other blocks were
+   drawn). The IF is within 1 dB of final 248.9 ns after release.
 
-The wake-up time is 249 ns at ss_cold, 115 ns at tt and 101 ns at ff_hot,
-and the power-down current is 0.201 uA at ff_hot (.ci/run above). pd must
+The wake-up time is 255 ns at ss_cold, 143 ns at tt and 107 ns at ff_hot,
+and the power-down current is 0.202 uA at ff_hot (.ci/run above, every
+block extracted). pd must
 stay low for conversion. Its threshold is that of a CMOS inverter on vdd.
 
 Real-number model
@@ -228,8 +232,7 @@ idd_pd in power-down. The single-tone conversion gain of the model is
 sqrt(4/3 a1/|a3|) in amplitude.
 
 The parameters are fitted at each corner by the model bench
-(model/fit.tcl) from block runs of the extracted core with the reference,
-bias and CMFB. The RF current into the shorted IF nodes at 2.41 GHz with
+(model/fit.tcl) from block runs of the extracted blocks. The RF current into the shorted IF nodes at 2.41 GHz with
 the quad frozen, the commutation factor and the IF impedance at 10 MHz
 with the bench LO running give a1. A degree-7 fit of the frozen-quad DC
 transfer over +-50 mV gives a3/a1, referred to the RF pins through the
@@ -247,26 +250,26 @@ power-down run. The values of the run above are:
      - idd_on (mA)
      - idd_pd (nA)
    * - tt
-     - 6.384
-     - -14.71
-     - 282.8
-     - 96.4
-     - 2.770
-     - 0.86
+     - 6.414
+     - -16.19
+     - 283.8
+     - 101.7
+     - 2.840
+     - 0.94
    * - ss_cold
-     - 6.206
-     - -21.76
-     - 223.5
-     - 195.7
-     - 1.740
-     - 0.09
+     - 6.448
+     - -21.09
+     - 223.7
+     - 211.0
+     - 1.834
+     - 0.16
    * - ff_hot
-     - 5.644
-     - -33.97
-     - 386.3
-     - 64.8
-     - 4.320
-     - 200.7
+     - 5.371
+     - -47.16
+     - 393.8
+     - 68.7
+     - 4.376
+     - 202.2
 
 The model's t_wake comes from a deck without the coupling networks and
 with the quad frozen, so it is shorter than the transistors' wake-up time.
@@ -287,6 +290,71 @@ transistors by the pd_current and wakeup rows.
 
 Layout
 ------
+
+Every block is drawn in Magic from the PDK's device generators by its own
+script, with explicit wiring and no router. Each is clean in the PDK's
+KLayout DRC deck and in Magic's full rules, matches its schematic in LVS,
+has a substrate tap ring and a tap in every n-well, and has its ports
+labelled on metal in its top cell (.ci/run above). The wiring capacitance
+is from ``make parasitics`` and counts every capacitor of the extraction
+on the net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Critical nets, extracted wiring
+   * - ronquad_core
+     - 83.0 by 59.7
+     - 4957
+     - fold_p 34.9 fF, fold_n 34.1 fF, if_p 15.9 fF, if_n 15.3 fF
+   * - ronquad_ref
+     - 47.3 by 34.5
+     - 1629
+     - vbn 51.2 fF
+   * - ronquad_bias
+     - 43.6 by 34.7
+     - 1512
+     - vbp 10.7 fF, vcm_rf 13.4 fF, vcm_lo 20.2 fF, vbn_cm 26.8 fF
+   * - ronquad_cmfb
+     - 79.9 by 46.8
+     - 3735
+     - vsink 170.6 fF, most of it beside the MIM units
+   * - ronquad_rfin
+     - 57.5 by 49.7
+     - 2852
+     - g_p 95.4 fF, g_n 95.4 fF, most of it beside the MIM units
+   * - ronquad_loin
+     - 57.9 by 25.9
+     - 1495
+     - lg_p 48.0 fF, lg_n 48.0 fF, most of it beside the MIM units
+
+.. figure:: plots/ref_layout.png
+
+   ronquad_ref as drawn by layout/ref.tcl. xm_p2 sits in its own n-well on
+   source_b beside xm_p1's vdd well, each with edge dummies, and the vbn
+   pair is one AABBBBAA row with dummies.
+
+.. figure:: plots/bias_layout.png
+
+   ronquad_bias as drawn by layout/bias.tcl, with each mirror interdigitated
+   with its diode and the replicas drawn with the fingers that they copy.
+
+.. figure:: plots/cmfb_layout.png
+
+   ronquad_cmfb as drawn by layout/cmfb.tcl. The pair is common-centroid
+   with dummies, the divider units are interdigitated in one row, and the
+   compensation is four MIM units.
+
+.. figure:: plots/rfin_layout.png
+
+   ronquad_rfin as drawn by layout/rfin.tcl, p and n as mirror images.
+
+.. figure:: plots/loin_layout.png
+
+   ronquad_loin as drawn by layout/loin.tcl, p and n as mirror images.
 
 .. figure:: plots/core_layout.png
 

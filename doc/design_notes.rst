@@ -307,9 +307,13 @@ hangs from vbn_cm, whose diode and the CMFB tails moved to l = 0.5, a
 third of vbn's density per square. A first try at l = 1 gave the margins
 but cut the tails' own to 33 mV at ss, -40 C with low resistors, because
 the longer mirror chain copies about 8% less current at cold. xr_headroom
-was then raised by 5%. The smallest margin is now 56 mV (the tails at ss,
--40 C, 1.62 V, low resistors) and xm_sink_rf keeps 60 mV (saturation deck
-at all eight conditions, schematic).
+was then raised by 5%, which gave 56 mV and 60 mV on the schematic. The
+reference's vbn pair was later drawn in 2 um fingers against 4 um before,
+and its narrower devices raised every vbn copy's current, so xm_sink_rf
+fell to 45 mV at ss, 85 C, 1.62 V (make crossings). xr_headroom came down
+by 2.5% to 35.14 um. The smallest margins are now 53 mV for xm_sink_rf at
+ss, 85 C, 1.62 V and 56 mV for the tails at ss, -40 C, 1.62 V with low
+resistors (make crossings on ad6cfac, every block extracted).
 
 Reference restart disturbed by the bias waking up
 -------------------------------------------------
@@ -323,10 +327,14 @@ and xm_sink_bp sat in deep triode. When vbp came back, the charge of its
 gate moved vbn by 2 mV and the reference current by 2.7%. vcm_rf is now
 clamped to vss in power-down, and a switch (xm_sw_copy) opens the pair
 replica there, so vcm_rf rises 0.25 V after release instead of falling
-1.35 V. The restart at ss_cold came to 49 ns (sim, startup, schematic,
-read from the vbn device) and is 74 ns on the extracted reference (sim,
-startup at ss_cold, read from xr_deg), against 218 ns before. The wake-up
-at ss_cold stayed at 220 ns (sim, wakeup, schematic).
+1.35 V. The restart from a pd release at ss_cold came to 49 ns (sim,
+startup, schematic, read from the vbn device) and is 130 ns with every
+block extracted (restart_ns of the startup bench in .ci/run on ad6cfac,
+read from xr_deg), against 218 ns before. The row's figure at ss_cold is
+now set by the 100 ns supply ramp instead, at 237 ns in the same run, so
+ref_startup itself did not come down, and the wake-up at ss_cold is
+255 ns against 249 ns before. The slow part of both is the creep noted
+below.
 
 Start-up figures read from nets
 -------------------------------
@@ -381,4 +389,5 @@ on each 40 ps LO edge and cuts the time points by 44%. On the schematic
 at tt the gain moved from 12.811 dB to 12.818 dB with the 10 ps cap
 (ngspice on the conv_gain deck, both read by meas/fft.tcl). A 100 ns
 settling time gave the same gain as 200 ns to 0.0001 dB, but the deck
-keeps 200 ns.
+keeps 200 ns. The whole CI run then took 27 min 13 s and 109 CPU-minutes
+(.ci/run on a fresh clone of ad6cfac).

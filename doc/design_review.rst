@@ -225,10 +225,12 @@ covered yet, because they belong to the macro's work.
        xcmfb.xt2 25 mV at ff, 85 C, 1.62 V.
      - medium
      - xm_sink_rf hangs from vbn_cm at a third of vbn's density, the CMFB
-       tails and their diode moved to l = 0.5, and xr_headroom rose by 5%.
-       Every current source keeps 56 mV or more at the three corners and
-       five crossings.
-     - make crossings, saturation table of crossings/report.md
+       tails and their diode moved to l = 0.5, and xr_headroom was
+       resized on the width-specific model. Every current source keeps
+       53 mV or more at the three corners and five crossings.
+     - make crossings on the extracted blocks, saturation table of
+       crossings/report.md (53 mV for xm_sink_rf at ss, 85 C, 1.62 V and
+       56 mV for the tails at ss, -40 C, 1.62 V with low resistors)
    * - 20
      - ronquad_core.toml stayed SIGNOFF OPEN, because its row's bench held
        five undrawn blocks, and its pending row blamed the sign-off command.
@@ -251,8 +253,10 @@ covered yet, because they belong to the macro's work.
      - The bias woke with vcm_rf clamped to vdd, so vbp collapsed and the
        charge of a triode mirror device disturbed vbn. vcm_rf is now
        clamped to vss in power-down behind a switch in the pair replica.
-       The restart from a pd release is 74 ns at ss_cold on the extracted
-       reference.
+       The restart from a pd release at ss_cold is 130 ns with every block
+       extracted (.ci/run). The row's worst case at ss_cold is now the
+       100 ns supply ramp, at 237 ns, so the row itself is not nearer
+       100 ns, and the design notes say what was seen.
      - ref_startup and wakeup at every corner, and the restart_ns figure
        that the startup bench prints
    * - 23
@@ -279,10 +283,11 @@ covered yet, because they belong to the macro's work.
        30 minutes.
      - medium
      - make check starts every configuration side by side, ronquad.toml
-       first with three cores, waits for all, prints each verdict and
+       first with four cores, waits for all, prints each verdict and
        fails if any fails. The transient decks use the KLU solver, which
        runs the extracted blocks 1.5 times faster.
-     - .ci/run on a fresh clone, with its wall and CPU time in the README
+     - .ci/run on a fresh clone of ad6cfac, 27 min 13 s and 109
+       CPU-minutes, given in the README
    * - 26
      - Magic extracts each res_high_po as its width-specific model, while
        the schematics named the generic model, some at widths that no

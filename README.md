@@ -15,10 +15,11 @@ by ratios of res_high_po resistors. It runs from 1.62 V to 1.98 V and from
                                    vsink ◄──────────── ronquad_cmfb ◄──────────────────────────────────┘
 ```
 
-ronquad_core holds ronquad_gm, ronquad_quad and ronquad_load, and is drawn
-in Magic from the kit's device generators (layout/core.tcl). ronquad holds
+ronquad_core holds ronquad_gm, ronquad_quad and ronquad_load. ronquad holds
 the core with the reference, the bias, both coupling networks and the
-common-mode feedback amplifier, which are schematics.
+common-mode feedback amplifier. Each of these six blocks is drawn in Magic
+from the kit's device generators by its own script in layout/, and every
+row below is simulated on their extracted netlists.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -29,63 +30,93 @@ common-mode feedback amplifier, which are schematics.
 | if_p, if_n | output | IF, DC-coupled, common mode held at 0.6 vdd by the CMFB loop |
 | pd | input | power-down, CMOS level, high turns every branch off |
 
+ronquad_ref has one more port, vdd_start, the supply of its start-up
+branch. The top level ties it to vdd, and the start-up bench feeds it
+through a meter source of its own.
+
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit e1db29e on 2026-12-23 (18 min 46 s on
-8 cores). `signoff run signoff/ronquad.toml` ended in SIGNOFF PASS, and
-`signoff run signoff/ronquad_core.toml` in SIGNOFF OPEN, for the reason
-given under Open items. Every transistor bench simulates the core's
-extracted netlist (capacitance only) with the reference, bias, coupling
-networks and CMFB as schematics with junction areas and estimated wire
-loads. signoff calls such a row "met on the schematic", because not every
-block of the bench is drawn. The model rows come from the real-number model
-fitted at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors). Typ is the tt figure. The table is written by
+`.ci/run` on a fresh clone of commit ad6cfac on 2026-12-23. The whole run
+took 27 min 13 s on 8 cores and 109 CPU-minutes (6475 s user, 57 s
+system), so a machine of 2 cores finishes it in about an hour. A run of
+`make crossings` shared the machine for the last 15 minutes. Each of the
+seven configurations ended in SIGNOFF PASS. Every transistor bench
+simulates the extracted netlist (capacitance only) of every block, and
+the model rows come from the real-number model fitted at each corner.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors
+and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and
+capacitors). Typ is the tt figure. The table is written by
 `make characteristics` (doc/characteristics.tcl) from that run, and the
 datasheet's electrical characteristics come from the same run.
 
-| Row | Limit | Min | Typ | Max | Unit | Source | Status |
-|---|---|---|---|---|---|---|---|
-| conv_gain_typ | at least 11 | 12.16 | 12.16 | 12.16 | dB | extracted core | met |
-| conv_gain | at least 8 | 11.13 | 12.16 | 12.16 | dB | extracted core | met |
-| wakeup | at most 500 | 101 | 115 | 249 | ns | extracted core | met |
-| pd_current | at most 1 | 0.201 |  | 0.201 | uA | extracted core | met |
-| power | at most 6 | 4.99 | 4.99 | 4.99 | mW | extracted core | met |
-| offset | at most 10 | 3.65 | 3.65 | 3.65 | mV | extracted core | met |
-| iip3 | at least -5 | 0.420 | 4.60 | 4.60 | dBm | model | met |
-| model_gain | at most 1 | 0.008 | 0.008 | 0.042 | dB | model against extracted core | met |
-| cmfb_stability | at least 45 | 78.35 | 78.38 | 78.43 | deg | extracted core | met |
-| ref_startup | at most 1000 | 27.33 | 86.96 | 218 | ns | extracted core | met |
-| nf_dsb | at most 12 | 14.67 | 14.68 | 15.07 | dB | extracted core | missed, stretch |
-| conv_gain_2g3 | at least 8 | 12.22 | 12.22 | 12.22 | dB | extracted core | met, stretch |
-| conv_gain_2g5 | at least 8 | 12.10 | 12.10 | 12.10 | dB | extracted core | met, stretch |
-| startup_branch | at most 1 | 0.001 | 0.064 | 0.317 | uA | extracted core | met |
-| core_conv_gain | at least 8 | 11.13 | 12.16 | 12.16 | dB | extracted core | met, held open by signoff (see Open items) |
+| Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| ronquad | conv_gain_typ | at least 11 | 12.21 | 12.21 | 12.21 | dB | extracted blocks | met |
+| ronquad | conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
+| ronquad | wakeup | at most 500 | 107 | 143 | 255 | ns | extracted blocks | met |
+| ronquad | pd_current | at most 1 | 0.202 |  | 0.202 | uA | extracted blocks | met |
+| ronquad | power | at most 6 | 5.11 | 5.11 | 5.11 | mW | extracted blocks | met |
+| ronquad | offset | at most 10 | 3.28 | 3.28 | 3.28 | mV | extracted blocks | met |
+| ronquad | iip3 | at least -5 | -1.23 | 4.21 | 4.21 | dBm | model | met |
+| ronquad | model_gain | at most 1 | 0.001 | 0.001 | 0.086 | dB | model against extracted blocks | met |
+| ronquad | cmfb_stability | at least 45 | 78.93 | 79.05 | 79.05 | deg | extracted blocks | met |
+| ronquad | ref_startup | at most 1000 | 13.87 | 77.07 | 237 | ns | extracted blocks | met |
+| ronquad | nf_dsb | at most 12 | 14.47 | 14.65 | 15.28 | dB | extracted blocks | missed, stretch |
+| ronquad | conv_gain_2g3 | at least 8 | 12.27 | 12.27 | 12.27 | dB | extracted blocks | met, stretch |
+| ronquad | conv_gain_2g5 | at least 8 | 12.15 | 12.15 | 12.15 | dB | extracted blocks | met, stretch |
+| ronquad | startup_branch | at most 1 | 0.001 | 0.062 | 0.320 | uA | extracted blocks | met |
+| ronquad_core | core_conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
+| ronquad_ref | ref_startup | at most 1000 | 13.87 | 77.07 | 237 | ns | extracted blocks | met |
+| ronquad_bias | wakeup | at most 500 | 107 | 143 | 255 | ns | extracted blocks | met |
+| ronquad_cmfb | cmfb_stability | at least 45 | 78.93 | 79.05 | 79.05 | deg | extracted blocks | met |
+| ronquad_rfin | rfin_conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
+| ronquad_loin | loin_conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
 
-core_conv_gain is the drawn core's own row in signoff/ronquad_core.toml,
-and startup_branch is a row of the project's own. The offset is the sigma
-of 30 fixed-seed mismatch samples at tt.
+The block configurations hold one locked row each, on the same benches,
+so their figures repeat those of signoff/ronquad.toml. startup_branch is a
+row of the project's own. The offset is the sigma of 30 fixed-seed
+mismatch samples at tt. The reference's restart from a pd release, which
+the startup bench prints beside its row, is 130 ns at ss_cold, 77 ns at tt
+and 14 ns at ff_hot. The row's worst case at ss_cold is the 100 ns supply
+ramp, at 237 ns.
 
-The drawn core is clean in the kit's KLayout DRC deck and in Magic's full
-rules, matches its schematic in LVS, and the planted crossed-drain fault
-fails LVS. Its area is 4957 um2 (83.0 by 59.7 um). `make parasitics` gives
-the extracted wiring capacitance of its critical nets, which the schematic
-left out or estimated:
+## Drawn blocks
 
-| Net | Extracted | Of it to vss | Schematic estimate |
-|---|---|---|---|
-| fold_p, fold_n | 34.9 fF, 34.1 fF | 3.5 fF, 1.8 fF | 8 fF |
-| if_p, if_n | 15.9 fF, 15.3 fF | 4.7 fF, 4.5 fF | 20 fF |
-| lg_p, lg_n | 5.9 fF, 5.5 fF | 2.6 fF, 2.2 fF | none inside the core |
+Every block is clean in the kit's KLayout DRC deck and in Magic's full
+rules, and matches its schematic in LVS (.ci/run above). `make
+parasitics` gives the wiring capacitance of the critical nets from each
+block's extraction. The figures count every capacitor of the extraction
+on the net, coupling to other nets included. The devices' own junction and
+overlap capacitance is in the transistor models and not in these figures.
 
-The figures count every capacitor of the extraction on the net, coupling to
-other nets included. The devices' own junction and overlap capacitance is
-in the transistor models and not in these figures. The typical gain was
-12.65 dB on the schematic with the wire estimates (signoff sim conv_gain
-at tt before the layout was listed) and is 12.16 dB with the core
-extracted.
+| Block | Script | Size (um) | Area (um2) | Critical nets, extracted wiring (of it to vss) |
+|---|---|---|---|---|
+| ronquad_core | layout/core.tcl | 83.0 by 59.7 | 4957 | fold_p 34.9 fF (3.5), fold_n 34.1 fF (1.8), if_p 15.9 fF (4.7), if_n 15.3 fF (4.5), vbp 39.0 fF (1.4), vsink 15.0 fF (5.9) |
+| ronquad_ref | layout/ref.tcl | 47.3 by 34.5 | 1629 | vbn 51.2 fF (11.7) |
+| ronquad_bias | layout/bias.tcl | 43.6 by 34.7 | 1512 | vbn 6.9 fF (4.6), vbp 10.7 fF (0.4), vcm_rf 13.4 fF (2.9), vcm_lo 20.2 fF (3.3), vbn_cm 26.8 fF (11.9) |
+| ronquad_cmfb | layout/cmfb.tcl | 79.9 by 46.8 | 3735 | vsink 170.6 fF (160.3), vcm 3.6 fF (1.5) |
+| ronquad_rfin | layout/rfin.tcl | 57.5 by 49.7 | 2852 | g_p 95.4 fF (3.4), g_n 95.4 fF (3.4), vcm_rf 1.6 fF (1.4) |
+| ronquad_loin | layout/loin.tcl | 57.9 by 25.9 | 1495 | lg_p 48.0 fF (2.8), lg_n 48.0 fF (2.8), vcm_lo 1.9 fF (0.9) |
+
+Most of vsink's wiring and of the gate nets of the coupling networks is the metal4 to metal3
+coupling that the extraction adds beside each MIM unit (about 36 fF a
+unit). The matching follows the plan: the reference's xm_p2 sits in its
+own n-well on source_b beside xm_p1's vdd well, each with edge dummies and
+its own tap ring, and its vbn pair is one AABBBBAA row with dummies. The
+bias mirrors are interdigitated with their diodes, and its replicas are
+drawn with the fingers that they copy. The CMFB pair is common-centroid
+with dummies, its divider units are interdigitated in one row with
+dummies, its tails and mirror are ABBA, and its 3.2 pF is four MIM units
+of 19.93 um. The coupling networks draw p and n as mirror images. Every
+block has a substrate tap ring, and every n-well its own tap.
+
+The conversion gain at tt is 12.82 dB with every block as a schematic
+(signoff sim conv_gain at tt with --schematic), 12.23 dB with the core
+alone extracted (signoff sim) and 12.21 dB with every block extracted
+(.ci/run). Drawing the five blocks around the core cost 0.03 dB. The
+0.6 dB between the schematic and the extraction is the core's own wiring,
+which its schematic no longer estimates, and is listed under Open items.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is taken from .noise with the quad frozen in each state, with
@@ -95,12 +126,15 @@ a 100 ns ramp and a pd release after the supply is up.
 
 The crossed conditions (ss at 85 C and ff at -40 C and 85 C at 1.62 V,
 ss cold with low resistors, ff hot at 1.98 V with high resistors) are run
-by `make crossings` outside CI. Its report, crossings/report.md, gives
-the figures of every transistor bench and the Vds - Vdsat margin of every current source
-there. Every current source stays saturated at every corner and crossing,
-and every binding row that the specification states at every corner holds.
-The report was made before the model bench existed, so it holds no model
-figures.
+by `make crossings` outside CI, on the extracted netlist of every block.
+Its report, crossings/report.md (commit ad6cfac), gives the figures of
+every transistor bench, the Vds - Vdsat margin of every current source
+and the operating point at each condition. Every current source keeps
+53 mV or more of Vds - Vdsat at every corner and crossing, and every
+binding row that the specification states at every corner holds there.
+The report is the as-built operating point. It differs from the plan's
+table where the saturation repair moved it, for example vcm_rf at 0.27 V
+and a tail source-drain voltage of 0.43 V at tt.
 
 ## Model
 
@@ -109,8 +143,8 @@ IF = w(t) LPF{(a1 x + a3 x^3) sgn(lo)}, with x the differential RF pin
 voltage, a one-pole LPF at f_pole, and w(t) zero in power-down and one from
 t_wake after pd is released. It runs in Icarus Verilog (iverilog -g2012).
 The model bench (model/fit.tcl) fits it at each corner from block runs of
-the extracted core with the reference, bias and CMFB, and then compares it
-with the whole mixer on transistors:
+the extracted blocks, and then compares it with the whole mixer on
+transistors:
 
 - the RF current into the shorted IF nodes at 2.41 GHz with the quad
   frozen, from the RF pins through the coupling network (model/frozen.sp)
@@ -126,9 +160,9 @@ with the whole mixer on transistors:
 
 | Corner | a1 | a3 (1/V2) | f_pole (MHz) | Commutation | t_wake (ns) | IIP3 (dBm) | Model gain (dB) | Transistor gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.384 | -14.71 | 282.8 | 0.6365 | 96.4 | 4.60 | 12.168 | 12.160 |
-| ss_cold | 6.206 | -21.76 | 223.5 | 0.6360 | 195.7 | 2.78 | 11.916 | 11.899 |
-| ff_hot | 5.644 | -33.97 | 386.3 | 0.6386 | 64.8 | 0.42 | 11.091 | 11.133 |
+| tt | 6.414 | -16.19 | 283.8 | 0.6371 | 101.7 | 4.21 | 12.208 | 12.209 |
+| ss_cold | 6.448 | -21.09 | 223.7 | 0.6364 | 211.0 | 3.08 | 12.248 | 12.238 |
+| ff_hot | 5.371 | -47.16 | 393.8 | 0.6411 | 68.7 | -1.23 | 10.653 | 10.739 |
 
 The model bench's t_wake is shorter than the wakeup row's figure because
 its deck has no coupling networks and holds the quad frozen.
@@ -136,14 +170,17 @@ its deck has no coupling networks and holds the quad frozen.
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and
-each was caught in the run above.
+each was caught in the run above. The two circuit faults change the
+block's layout script as well as its schematic, and their entries rebuild
+the layouts with `make layout`, so the slip is in the extracted netlist
+that signoff simulates.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| cut_startup | the start-up kick device's gate on vss | ref_startup, no figure in two of the three corner runs |
-| tail_copy_full_width | the bias block's tail copy drawn at the full tail size, so each tail carries 50 uA | iip3, -6.52 dBm at ss_cold (the model fitted to the faulty circuit) |
+| cut_startup | the start-up kick device's gate on vss, in the reference's schematic and layout script | ref_startup, no figure in two of the three corner runs |
+| tail_copy_full_width | the bias block's tail copy drawn at the full tail size, in its schematic and layout script, so each tail carries 50 uA | iip3, -6.45 dBm at ss_cold (the model fitted to the faulty circuit) |
 | fft_half_db | meas/fft.tcl reads 0.5 dB high | make test |
-| cross_quad_drains | a quad riser on the wrong IF bus in layout/core.tcl | lvs |
+| cross_quad_drains | a quad riser on the wrong IF bus in layout/core.tcl | lvs of ronquad_core |
 
 ## Records and datasheet
 
@@ -152,8 +189,11 @@ runs, outside CI, the sweeps that are too long for it and writes the
 records in records/ with the command, commit and netlist that made them:
 conversion gain and power against RF frequency and LO amplitude on
 transistors, compression, two-tone output and IIP3 against LO amplitude
-from the model, and the wake-up waveform at ss_cold. `make datasheet`
-draws doc/plots/ from the records and the drawn core.
+from the model, and the wake-up waveform at ss_cold. The committed records
+were made before the other blocks were drawn and before the saturation
+repair, with the core extracted and the other blocks as schematics, and
+were not run again. `make datasheet` draws doc/plots/ from the records and
+a picture of each drawn block.
 
 ## Logic
 
@@ -175,32 +215,35 @@ $PYTHON_EXE with the klayout module.
 
 ```
 make              # conversion gain and power at tt (CORNER=ss_cold or ff_hot for others)
-make layout       # draws the core into build/layout/ronquad_core.gds
-make check        # tcltest cases, the layout, then signoff run on each configuration in signoff/
+make layout       # draws every block into build/layout/ronquad_BLOCK.gds
+make check        # tcltest cases, the layouts, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the tcltest cases alone, among them the model's
-self-checking testbench. `make parasitics` extracts the core and sums the
-capacitance of its critical nets. `make sweeps` runs the device
-current-density sweeps behind the sizing, `make quad_density` the gain
-against switch width, `make crossings` the crossed conditions (about 20
-minutes on three cores), and `make records` the long records (about 25
-minutes on three cores). `make characteristics RUN=DIR LABEL=TEXT` writes
-the datasheet's table and this README's table from a finished `make check`
-in DIR. CI runs `.ci/run`, which installs its packages and calls
-`make check`.
+Every target builds the layouts that it needs, each GDS from its own
+script. `make test` runs the tcltest cases alone, among them the model's
+self-checking testbench. `make check` starts every configuration side by
+side, signoff/ronquad.toml first on four cores and each block's on one,
+prints each log and verdict, and fails if any configuration fails.
+`make parasitics` extracts every block and sums the capacitance of its
+critical nets. `make sweeps` runs the device current-density sweeps behind
+the sizing, `make quad_density` the gain against switch width,
+`make crossings` the crossed conditions (about 40 minutes on three cores
+with every block extracted), and `make records` the long records.
+`make characteristics RUN=DIR LABEL=TEXT` writes the datasheet's table and
+this README's table from a finished `make check` in DIR. CI runs
+`.ci/run`, which installs its packages and calls `make check`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the ronquad_core and ronquad levels |
-| layout/ | core.tcl, the Magic script that draws ronquad_core |
+| layout/ | one Magic script for each drawn block, and draw.tcl with the few helpers that they share |
 | benches/ | ngspice decks, one for each figure, the two device sweeps and the switch-width sweep |
 | model/ | the real-number model, its tone and self-checking testbenches, and the fit with its block decks |
 | meas/ | the DFT, wake-up, settling, polynomial-fit and net-capacitance measurements |
 | tests/ | tcltest cases, synthetic inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the seven configurations, the locked limits and the pending list |
 | crossings/ | the crossed-conditions configuration, its saturation deck, driver and generated report |
 | records/ | the generator of the long records and the records it wrote |
 | doc/ | datasheet, plots, design review and design notes |
@@ -209,13 +252,11 @@ in DIR. CI runs `.ci/run`, which installs its packages and calls
 
 These stand in `signoff/pending`, each with its reason:
 
-- core_conv_gain keeps `signoff/ronquad_core.toml` at SIGNOFF OPEN.
-  signoff counts a row as extracted only when every block of its bench is
-  drawn, and the specification draws the core alone, so it reports the
-  row as met on the schematic. Its own item core_conv_gain/schematic
-  simulates the extracted core with the other blocks as schematics and is
-  met at every corner (11.13 dB at ff_hot, 12.16 dB at tt). Drawing the
-  other blocks is work beyond the specification.
-- nf_dsb, a stretch row, is printed and unmet at 14.67 to 15.07 dB against
-  12 dB, because the folding sinks' noise is above the pair's.
-- The operating-point table of the plan does not match the design.
+- nf_dsb, a stretch row, is printed and unmet at 14.47 to 15.28 dB against
+  12 dB. The frozen-quad estimate at 10 MHz counts the folding sinks' 1/f
+  noise, which the switching quad moves away from the IF. Referring the
+  estimate at f_RF is the next work, with the macro.
+- The project's own check that the schematic and the extracted gain at tt
+  agree within 0.3 dB is unmet: 12.82 dB against 12.21 dB. The five blocks
+  drawn last account for 0.03 dB of it, and the rest is the core's
+  wiring, which a drawn block's schematic no longer estimates.
