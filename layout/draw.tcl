@@ -9,6 +9,24 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# the same, mirrored left to right
+proc place_flipped {generator name params x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell $generator $name {*}$params
+    select cell $name
+    sideways
+    move to [um $x] [um $y]
+    select clear
+}
+
+# a rectangle and its reflection about the centre line of a block of the
+# script's width
+proc mirror {layer x0 y0 x1 y1} {
+    global width
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {$width - $x1}] $y0 [expr {$width - $x0}] $y1
+}
+
 # a kit device generator placed with its lower-left corner at x y
 proc place {generator name params x y} {
     box [um $x] [um $y] [um $x] [um $y]

@@ -6,22 +6,6 @@ set width 57.2
 set height 49.4
 set centre [expr {$width / 2}]
 
-# the n path is the p path reflected about the centre line
-proc mirror {layer x0 y0 x1 y1} {
-    global width
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {$width - $x1}] $y0 [expr {$width - $x0}] $y1
-}
-
-proc place_flipped {generator name params x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell $generator $name {*}$params
-    select cell $name
-    sideways
-    move to [um $x] [um $y]
-    select clear
-}
-
 tap_ring p 0 0 $width $height
 
 # coupling units, two a side
