@@ -390,4 +390,6 @@ at tt the gain moved from 12.811 dB to 12.818 dB with the 10 ps cap
 (ngspice on the conv_gain deck, both read by meas/fft.tcl). A 100 ns
 settling time gave the same gain as 200 ns to 0.0001 dB, but the deck
 keeps 200 ns. The whole CI run then took 27 min 13 s and 109 CPU-minutes
-(.ci/run on a fresh clone of ad6cfac).
+(.ci/run on a fresh clone of ad6cfac), and 32 min 0 s and 128
+CPU-minutes on a second clone (40a648b), where the mixer's fault reruns
+alone took 1002 s.

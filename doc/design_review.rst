@@ -286,8 +286,9 @@ covered yet, because they belong to the macro's work.
        first with four cores, waits for all, prints each verdict and
        fails if any fails. The transient decks use the KLU solver, which
        runs the extracted blocks 1.5 times faster.
-     - .ci/run on a fresh clone of ad6cfac, 27 min 13 s and 109
-       CPU-minutes, given in the README
+     - .ci/run on fresh clones, 27 min 13 s and 109 CPU-minutes on
+       ad6cfac but 32 min 0 s and 128 CPU-minutes on 40a648b, so the
+       30-minute aim is not held reliably and stands in signoff/pending
    * - 26
      - Magic extracts each res_high_po as its width-specific model, while
        the schematics named the generic model, some at widths that no

@@ -39,8 +39,13 @@ through a meter source of its own.
 Every figure below comes from the `signoff run` of each configuration in
 `.ci/run` on a fresh clone of commit ad6cfac on 2026-12-23. The whole run
 took 27 min 13 s on 8 cores and 109 CPU-minutes (6475 s user, 57 s
-system), so a machine of 2 cores finishes it in about an hour. A run of
-`make crossings` shared the machine for the last 15 minutes. Each of the
+system), while a run of `make crossings` shared the machine for its last
+15 minutes. A second fresh-clone run of commit 40a648b, which moves two
+drawing helpers and leaves every GDS unchanged, ended the same way in
+32 min 0 s and 128 CPU-minutes (7645 s user, 61 s system), over the
+30 minutes that CI aims at. Its critical path is signoff/ronquad.toml,
+whose fault reruns took 1002 s after 883 s of rows. A machine of 2 cores
+finishes such a run in about 65 minutes. Each of the
 seven configurations ended in SIGNOFF PASS. Every transistor bench
 simulates the extracted netlist (capacitance only) of every block, and
 the model rows come from the real-number model fitted at each corner.
@@ -256,6 +261,8 @@ These stand in `signoff/pending`, each with its reason:
   12 dB. The frozen-quad estimate at 10 MHz counts the folding sinks' 1/f
   noise, which the switching quad moves away from the IF. Referring the
   estimate at f_RF is the next work, with the macro.
+- CI time: the second fresh-clone run took 32 min 0 s against the 30
+  minutes that CI aims at (128 CPU-minutes, under the 180 allowed).
 - The project's own check that the schematic and the extracted gain at tt
   agree within 0.3 dB is unmet: 12.82 dB against 12.21 dB. The five blocks
   drawn last account for 0.03 dB of it, and the rest is the core's
