@@ -1,7 +1,7 @@
 .subckt ronquad_bias vdd vss pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm
 
-* sinks from vbn
-* 2.5 uA/um at l=1, so xm_sink_rf stays saturated where vcm_rf falls to 0.18 v hot at 1.62 v
+* sinks from vbn and vbn_cm
+* xm_sink_rf copies vbn_cm at a third of vbn's density, so it stays saturated where vcm_rf falls to 0.14 v hot at 1.62 v
 xm_sink_bp sink_bp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ 50 uA, one tail finger, drawn as two-finger units, each with its own sources
 xm_sink_rf sink_rf vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=17.4 pd=63.48 ps=126.96 $ 50 uA, two pair fingers, drawn as two-finger units, each with its own sources
 xm_sink_gp sink_gp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA

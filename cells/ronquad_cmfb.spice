@@ -27,7 +27,7 @@ xm2 vsink vref s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=
 xrdeg s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * split tails
-* 40 uA each, twice xm_cm_diode. 24 um keeps them saturated at ff, 85 C and 1.62 V
+* 40 uA each, twice xm_cm_diode. 48/0.5 keeps them saturated at ff, 85 C and 1.62 V
 xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd=50.32 ps=60.48
 xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd=50.32 ps=60.48
 

@@ -41,6 +41,6 @@ xm_su_sense sense vbn sense_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29
 xm_su_sense_sw sense_s en_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xm_su_cut1 vpg en_i kick_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xm_su_cut2 kick_a en_i kick_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-xm_su_kick kick_b sense vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restart in about 75 ns at ss_cold
+xm_su_kick kick_b sense vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restart in about 130 ns at ss_cold
 
 .ends
