@@ -9,7 +9,7 @@ RECORDS_OUT ?= build/records
 BLOCKS := core ref bias cmfb rfin loin
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/ronquad_$(block).gds)
 
-.PHONY: all test layout parasitics check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
+.PHONY: all test layout parasitics passives check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
 
 all: $(LAYOUTS)
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -42,6 +42,23 @@ parasitics: $(LAYOUTS)
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_rfin.spice g_p g_n vcm_rf
 	@echo "ronquad_loin:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
+
+# res_high_po strips and mim units at tt, on the library that signoff simulates (combined) and on
+# the kit's older ngspice one, where the width-specific resistor models are fitted apart
+passives:
+	@grep -ho 'sky130_fd_pr__res_high_po_[0-9p]* l=[0-9.]*' cells/*.spice | sort -u | while read -r size; do \
+		grep -qwF "$$size" benches/passives.sp || { echo "benches/passives.sp has no row for $$size"; exit 1; }; \
+	done
+	@for library in combined ngspice; do \
+		folder=build/passives/$$library; \
+		mkdir -p $$folder; \
+		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
+		echo ".lib $(PDK_ROOT)/sky130A/libs.tech/$$library/sky130.lib.spice tt" > $$folder/kit.spice; \
+		(cd $$folder && ngspice -b ../../../benches/passives.sp > run.log 2>&1) || { tail -n 20 $$folder/run.log; exit 1; }; \
+		grep -E '^(resistor \w+( [-+0-9.eE]+){3}|capacitor \w+ [-+0-9.eE]+)$$' $$folder/run.log > $$folder/table.txt; \
+		test $$(wc -l < $$folder/table.txt) -eq 14 || { echo "$$library: a row is missing"; tail -n 20 $$folder/run.log; exit 1; }; \
+		echo "$$library (ohm or pF, width-specific, generic, difference in %):"; cat $$folder/table.txt; \
+	done
 
 # the configurations run side by side, the mixer's own first on four cores, each block's on one
 JOBS_ronquad := 4

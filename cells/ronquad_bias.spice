@@ -36,7 +36,7 @@ xm_sw_top_lo lo_s pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 a
 xm_lo_feed vcm_lo vgp lo_s vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=14.5 pd=52.9 ps=105.8 $ 50 uA, drawn as two-finger units, each with its own sources
 xm_switch_copy_a vcm_lo vcm_lo fold_copy vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two switch fingers at 50 uA, the quad's balance density
 xm_switch_copy_b vcm_lo vcm_lo fold_copy vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repeated, w=6 nf=2 sits in an odd model bin
-xr_fold fold_copy vss vss sky130_fd_pr__res_high_po_1p41 l=42.76 $ fold target 0.45 v at 50 uA, tt
+xr_fold fold_copy vss vss sky130_fd_pr__res_high_po_1p41 l=42.76 $ 0.53 v at 52 uA, tt, for fold nodes near 0.47 v at balance
 
 * power-down clamps
 xm_clamp_bp vbp en_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static only

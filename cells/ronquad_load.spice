@@ -8,7 +8,7 @@ xrl_n1 vdd rl_n vss sky130_fd_pr__res_high_po_5p73 l=14.58
 xrl_n2 rl_n if_n vss sky130_fd_pr__res_high_po_5p73 l=14.58
 
 * common-mode sense
-* 100 kohm each in six series segments
+* 100.5 kohm each in six series segments
 xrs_p1 if_p rs_p1 vss sky130_fd_pr__res_high_po_0p35 l=15.86
 xrs_p2 rs_p1 rs_p2 vss sky130_fd_pr__res_high_po_0p35 l=15.86
 xrs_p3 rs_p2 rs_p3 vss sky130_fd_pr__res_high_po_0p35 l=15.86

@@ -19,7 +19,7 @@ xm_p2_5 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0
 xm_p2_6 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
 xm_p2_7 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
 xm_p2_8 vbn vpg source_b source_b sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ k = 4
-xr_deg top_b source_b vss sky130_fd_pr__res_high_po_1p41 l=28.37 $ sets 20 uA in the vbn load at tt
+xr_deg top_b source_b vss sky130_fd_pr__res_high_po_1p41 l=28.37 $ sets 21.3 uA in the vbn load at tt
 xm_n1 drain_a vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ vbn contract device, 2.5 uA/um
 xm_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ vbn contract device
 

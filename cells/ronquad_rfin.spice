@@ -8,7 +8,7 @@ xcc_na g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcc_nb g_n rf_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gate ties
-* 7.5 kohm with 2 pf gives 15 ns, under the 20 ns wake-up share
+* 7.8 kohm with 2 pf gives 15.6 ns, under the 20 ns wake-up share
 xrb_p g_p vcm_rf vss sky130_fd_pr__res_high_po_0p69 l=15.5
 xrb_n g_n vcm_rf vss sky130_fd_pr__res_high_po_0p69 l=15.5
 
