@@ -9,7 +9,7 @@ RECORDS_OUT ?= build/records
 BLOCKS := core ref bias cmfb rfin loin
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/ronquad_$(block).gds)
 
-.PHONY: all test layout parasitics passives check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
+.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
 
 all: $(LAYOUTS)
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -59,6 +59,22 @@ passives:
 		test $$(wc -l < $$folder/table.txt) -eq 14 || { echo "$$library: a row is missing"; tail -n 20 $$folder/run.log; exit 1; }; \
 		echo "$$library (ohm or pF, width-specific, generic, difference in %):"; cat $$folder/table.txt; \
 	done
+
+# gain at tt with the five support blocks as schematics and the core extracted, against every
+# block extracted, both runs side by side, outside CI
+# flo is set to the deck's own 2.4 GHz so that the 2.3 and 2.5 GHz rows do not run as well
+support_gain: $(LAYOUTS)
+	@mkdir -p build/support_gain
+	@signoff sim -j 1 benches/support_schematic.toml conv_gain --corner tt --at flo=2.4e9 --out build/support_gain/schematic > build/support_gain/schematic.log 2>&1 & \
+	schematic=$$!; \
+	signoff sim -j 1 signoff/ronquad.toml conv_gain --corner tt --at flo=2.4e9 --out build/support_gain/extracted > build/support_gain/extracted.log 2>&1 & \
+	extracted=$$!; \
+	failed=""; \
+	wait $$schematic || failed=" schematic"; \
+	wait $$extracted || failed="$$failed extracted"; \
+	cat build/support_gain/schematic.log build/support_gain/extracted.log; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
+	tclsh meas/gain_match.tcl 0.3 build/support_gain/schematic.log build/support_gain/extracted.log
 
 # the configurations run side by side, the mixer's own first on four cores, each block's on one
 JOBS_ronquad := 4

@@ -96,6 +96,21 @@ C0 fold_p vss
 .ends
 }
 
+# signoff sim logs of the conv_gain bench for gain_match.tcl: the support blocks as
+# schematics, every block extracted, every block as a schematic, and a run with no gain
+write_text gain_support.txt {conv_gain tt flo=2400000000.0: idd=-0.0028402, power_mw=5.1124, if_cm_v=1.1064, gain_db=12.238
+row conv_gain_typ, met on the schematic: 12.2376 dB (at least 11) at tt flo=2400000000.0
+}
+write_text gain_extracted.txt {conv_gain tt flo=2400000000.0: idd=-0.0028399, power_mw=5.1118, if_cm_v=1.1063, gain_db=12.209
+row conv_gain_typ, met: 12.2088 dB (at least 11) at tt flo=2400000000.0
+}
+write_text gain_schematic.txt {conv_gain tt flo=2400000000.0: idd=-0.0028421, power_mw=5.1160, if_cm_v=1.1066, gain_db=12.82
+row conv_gain_typ, met on the schematic: 12.82 dB (at least 11) at tt flo=2400000000.0
+}
+write_text gain_missing.txt {conv_gain tt flo=2400000000.0: idd=-0.0028399, power_mw=5.1118, if_cm_v=1.1063
+row conv_gain_typ, failed: no figure at tt flo=2400000000.0
+}
+
 # two-column tables (x, y) for polyfit.tcl and settle.tcl
 proc write_pairs {name variable values script} {
     global here pi
