@@ -6,6 +6,7 @@ ronquad res_high_po strips and mim units at tt, width-specific resistor models b
 
 * 0.1 v across each strip, because the ngspice library's width-specific models
 * have a voltage coefficient and read about 1% lower at 1 v
+
 * xrs_p1 to xrs_n6 of ronquad_load
 vw_sense w_sense 0 0.1
 xw_sense w_sense 0 0 sky130_fd_pr__res_high_po_0p35 l=15.86

@@ -32,7 +32,7 @@ xt1 s1 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd
 xt2 s2 vbn_cm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=5.8 as=6.96 pd=50.32 ps=60.48
 
 * compensation
-* 3.2 pF, far above the 0.11 pF of sink gates, puts the loop's unity gain at 20 MHz at tt
+* 3.2 pF, far above the 0.11 pF of sink gates, puts the loop's unity gain at 21 MHz at tt, 20 MHz as drawn
 * four units, since a mim unit is at most 30 um a side
 * 2 fF/um2 over (w + 0.15 um) squared gives 3.226 pF, against 3.224 pF for one 40 um square
 xcc_a vsink vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93

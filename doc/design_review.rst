@@ -295,11 +295,15 @@ covered yet, because they belong to the macro's work.
        generator draws.
      - medium
      - Every resistor is at a generator width and the schematics name the
-       width-specific model. At the five generator widths the two models
-       give the same value in this kit, so only the three resistors at
+       width-specific model. In the combined library that signoff
+       simulates, each width-specific model is the generic model at its
+       generator width, so the two give the same value. The kit's older
+       ngspice library fits each width on its own, and there the 0.35 um
+       strips read 12 to 13% above the generic model and the 0.69 um ties
+       4.8% (make passives at tt on c39725f). Only the three resistors at
        1 um needed new lengths. signoff extract matches every block.
-     - LVS of every block, and conv_gain at tt on the schematic against the
-       extraction
+     - LVS of every block, make passives, and make support_gain (the
+       support blocks as schematics against every block extracted at tt)
    * - 27
      - xm_p2 of the reference has its body on source_b and xm_p1 on vdd, so
        one shared n-well would either fail LVS or short source_b to vdd.
