@@ -17,7 +17,7 @@ all: $(LAYOUTS)
 test:
 	tclsh tests/all.tcl
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/ronquad.gds
 
 # each block's gds is built by its own script
 build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
@@ -26,6 +26,16 @@ build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -n 20 build/layout/$*.log; exit 1)
 	grep -q '^magic drc: 0 errors' build/layout/$*.log || (grep '^magic drc' build/layout/$*.log; exit 1)
 	test -s $@
+
+# the macro from the six block layouts, with its abstract beside it
+build/layout/ronquad.gds: layout/macro.tcl layout/draw.tcl $(LAYOUTS)
+	mkdir -p build/layout
+	rm -f $@ build/layout/ronquad.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/macro.log 2>&1 || (tail -n 20 build/layout/macro.log; exit 1)
+	grep -q '^magic drc: 0 errors' build/layout/macro.log || (grep '^magic drc' build/layout/macro.log; exit 1)
+	test -s $@ && test -s build/layout/ronquad.lef
+
+build/layout/ronquad.lef: build/layout/ronquad.gds
 
 # wiring capacitance of the core's critical nets, from its extraction
 parasitics: $(LAYOUTS)
