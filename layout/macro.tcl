@@ -46,9 +46,9 @@ proc at {name x y} {
 }
 
 # the core's origin, and the axis of the gate lines just left of it
-set cx 41.9
+set cx 43.9
 set cy 62.0
-set axis [expr {$cx - 4.5}]
+set axis [expr {$cx - 6.5}]
 
 block core 0 [expr {$cx - 2}] $cy
 block rfin h [expr {$axis - 28.6}] [expr {$cy - 53.4}]
@@ -96,40 +96,37 @@ rect m3 $lo_p0 [expr {$lo_top - 0.5}] [expr {$lo_p0 + 2.0}] $top
 rect m3 $lo_n0 [expr {$lo_top - 0.5}] [expr {$lo_n0 + 2.0}] $top
 
 # rf gate lines
-# rfin is mirrored, so g_p comes up right of the axis and g_n left of it. g_n
-# turns first and crosses under g_p on metal2, and the two runs have equal
-# length because the pitch across the axis equals the pitch of the core's pins.
+# rfin is mirrored, so g_p comes up right of the axis and g_n left of it. Both
+# close in to the pitch of the core's pins just below it, g_n turns first and
+# crosses under g_p on metal2, and the two runs have equal length because the
+# pitch across the axis equals the pitch between the pins.
 set gate_y [expr {$cy - 4.0}]
-foreach side {1 -1} {
+set jog_y [expr {$cy + 20.0}]
+foreach net {g_p g_n} side {1 -1} core_y {22.85 22.15} {
     set outer [expr {$axis + $side * 2.34}]
     set inner [expr {$axis + $side * 0.35}]
-    rect m4 [expr {$outer - 0.4}] $gate_y [expr {$outer + 0.4}] [expr {$gate_y + 1.0}]
-    rect m4 [expr {min($inner, $outer) - 0.2}] [expr {$gate_y + 0.6}] \
-        [expr {max($inner, $outer) + 0.2}] [expr {$gate_y + 1.0}]
-}
-foreach net {g_p g_n} side {1 -1} core_y {22.85 22.15} {
-    set x [expr {$axis + $side * 0.35}]
     set y [expr {$cy + $core_y}]
-    rect m4 [expr {$x - 0.2}] [expr {$gate_y + 0.6}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    stack $x $y 2 4 {3 {0.2 0.3} 4 {0.2 0.2}}
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$cx + 0.3}] [expr {$y + 0.2}]
+    rect m4 [expr {$outer - 0.4}] $gate_y [expr {$outer + 0.4}] [expr {$jog_y + 0.2}]
+    rect m4 [expr {min($inner - 0.2, $outer - 0.4)}] [expr {$jog_y - 0.2}] \
+        [expr {max($inner + 0.2, $outer + 0.4)}] [expr {$jog_y + 0.2}]
+    rect m4 [expr {$inner - 0.2}] [expr {$jog_y - 0.2}] [expr {$inner + 0.2}] [expr {$y + 0.2}]
+    stack $inner $y 2 4 {3 {0.2 0.3} 4 {0.2 0.2}}
+    rect m2 [expr {$inner - 0.2}] [expr {$y - 0.2}] [expr {$cx + 0.3}] [expr {$y + 0.2}]
 }
 
-# lo gate lines, the same crossing from above with the pitch of lg_p and lg_n
+# lo gate lines, the same crossing from above at the pitch of lg_p and lg_n
 set gate_y [expr {$cy + 63.72}]
-foreach side {-1 1} {
+set jog_y [expr {$cy + 35.9}]
+foreach net {lg_p lg_n} side {-1 1} core_y {33.73 31.66} {
     set outer [expr {$axis + $side * 1.755}]
     set inner [expr {$axis + $side * 1.035}]
-    rect m4 [expr {$outer - 0.295}] [expr {$gate_y - 1.0}] [expr {$outer + 0.295}] [expr {$gate_y + 0.1}]
-    rect m4 [expr {min($inner, $outer) - 0.4}] [expr {$gate_y - 1.0}] \
-        [expr {max($inner, $outer) + 0.4}] [expr {$gate_y - 0.6}]
-}
-foreach net {lg_p lg_n} side {-1 1} core_y {33.73 31.66} {
-    set x [expr {$axis + $side * 1.035}]
     set y [expr {$cy + $core_y}]
-    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$gate_y - 0.6}]
-    stack $x $y 2 4
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$cx + 0.95}] [expr {$y + 0.16}]
+    rect m4 [expr {$outer - 0.295}] [expr {$jog_y - 0.2}] [expr {$outer + 0.295}] [expr {$gate_y + 0.1}]
+    rect m4 [expr {min($inner - 0.4, $outer - 0.295)}] [expr {$jog_y - 0.2}] \
+        [expr {max($inner + 0.4, $outer + 0.295)}] [expr {$jog_y + 0.2}]
+    rect m4 [expr {$inner - 0.4}] [expr {$y - 0.4}] [expr {$inner + 0.4}] [expr {$jog_y + 0.2}]
+    stack $inner $y 2 4
+    rect m2 [expr {$inner - 0.2}] [expr {$y - 0.16}] [expr {$cx + 0.95}] [expr {$y + 0.16}]
 }
 
 # coupling network biases
@@ -235,10 +232,15 @@ via2 $vcm_x $y
 via2 $vcm_x [expr {$cy + 37.16}]
 hop $vcm_x $feed $y
 
-# if outputs, straight out to the right edge
+# if outputs to the right edge, spread apart once clear of vcm
 set right [expr {$column + 47.02 + 8.6}]
-foreach net {if_n if_p} core_y {35.35 36.35} {
-    rect m2 [expr {$cx + 50.75}] [expr {$cy + $core_y - 0.25}] $right [expr {$cy + $core_y + 0.25}]
+set spread [expr {$cx + 57.0}]
+foreach net {if_n if_p} core_y {35.35 36.35} edge_y {34.1 37.6} {
+    set y0 [expr {$cy + $core_y}]
+    set y1 [expr {$cy + $edge_y}]
+    rect m2 [expr {$cx + 50.75}] [expr {$y0 - 0.25}] [expr {$spread + 0.25}] [expr {$y0 + 0.25}]
+    rect m2 [expr {$spread - 0.25}] [expr {min($y0, $y1) - 0.25}] [expr {$spread + 0.25}] [expr {max($y0, $y1) + 0.25}]
+    rect m2 [expr {$spread - 0.25}] [expr {$y1 - 0.25}] $right [expr {$y1 + 0.25}]
 }
 
 # pd from the reference up to the top edge
@@ -355,8 +357,8 @@ foreach {name layer x0 y0 x1 y1} [list \
         rf_n metal3 $rf_n0 0 [expr {$rf_n0 + 2.0}] 0.5 \
         lo_p metal3 $lo_p0 [expr {$top - 0.5}] [expr {$lo_p0 + 2.0}] $top \
         lo_n metal3 $lo_n0 [expr {$top - 0.5}] [expr {$lo_n0 + 2.0}] $top \
-        if_p metal2 [expr {$right - 0.5}] [expr {$cy + 36.1}] $right [expr {$cy + 36.6}] \
-        if_n metal2 [expr {$right - 0.5}] [expr {$cy + 35.1}] $right [expr {$cy + 35.6}] \
+        if_p metal2 [expr {$right - 0.5}] [expr {$cy + 37.35}] $right [expr {$cy + 37.85}] \
+        if_n metal2 [expr {$right - 0.5}] [expr {$cy + 33.85}] $right [expr {$cy + 34.35}] \
         pd metal2 [expr {$feed - 0.2}] [expr {$top - 0.5}] [expr {$feed + 0.2}] $top] {
     pin $name $layer $x0 $y0 $x1 $y1
     port make [incr index]
