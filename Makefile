@@ -37,9 +37,13 @@ build/layout/ronquad.gds: layout/macro.tcl layout/draw.tcl $(LAYOUTS)
 
 build/layout/ronquad.lef: build/layout/ronquad.gds
 
-# wiring capacitance of the core's critical nets, from its extraction
-parasitics: $(LAYOUTS)
+# wiring capacitance of each block's critical nets from its own extraction,
+# then the macro's lines and the coupling between every two rf, lo and if nets
+MACRO_LINES := rf_p rf_n lo_p lo_n if_p if_n
+MACRO_PAIRS := $(shell set -- $(MACRO_LINES); for a; do shift; for b; do echo $$a:$$b; done; done)
+parasitics: $(LAYOUTS) build/layout/ronquad.gds
 	signoff extract signoff/ronquad_core.toml ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_core
+	signoff extract signoff/ronquad_macro.toml ronquad
 	@echo "ronquad_core:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n vbp vsink
 	@echo "ronquad_ref:"
@@ -52,6 +56,8 @@ parasitics: $(LAYOUTS)
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_rfin.spice g_p g_n vcm_rf
 	@echo "ronquad_loin:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
+	@echo "ronquad:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad.spice $(MACRO_LINES) g_p g_n lg_p lg_n g_p:g_n lg_p:lg_n $(MACRO_PAIRS)
 
 # the configurations run side by side, the mixer's own first on four cores, each block's on one
 JOBS_ronquad := 4

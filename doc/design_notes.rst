@@ -393,3 +393,29 @@ keeps 200 ns. The whole CI run then took 27 min 13 s and 109 CPU-minutes
 (.ci/run on a fresh clone of ad6cfac), and 32 min 0 s and 128
 CPU-minutes on a second clone (40a648b), where the mixer's fault reruns
 alone took 1002 s.
+
+Macro pins two microns off the core's
+-------------------------------------
+
+The first build of layout/macro.tcl placed ronquad_core by its origin,
+while its outline starts at x = -2 um where its vss strip runs, so every
+pin of the core sat 2 um right of the wiring. LVS found g_p, g_n, lg_p and
+lg_n open at the core (signoff extract signoff/ronquad_macro.toml). Every
+block is now placed by the lower-left corner of its outline after its turn
+or mirror. The same build had 30 metal3 minimum-area errors on 0.4 um via
+pads (0.24 um2 is the minimum) and 16 via2 enclosures short of 0.085 um at
+the tops of the CMFB pin drops. The pads are 0.5 um and the drops run
+0.23 um past their vias.
+
+Gate and IF pairs coupled across the macro
+------------------------------------------
+
+The first wiring closed the gate pairs to the core's pin pitch right at the
+coupling networks, so g_p and g_n ran 0.3 um apart for 26 um, and the IF
+lines kept the core's 0.5 um gap for 93 um to the edge. The top-level
+wiring added 3.2 fF between g_p and g_n, 1.7 fF between lg_p and lg_n and
+5.8 fF between if_p and if_n (make parasitics, the macro's extraction less
+each block's own, on commit 39a53ac). The gate lines now keep the pitch of
+their networks' pins and close in 2.9 um below the core's pins, and the IF
+lines spread to 3.5 um once vcm has crossed them. The added coupling fell
+to 1.4, 1.1 and 1.7 fF (make parasitics on commit 733eaed).

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: net_caps.tcl NETLIST NET ...
-# sums the capacitors of an extracted netlist on each net, in fF
+# usage: net_caps.tcl NETLIST NET|NET:NET ...
+# sums the capacitors of an extracted netlist on each net, or between the two
+# nets of a pair, in fF
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -22,9 +23,22 @@ proc farads {text} {
 }
 
 if {[llength $argv] < 2} {
-    fail "usage: net_caps.tcl NETLIST NET ..."
+    fail "usage: net_caps.tcl NETLIST NET|NET:NET ..."
 }
-set nets [lrange $argv 1 end]
+set items [lrange $argv 1 end]
+set nets {}
+set pairs {}
+foreach item $items {
+    if {[regexp {^([^:]+):([^:]+)$} $item -> first second] && $first ne $second} {
+        lappend pairs $item
+        lappend nets $first $second
+    } elseif {[string first : $item] >= 0} {
+        fail "not a pair of two nets: $item"
+    } else {
+        lappend nets $item
+    }
+}
+set nets [lsort -unique $nets]
 set path [lindex $argv 0]
 if {![file readable $path]} {
     fail "cannot read $path"
@@ -37,6 +51,9 @@ foreach net $nets {
     set total($net) 0.0
     set ground($net) 0.0
     set count($net) 0
+}
+foreach pair $pairs {
+    set between($pair) 0.0
 }
 set line_number 0
 foreach line $lines {
@@ -63,12 +80,24 @@ foreach line $lines {
             set ground($net) [expr {$ground($net) + 1e15 * $capacitance}]
         }
     }
+    foreach pair $pairs {
+        if {[lsort [split $pair :]] eq [lsort [list $first $second]]} {
+            set between($pair) [expr {$between($pair) + 1e15 * $capacitance}]
+        }
+    }
 }
 
 foreach net $nets {
     if {$count($net) == 0} {
         fail "no capacitor on $net in $path"
     }
-    puts [format "%s_ff = %.3f" $net $total($net)]
-    puts [format "%s_to_vss_ff = %.3f" $net $ground($net)]
+}
+foreach item $items {
+    if {$item in $pairs} {
+        lassign [split $item :] first second
+        puts [format "%s_to_%s_ff = %.3f" $first $second $between($item)]
+    } else {
+        puts [format "%s_ff = %.3f" $item $total($item)]
+        puts [format "%s_to_vss_ff = %.3f" $item $ground($item)]
+    }
 }

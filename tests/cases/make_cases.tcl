@@ -96,6 +96,17 @@ C0 fold_p vss
 .ends
 }
 
+# if_p and if_n coupled by 0.75 fF and 250 aF written in either node order;
+# rf_p has no capacitor to either
+write_text coupled.spice {* coupling between two nets
+.subckt sample vss if_p if_n rf_p
+C0 if_p if_n 0.75f
+C1 if_n if_p 250a
+C2 if_p vss 3.0f
+C3 rf_p vss 1.0f
+.ends
+}
+
 # two-column tables (x, y) for polyfit.tcl and settle.tcl
 proc write_pairs {name variable values script} {
     global here pi
