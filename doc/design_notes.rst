@@ -416,6 +416,6 @@ lines kept the core's 0.5 um gap for 93 um to the edge. The top-level
 wiring added 3.2 fF between g_p and g_n, 1.7 fF between lg_p and lg_n and
 5.8 fF between if_p and if_n (make parasitics, the macro's extraction less
 each block's own, on commit 39a53ac). The gate lines now keep the pitch of
-their networks' pins and close in 2.9 um below the core's pins, and the IF
-lines spread to 3.5 um once vcm has crossed them. The added coupling fell
+their networks' pins until about 2 um before their first turn into the
+core, and the IF lines spread to a 3.5 um pitch once vcm has crossed them. The added coupling fell
 to 1.4, 1.1 and 1.7 fF (make parasitics on commit 733eaed).
