@@ -141,6 +141,64 @@ The report is the as-built operating point. It differs from the plan's
 table where the saturation repair moved it, for example vcm_rf at 0.27 V
 and a tail source-drain voltage of 0.43 V at tt.
 
+## Macro
+
+layout/macro.tcl draws ronquad as one macro of 188.0 by 159.9 um
+(30068 um2). It reads the six block GDS files, places one instance of each,
+wires them by coordinates, and writes build/layout/ronquad.gds with its
+abstract build/layout/ronquad.lef beside it (`make layout`). Two generated
+subcells carry the same name in two blocks, a pfet in the bias and the CMFB
+amplifier and the MIM unit in both coupling networks. Magic renames the
+second copy on read, so each block keeps its own, and every block in the
+macro has the geometry of its own GDS.
+
+The core sits in the middle with its gate pins on its left edge.
+ronquad_rfin lies below that edge, mirrored left to right, so the RF enters
+at the bottom edge, and ronquad_loin lies above it, mirrored top to bottom,
+so the LO enters at the top edge. Each gate pair runs along the core at its
+network's pin pitch, closes in about 2 um before its first turn into the
+core and crosses once, so p and n have equal length. The IF lines leave
+through the core's empty upper right corner to the right edge. The bias
+lies under the core, the CMFB amplifier stands right of the core below the
+IF lines, turned a quarter, and the reference stands above them, all with
+their pins on a channel of metal3 tracks along the core's right edge. vss
+and vdd form two rings, vss outside, with vertical sides on metal4 and
+horizontal sides on metal5, and straps from them reach every block's supply
+pins. ronquad_ref's vdd_start is tied to vdd at its pin.
+
+| Port | Edge | Position from the macro's origin (um) | Metal |
+|---|---|---|---|
+| vdd | left | y 78.96 to 80.96 | metal5 |
+| vss | left | the outer ring's side, x 0 to 2.4, labelled at y 73.96 to 75.96 | metal4 |
+| rf_p | bottom | x 51.5 to 53.5 | metal3 |
+| rf_n | bottom | x 21.3 to 23.3 | metal3 |
+| lo_p | top | x 21.1 to 23.1 | metal3 |
+| lo_n | top | x 51.7 to 53.7 | metal3 |
+| if_p | right | y 99.35 to 99.85 | metal2 |
+| if_n | right | y 95.85 to 96.35 | metal2 |
+| pd | top | x 131.4 to 131.8 | metal2 |
+
+The macro is clean in the kit's KLayout deck and in Magic's full rules, it
+matches cells/ronquad.spice with every block in LVS, and its LEF agrees
+with the GDS (`signoff run signoff/ronquad_macro.toml --only
+lock,drc,lvs,lef,pex` on commit 733eaed). `make parasitics` gives the
+lines below from the macro's extraction on the same layout. No capacitor
+is extracted between an RF, an LO and an IF net of different pairs.
+
+| Net | Macro (fF) | Of it to vss (fF) | Blocks alone (fF) | Coupling to its pair (fF) |
+|---|---|---|---|---|
+| rf_p, rf_n | 115.7, 115.8 | 24.1, 23.1 | 114.0 | 0.51 |
+| lo_p, lo_n | 59.2, 59.1 | 13.7, 13.7 | 57.4 | 0.22 |
+| if_p, if_n | 25.4, 24.2 | 11.3, 10.3 | 15.9, 15.3 | 6.20, of it 4.50 in the core |
+| g_p, g_n | 123.0, 120.7 | 5.7, 5.8 | 119.2, 117.0 | 6.29, of it 4.92 in the blocks |
+| lg_p, lg_n | 57.4, 57.0 | 7.6, 7.1 | 53.9, 53.5 | 3.00, of it 1.92 in the blocks |
+
+The conversion gain of the whole extraction, top-level wiring included, is
+12.19 dB at tt with 5.11 mW of supply power (`signoff sim -j 1
+signoff/ronquad_macro.toml conv_gain --corner tt` on commit 733eaed, 235 s
+on one core), against 12.21 dB with every block extracted and no
+top-level wiring. The other corners of macro_conv_gain were not run.
+
 ## Model
 
 model/ronquad.sv is a real-number SystemVerilog model,
@@ -186,6 +244,10 @@ that signoff simulates.
 | tail_copy_full_width | the bias block's tail copy drawn at the full tail size, in its schematic and layout script, so each tail carries 50 uA | iip3, -6.45 dBm at ss_cold (the model fitted to the faulty circuit) |
 | fft_half_db | meas/fft.tcl reads 0.5 dB high | make test |
 | cross_quad_drains | a quad riser on the wrong IF bus in layout/core.tcl | lvs of ronquad_core |
+| crossed_lo_pins | the lo_p and lo_n pins at the macro's top edge labelled on each other's line in layout/macro.tcl | lvs of ronquad_macro |
+
+crossed_lo_pins came after that run. It was caught by `signoff run
+signoff/ronquad_macro.toml --only faults` on commit e9b1927.
 
 ## Records and datasheet
 
@@ -220,7 +282,7 @@ $PYTHON_EXE with the klayout module.
 
 ```
 make              # conversion gain and power at tt (CORNER=ss_cold or ff_hot for others)
-make layout       # draws every block into build/layout/ronquad_BLOCK.gds
+make layout       # draws every block into build/layout/ronquad_BLOCK.gds, then the macro
 make check        # tcltest cases, the layouts, then signoff run on each configuration in signoff/
 ```
 
@@ -230,7 +292,8 @@ self-checking testbench. `make check` starts every configuration side by
 side, signoff/ronquad.toml first on four cores and each block's on one,
 prints each log and verdict, and fails if any configuration fails.
 `make parasitics` extracts every block and sums the capacitance of its
-critical nets. `make sweeps` runs the device current-density sweeps behind
+critical nets, then does the same for the macro's lines, with the coupling
+between every two of its RF, LO and IF nets. `make sweeps` runs the device current-density sweeps behind
 the sizing, `make quad_density` the gain against switch width,
 `make crossings` the crossed conditions (about 40 minutes on three cores
 with every block extracted), and `make records` the long records.
@@ -243,12 +306,12 @@ this README's table from a finished `make check` in DIR. CI runs
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the ronquad_core and ronquad levels |
-| layout/ | one Magic script for each drawn block, and draw.tcl with the few helpers that they share |
+| layout/ | one Magic script for each drawn block, the macro's script, and draw.tcl with the few helpers that they share |
 | benches/ | ngspice decks, one for each figure, the two device sweeps and the switch-width sweep |
 | model/ | the real-number model, its tone and self-checking testbenches, and the fit with its block decks |
 | meas/ | the DFT, wake-up, settling, polynomial-fit and net-capacitance measurements |
 | tests/ | tcltest cases, synthetic inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the seven configurations, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossed-conditions configuration, its saturation deck, driver and generated report |
 | records/ | the generator of the long records and the records it wrote |
 | doc/ | datasheet, plots, design review and design notes |
