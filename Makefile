@@ -17,7 +17,7 @@ all: $(LAYOUTS)
 test:
 	tclsh tests/all.tcl
 
-layout: $(LAYOUTS) build/layout/ronquad.gds
+layout: $(LAYOUTS) build/layout/ronquad.gds build/layout/ronquad.lef
 
 # each block's gds is built by its own script
 build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
@@ -28,14 +28,12 @@ build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
 	test -s $@
 
 # the macro from the six block layouts, with its abstract beside it
-build/layout/ronquad.gds: layout/macro.tcl layout/draw.tcl $(LAYOUTS)
+build/layout/ronquad.gds build/layout/ronquad.lef &: layout/macro.tcl layout/draw.tcl $(LAYOUTS)
 	mkdir -p build/layout
-	rm -f $@ build/layout/ronquad.lef
+	rm -f build/layout/ronquad.gds build/layout/ronquad.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/macro.log 2>&1 || (tail -n 20 build/layout/macro.log; exit 1)
 	grep -q '^magic drc: 0 errors' build/layout/macro.log || (grep '^magic drc' build/layout/macro.log; exit 1)
-	test -s $@ && test -s build/layout/ronquad.lef
-
-build/layout/ronquad.lef: build/layout/ronquad.gds
+	test -s build/layout/ronquad.gds && test -s build/layout/ronquad.lef
 
 # wiring capacitance of each block's critical nets from its own extraction,
 # then the macro's lines and the coupling between every two rf, lo and if nets
