@@ -17,7 +17,7 @@ all: $(LAYOUTS)
 test:
 	tclsh tests/all.tcl
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/ronquad.gds build/layout/ronquad.lef
 
 # each block's gds is built by its own script
 build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
@@ -27,9 +27,21 @@ build/layout/ronquad_%.gds: layout/%.tcl layout/draw.tcl
 	grep -q '^magic drc: 0 errors' build/layout/$*.log || (grep '^magic drc' build/layout/$*.log; exit 1)
 	test -s $@
 
-# wiring capacitance of the core's critical nets, from its extraction
-parasitics: $(LAYOUTS)
+# the macro from the six block layouts, with its abstract beside it
+build/layout/ronquad.gds build/layout/ronquad.lef &: layout/macro.tcl layout/draw.tcl $(LAYOUTS)
+	mkdir -p build/layout
+	rm -f build/layout/ronquad.gds build/layout/ronquad.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/macro.log 2>&1 || (tail -n 20 build/layout/macro.log; exit 1)
+	grep -q '^magic drc: 0 errors' build/layout/macro.log || (grep '^magic drc' build/layout/macro.log; exit 1)
+	test -s build/layout/ronquad.gds && test -s build/layout/ronquad.lef
+
+# wiring capacitance of each block's critical nets from its own extraction,
+# then the macro's lines and the coupling between every two rf, lo and if nets
+MACRO_LINES := rf_p rf_n lo_p lo_n if_p if_n
+MACRO_PAIRS := $(shell set -- $(MACRO_LINES); for a; do shift; for b; do echo $$a:$$b; done; done)
+parasitics: $(LAYOUTS) build/layout/ronquad.gds
 	signoff extract signoff/ronquad_core.toml ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_core
+	signoff extract signoff/ronquad_macro.toml ronquad
 	@echo "ronquad_core:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_core.spice fold_p fold_n if_p if_n lg_p lg_n g_p g_n vbp vsink
 	@echo "ronquad_ref:"
@@ -42,6 +54,8 @@ parasitics: $(LAYOUTS)
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_rfin.spice g_p g_n vcm_rf
 	@echo "ronquad_loin:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
+	@echo "ronquad:"
+	@tclsh meas/net_caps.tcl build/extracted/ronquad.spice $(MACRO_LINES) g_p g_n lg_p lg_n g_p:g_n lg_p:lg_n $(MACRO_PAIRS)
 
 # res_high_po strips and mim units at tt, on the library that signoff simulates (combined) and on
 # the kit's older ngspice one, where the width-specific resistor models are fitted apart
