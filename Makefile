@@ -140,9 +140,9 @@ records_model: $(LAYOUTS)
 records_wakeup: $(LAYOUTS)
 	tclsh records/run.tcl -out $(RECORDS_OUT) wakeup
 
-datasheet: $(LAYOUTS)
+datasheet: $(LAYOUTS) build/layout/ronquad.gds
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
-	tclsh doc/plots.tcl
+	tclsh doc/plots.tcl $(PLOTS)
 
 # the datasheet's electrical characteristics from a finished make check in RUN
 characteristics:

@@ -70,11 +70,11 @@ proc figure {value} {
     return [format %.3f $value]
 }
 
-proc source_of {row} {
+proc source_of {row name} {
     switch -glob -- [dict get $row figure] {
         model.iip3* { return "model" }
         model.* { return "model against extracted blocks" }
-        default { return "extracted blocks" }
+        default { return [expr {$name eq "ronquad_macro" ? "extracted macro" : "extracted blocks"}] }
     }
 }
 
@@ -109,6 +109,7 @@ set configurations {
     ronquad_cmfb signoff/ronquad_cmfb.toml
     ronquad_rfin signoff/ronquad_rfin.toml
     ronquad_loin signoff/ronquad_loin.toml
+    ronquad_macro signoff/ronquad_macro.toml
 }
 cd $root
 
@@ -149,7 +150,7 @@ foreach heading {Parameter Limit Min Typ Max Unit Source Corners} {
     lappend lines [expr {$heading eq "Parameter" ? "   * - $heading" : "     - $heading"}]
 }
 foreach entry $table {
-    lassign $entry row least typical most wheres
+    lassign $entry row least typical most wheres name
     set about [dict get $row about]
     if {[dict get $row stretch] eq "true"} {
         append about " (stretch)"
@@ -160,7 +161,7 @@ foreach entry $table {
     lappend lines "     - [figure $typical]"
     lappend lines "     - [figure $most]"
     lappend lines "     - [dict get $row unit]"
-    lappend lines "     - [source_of $row]"
+    lappend lines "     - [source_of $row $name]"
     lappend lines "     - [join $wheres {, }]"
 }
 set channel [open [file join $root doc characteristics.rst] w]
@@ -172,5 +173,5 @@ puts "| Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |
 puts "|---|---|---|---|---|---|---|---|---|"
 foreach entry $table {
     lassign $entry row least typical most wheres name
-    puts "| $name | [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row] | [status_of $row $least $most] |"
+    puts "| $name | [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row $name] | [status_of $row $least $most] |"
 }

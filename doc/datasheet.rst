@@ -23,10 +23,10 @@ Block diagram
                                       vsink ◄──────────── ronquad_cmfb ◄──────────────────────────────────┘
 
 ronquad_core contains the transconductor (ronquad_gm), the quad
-(ronquad_quad) and the loads with the common-mode sense (ronquad_load), and
-is the drawn part of the IP. The reference, the bias, the two coupling
-networks and the common-mode feedback amplifier are delivered as
-schematics.
+(ronquad_quad) and the loads with the common-mode sense (ronquad_load).
+The core, the reference, the bias, the two coupling networks and the
+common-mode feedback amplifier are each drawn as a block, and the six
+blocks are placed and wired as one macro, ronquad.
 
 The transconductor is a pair of pfet_01v8 with split 0.8 mA tails and a
 40 ohm degeneration resistor between the two sources. Each folding sink
@@ -66,6 +66,35 @@ Pins
    * - pd
      - input
      - power-down, CMOS level, high turns every branch off
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - View
+     - File
+     - Built by
+   * - SPICE netlists
+     - cells/ronquad.spice and one file for each block in cells/
+     - hand-written, committed
+   * - GDS
+     - build/layout/ronquad.gds, with every block
+     - make layout
+   * - LEF abstract
+     - build/layout/ronquad.lef
+     - make layout
+   * - Extracted netlist, capacitance only
+     - build/extracted/ronquad.spice
+     - make parasitics
+   * - Real-number model
+     - model/ronquad.sv
+     - committed, parameters from the model bench (model/fit.tcl)
+   * - Datasheet
+     - doc/datasheet.rst and doc/plots/
+     - make datasheet, make characteristics
 
 Operating conditions
 --------------------
@@ -290,6 +319,68 @@ transistors by the pd_current and wakeup rows.
 
 Layout
 ------
+
+Ronquad is delivered as one macro of 188.0 by 159.9 um (30068 um2),
+drawn by layout/macro.tcl from the six block layouts and wired by
+coordinates with no router. The RF enters at the bottom edge and the LO at
+the top edge, each pair as mirror images, and the IF leaves at the right
+edge, so no RF, LO or IF line runs beside a line of another pair. vss and
+vdd form two rings on metal4 and metal5, vss outside. Every pin is on
+metal at the macro's edge, and the LEF abstract (build/layout/ronquad.lef)
+gives the pins with an obstruction over the rest of the cell. Positions
+are measured from the macro's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 44 14
+
+   * - Pin
+     - Edge
+     - Position (um)
+     - Metal
+   * - vdd
+     - left
+     - y 78.96 to 80.96
+     - metal5
+   * - vss
+     - left
+     - outer ring, x 0 to 2.4, y 2.2 to 137.72
+     - metal4
+   * - rf_p
+     - bottom
+     - x 51.5 to 53.5
+     - metal3
+   * - rf_n
+     - bottom
+     - x 21.3 to 23.3
+     - metal3
+   * - lo_p
+     - top
+     - x 21.1 to 23.1
+     - metal3
+   * - lo_n
+     - top
+     - x 51.7 to 53.7
+     - metal3
+   * - if_p
+     - right
+     - y 99.35 to 99.85
+     - metal2
+   * - if_n
+     - right
+     - y 95.85 to 96.35
+     - metal2
+   * - pd
+     - top
+     - x 131.4 to 131.8
+     - metal2
+
+.. figure:: plots/macro_layout.png
+
+   The ronquad macro as drawn by layout/macro.tcl. ronquad_loin is at the
+   top left, ronquad_rfin at the bottom left, the core in the middle with
+   the bias under it, and the reference and the CMFB amplifier on the
+   right.
 
 Every block is drawn in Magic from the PDK's device generators by its own
 script, with explicit wiring and no router. Each is clean in the PDK's

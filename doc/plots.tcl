@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # writes doc/plots/gain_frequency.png, gain_lo_amplitude.png, iip3.png,
-# wakeup_ss_cold.png and BLOCK_layout.png for each drawn block with
-# gnuplot, from the records in records/ and build/layout/ronquad_BLOCK.gds
-# (make layout); the gnuplot scripts are left in build/plots/
+# wakeup_ss_cold.png, BLOCK_layout.png for each drawn block and
+# macro_layout.png with gnuplot, from the records in records/ and the GDS
+# files of make layout; the gnuplot scripts are left in build/plots/
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -196,7 +196,8 @@ plot $data using 1:2 with lines lw 2 lc rgb "#1f5fa8" title "IF amplitude", \
 
 proc block_layout {block} {
     global common lyp python work
-    set gds build/layout/ronquad_$block.gds
+    set cell [expr {$block eq "macro" ? "ronquad" : "ronquad_$block"}]
+    set gds build/layout/$cell.gds
     foreach path [list $gds $lyp] {
         if {![file readable $path]} {
             error "cannot read $path"
@@ -211,7 +212,7 @@ proc block_layout {block} {
     set size [format "%.1f by %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
     lassign [jobs::commit] commit
     gnuplot ${block}_layout [join [list $common \
-        "set label 1 \"doc/plots.tcl from $gds (ronquad_$block as drawn, $size, commit $commit)\" at screen 0.01, screen 0.025 font \",8\" textcolor rgb \"#555555\"" \
+        "set label 1 \"doc/plots.tcl from $gds ($cell as drawn, $size, commit $commit)\" at screen 0.01, screen 0.025 font \",8\" textcolor rgb \"#555555\"" \
         "set xrange \[$x0:$x1\]" "set yrange \[$y0:$y1\]" {
 set size ratio -1
 set grid front
@@ -222,9 +223,21 @@ unset key} \
         "plot \"$work/${block}_raw.png\" binary filetype=png dx=$step dy=$step origin=($x0, $y0) with rgbimage notitle"] \n]
 }
 
+# every plot, or those named on the command line
+set names {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold
+    core_layout ref_layout bias_layout cmfb_layout rfin_layout loin_layout macro_layout}
+if {$argc > 0} {
+    foreach name $argv {
+        if {$name ni $names} {
+            puts stderr "no plot named $name"
+            exit 1
+        }
+    }
+    set names $argv
+}
+
 set failed 0
-foreach name {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold
-        core_layout ref_layout bias_layout cmfb_layout rfin_layout loin_layout} {
+foreach name $names {
     if {[regexp {^(.*)_layout$} $name -> block]} {
         set command [list block_layout $block]
     } else {
