@@ -4,7 +4,11 @@ ronquad conversion gain and supply power
 .param flo=2.4e9
 .param fif=10e6
 .param lo_v=0.6
+.param max_step=10p
+.param settle=200n
 .csparam flo_hz={flo}
+.csparam max_step_s={max_step}
+.csparam settle_s={settle}
 .csparam fif_hz={fif}
 .csparam vdd_v={vdd}
 .include cells/ronquad_core.spice
@@ -32,10 +36,10 @@ xnext if_p if_n 0 ronquad_next_stage
 
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd)
-let settle = 200n
+let settle = settle_s
 let window = 5 / fif_hz
 let stop = settle + window
-tran 10p $&stop 0 10p
+tran $&max_step_s $&stop 0 $&max_step_s
 
 meas tran idd avg i(vdd) from=$&settle to=$&stop
 meas tran if_cm avg v(if_p) from=$&settle to=$&stop

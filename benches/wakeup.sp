@@ -4,6 +4,8 @@ ronquad wake-up from power-down
 .param flo=2.4e9
 .param fif=10e6
 .param release=100n
+.param max_step=10p
+.csparam max_step_s={max_step}
 .csparam release_s={release + 50p}
 .csparam flo_hz={flo}
 .csparam fif_hz={fif}
@@ -34,14 +36,14 @@ xnext if_p if_n 0 ronquad_next_stage
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
 
 * wake-up run, from the power-down operating point
-tran 10p 1000n 0 10p
+tran $&max_step_s 1000n 0 $&max_step_s
 let vrf = v(rf_p) - v(rf_n)
 let vif = v(if_p) - v(if_n)
 wrdata wake.txt vrf vif
 
 * settled reference, pd low throughout, same rf and lo
 alter @vpd[pulse] = [ 0 0 0 100p 100p 10u 20u ]
-tran 10p 300n 0 10p
+tran $&max_step_s 300n 0 $&max_step_s
 let vrf = v(rf_p) - v(rf_n)
 let vif = v(if_p) - v(if_n)
 wrdata settled.txt vrf vif

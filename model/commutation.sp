@@ -7,6 +7,8 @@ ronquad quad commutation and switched IF impedance under the bench LO
 .param drive=10m
 .param test_current=10u
 .param settle=20n
+.param max_step=10p
+.csparam max_step_s={max_step}
 .csparam frf_hz={flo+fif}
 .csparam fif_hz={fif}
 .csparam stop_s={settle + 1 / fif}
@@ -56,7 +58,7 @@ echo "frozen_s = $&frozen"
 * if current with the quad switching
 * 20 ns is ample, because the first if cycle already reads within 0.01% of
 * the third at every corner, with no coupling network in the deck
-tran 10p $&stop_s 0 10p
+tran $&max_step_s $&stop_s 0 $&max_step_s
 let x = v(g_p) - v(g_n)
 let i_if = (i(vprobe_p) - i(vprobe_n)) / 2
 wrdata commutation.txt x i_if
@@ -66,7 +68,7 @@ alter cprobe_p c = 1e-18
 alter cprobe_n c = 1e-18
 alter @vdrive[sin] = [ 0 0 $&frf_hz ]
 alter @itest[sin] = [ 0 $&test_amp $&fif_hz ]
-tran 10p $&stop_s 0 10p
+tran $&max_step_s $&stop_s 0 $&max_step_s
 let v_if = v(if_p) - v(if_n)
 wrdata impedance.txt v_if
 echo "test_current_a = $&test_amp"

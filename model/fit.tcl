@@ -77,10 +77,9 @@ proc deck_body {path values {drop {}}} {
     return [list $title [join $body \n]]
 }
 
-# one deck in its own folder, with the .spiceinit of signoff's deck runs;
-# returns the figures that the deck echoed
-proc simulate {name path values {drop {}}} {
-    global root settings
+# one deck in its own folder, with the .spiceinit of signoff's deck runs
+proc prepare {name path values {drop {}}} {
+    global root settings deck_folder
     set folder [file join $settings(SIGNOFF_DIR) $name]
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
@@ -99,30 +98,78 @@ proc simulate {name path values {drop {}}} {
     puts $channel ".include $settings(SIGNOFF_NETLIST)"
     puts $channel $body
     close $channel
+    set deck_folder($name) $folder
+}
 
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b run.sp >& $log}]
-    cd $here
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$code} {
-        fail "$name: ngspice failed, see $log"
+# decks run side by side, at most width at once, in the order given
+# a failed deck stops the others at once, so that no ngspice outlives the bench
+proc simulate_all {width names} {
+    global deck_channel deck_output deck_folder deck_figures
+    set waiting $names
+    array set deck_channel {}
+    while {[llength $waiting] > 0 || [array size deck_channel] > 0} {
+        while {[llength $waiting] > 0 && [array size deck_channel] < $width} {
+            set waiting [lassign $waiting name]
+            set here [pwd]
+            cd $deck_folder($name)
+            set channel [open |[list ngspice -b run.sp 2>@1] r]
+            cd $here
+            fconfigure $channel -blocking 0
+            set deck_output($name) ""
+            set deck_channel($name) $channel
+            fileevent $channel readable [list collect $name]
+        }
+        vwait ::deck_done
+        set name $::deck_done
+        if {[catch {check $name} message]} {
+            foreach other [array names deck_channel] {
+                catch {exec kill {*}[pid $deck_channel($other)]}
+                catch {close $deck_channel($other)}
+            }
+            fail $message
+        }
     }
-    foreach line [split $text \n] {
+}
+
+proc collect {name} {
+    global deck_channel deck_output deck_code
+    set channel $deck_channel($name)
+    append deck_output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set deck_code($name) [catch {close $channel}]
+    unset deck_channel($name)
+    set ::deck_done $name
+}
+
+# the log, the exit code and every error line, then the figures that the deck echoed
+proc check {name} {
+    global deck_output deck_code deck_folder deck_figures
+    set log [file join $deck_folder($name) run.log]
+    set channel [open $log w]
+    puts -nonewline $channel $deck_output($name)
+    close $channel
+    if {$deck_code($name)} {
+        error "$name: ngspice failed, see $log"
+    }
+    foreach line [split $deck_output($name) \n] {
         if {[regexp -nocase {error|failed|aborted|singular|timestep too small} $line]} {
-            fail "$name: $line (see $log)"
+            error "$name: $line (see $log)"
         }
     }
     set figures {}
-    foreach line [split $text \n] {
+    foreach line [split $deck_output($name) \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
             dict set figures $key $value
         }
     }
-    return [list $folder $figures]
+    set deck_figures($name) $figures
+}
+
+proc deck {name} {
+    list $::deck_folder($name) $::deck_figures($name)
 }
 
 proc figure {figures name source} {
@@ -143,8 +190,19 @@ proc decibel {ratio} {
     expr {20.0 * log10($ratio)}
 }
 
+# block decks and the whole mixer, two at a time
+# the mixer's deck takes most of the bench's time, so it starts first and the
+# five short decks follow one another beside it
+prepare mixer benches/conv_gain.sp [dict create flo $flo lo_v $lo_v] {{.include cells/ronquad_core.spice}}
+prepare frozen model/frozen.sp [dict create flo $flo fif $fif lo_v $lo_v]
+prepare sweep model/sweep.sp [dict create lo_v $lo_v]
+prepare commutation model/commutation.sp [dict create flo $flo fif $fif lo_v $lo_v]
+prepare wake model/wake.sp [dict create lo_v $lo_v]
+prepare pd model/pd.sp [dict create lo_v $lo_v]
+simulate_all 2 {mixer frozen sweep commutation wake pd}
+
 # frozen quad: rf current into the shorted if, coupling loss, if impedance, supply
-lassign [simulate frozen model/frozen.sp [dict create flo $flo fif $fif lo_v $lo_v]] folder figures
+lassign [deck frozen] folder figures
 set if_cm [figure $figures if_cm_v frozen]
 if {$if_cm < 0.4 * $vdd || $if_cm > 0.8 * $vdd} {
     fail "frozen: IF common mode $if_cm V lies outside 0.4 to 0.8 of vdd"
@@ -160,7 +218,7 @@ set f_pole [expr {([figure $figures f_pole_a_hz frozen] + [figure $figures f_pol
 # the fifth and seventh orders still bend it, so a degree-7 fit keeps them
 # out of c3; a degree-5 fit over +-100 mV reads c3 14% low at tt and 47%
 # high at ff_hot, and the fold clips near +-0.2 V
-lassign [simulate sweep model/sweep.sp [dict create lo_v $lo_v]] folder figures
+lassign [deck sweep] folder figures
 set ac_gain [figure $figures ac_gain sweep]
 if {[catch {
     lassign [polyfit::read_table [file join $folder sweep.txt]] xs ys
@@ -176,7 +234,7 @@ if {$slope_error_db > 1.0} {
 }
 
 # commutation and the switched if impedance, over one if cycle after settling
-lassign [simulate commutation model/commutation.sp [dict create flo $flo fif $fif lo_v $lo_v]] folder figures
+lassign [deck commutation] folder figures
 set frozen [figure $figures frozen_s commutation]
 set test_current [figure $figures test_current_a commutation]
 set stop [figure $figures stop_s commutation]
@@ -195,13 +253,13 @@ lassign [dft::read_table [file join $folder impedance.txt] 1] times if_voltage
 set z_switched [expr {[lindex [dft::tone $times $if_voltage $fif $start $stop] 0] / $test_current}]
 
 # wake-up after the pd release
-lassign [simulate wake model/wake.sp [dict create lo_v $lo_v]] folder figures
+lassign [deck wake] folder figures
 set release [figure $figures release_s wake]
 lassign [dft::read_table [file join $folder wake.txt] 1] times output
 lassign [settle::time $times $output $release 1.0 100e-9] t_wake
 
 # power-down current
-lassign [simulate pd model/pd.sp [dict create lo_v $lo_v]] folder figures
+lassign [deck pd] folder figures
 set idd_pd [figure $figures idd_pd_a pd]
 
 # fit
@@ -231,7 +289,7 @@ if {[catch {
 }
 
 # whole mixer on transistors, the conversion-gain bench's own deck and measurement
-lassign [simulate mixer benches/conv_gain.sp [dict create flo $flo lo_v $lo_v] {{.include cells/ronquad_core.spice}}] folder figures
+lassign [deck mixer] folder figures
 set channel [open [file join $folder tones.txt] r]
 set tones [string trim [read $channel]]
 close $channel
