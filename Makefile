@@ -43,30 +43,15 @@ parasitics: $(LAYOUTS)
 	@echo "ronquad_loin:"
 	@tclsh meas/net_caps.tcl build/extracted/ronquad_loin.spice lg_p lg_n vcm_lo
 
-# the configurations run side by side, the mixer's own first on four cores, each block's on one
-JOBS_ronquad := 4
-JOBS_ronquad_bias := 1
+# longest first: the mixer's own, any configuration not named here, then the
+# blocks by their time in CI; check.tcl keeps to nproc ngspice processes
+CHECK_ORDER := ronquad ronquad_macro ronquad_bias ronquad_core ronquad_rfin ronquad_loin ronquad_ref ronquad_cmfb
+CHECK_KNOWN := $(foreach name,$(CHECK_ORDER),$(filter signoff/$(name).toml,$(CONFIGS)))
+CHECK_CONFIGS := $(filter signoff/ronquad.toml,$(CHECK_KNOWN)) $(filter-out $(CHECK_KNOWN),$(CONFIGS)) $(filter-out signoff/ronquad.toml,$(CHECK_KNOWN))
+
 check: test layout
 	@echo "signoff/pending:"; cat signoff/pending
-	@mkdir -p build/check; \
-	started=""; \
-	for config in signoff/ronquad.toml $(filter-out signoff/ronquad.toml,$(CONFIGS)); do \
-		name=$$(basename $$config .toml); \
-		case $$name in ronquad) jobs=$(JOBS_ronquad);; ronquad_bias) jobs=$(JOBS_ronquad_bias);; *) jobs=1;; esac; \
-		signoff run -j $$jobs $$config > build/check/$$name.log 2>&1 & \
-		started="$$started $$!:$$name"; \
-	done; \
-	failed=""; \
-	for entry in $$started; do \
-		wait $${entry%%:*} || failed="$$failed $${entry#*:}"; \
-	done; \
-	for entry in $$started; do \
-		echo; echo "signoff run signoff/$${entry#*:}.toml"; cat build/check/$${entry#*:}.log; \
-	done; \
-	echo; for entry in $$started; do \
-		echo "$${entry#*:}: $$(tail -n 1 build/check/$${entry#*:}.log)"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+	@tclsh check.tcl $(CHECK_CONFIGS)
 
 sweeps:
 	mkdir -p build/sweeps

@@ -4,7 +4,7 @@ ronquad conversion gain and supply power
 .param flo=2.4e9
 .param fif=10e6
 .param lo_v=0.6
-.param max_step=10p
+.param max_step=40p
 .param settle=200n
 .csparam flo_hz={flo}
 .csparam max_step_s={max_step}

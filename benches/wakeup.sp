@@ -4,7 +4,7 @@ ronquad wake-up from power-down
 .param flo=2.4e9
 .param fif=10e6
 .param release=100n
-.param max_step=10p
+.param max_step=40p
 .csparam max_step_s={max_step}
 .csparam release_s={release + 50p}
 .csparam flo_hz={flo}
