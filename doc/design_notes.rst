@@ -393,3 +393,267 @@ keeps 200 ns. The whole CI run then took 27 min 13 s and 109 CPU-minutes
 (.ci/run on a fresh clone of ad6cfac), and 32 min 0 s and 128
 CPU-minutes on a second clone (40a648b), where the mixer's fault reruns
 alone took 1002 s.
+
+Step cap and settling of the transient decks
+--------------------------------------------
+
+The step cap and the settling time of the transient decks are .param
+values (max_step and settle in benches/conv_gain.sp, max_step in
+benches/wakeup.sp and model/commutation.sp), so that signoff sim can sweep
+them with --at. Every figure below was taken on the extracted blocks and
+compared with the previous 10 ps cap and 200 ns settling on the same
+machine. The cap is now 40 ps in all three decks, and the conv_gain deck
+keeps 200 ns. model/wake.sp keeps its 1 ns cap, since it has no LO and
+runs in about 7 s.
+
+A 100 ns settling read the gain 1.74 dB low at ss_cold, although it moved
+nothing at tt, and 150 ns still read it 0.75 dB low. At ss_cold the mixer
+is still settling after its initial operating point, and the supply power
+averaged over the window rises from 2.61 mW (from 100 ns) to 2.97 mW (from
+200 ns). A 300 ns settling gave the 200 ns gain within 0.002 dB. The
+earlier check of 100 ns, on the schematic at tt alone, had missed this.
+
+Gain and supply power of the conv_gain deck, from
+``signoff sim -j 4 signoff/ronquad.toml conv_gain --corner tt,ss_cold --at max_step=10p,20p --at settle=200n,100n``
+(decks of commit 2a6cfb6) for the 10 ps and 20 ps rows at 100 ns and
+200 ns, and ``signoff sim -j 1 signoff/ronquad.toml conv_gain --corner CORNER --at flo=2.4e9 --at max_step=CAP --at settle=TIME``
+for the others (2a6cfb6, ff_hot on 6d904ba). Time is the user and system
+time of /usr/bin/time for a run of its own, and the wall time of each run
+folder for the four runs at a time of the sweep, where one run had one
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step cap (ps)
+     - Settling (ns)
+     - Gain (dB)
+     - Power (mW)
+     - Time (s)
+   * - tt
+     - 10
+     - 200
+     - 12.2088
+     - 5.112
+     - 189
+   * - tt
+     - 10
+     - 100
+     - 12.2088
+     - 5.112
+     - 164
+   * - tt
+     - 20
+     - 200
+     - 12.2144
+     - 5.112
+     - 136
+   * - tt
+     - 20
+     - 100
+     - 12.2144
+     - 5.112
+     - 111
+   * - tt
+     - 40
+     - 200
+     - 12.2158
+     - 5.110
+     - 121
+   * - ss_cold
+     - 10
+     - 200
+     - 12.2380
+     - 2.969
+     - 205
+   * - ss_cold
+     - 10
+     - 100
+     - 10.4939
+     - 2.611
+     - 165
+   * - ss_cold
+     - 20
+     - 200
+     - 12.2358
+     - 2.969
+     - 142
+   * - ss_cold
+     - 20
+     - 100
+     - 10.4922
+     - 2.611
+     - 132
+   * - ss_cold
+     - 20
+     - 150
+     - 11.4887
+     - 2.858
+     - 130
+   * - ss_cold
+     - 20
+     - 300
+     - 12.2378
+     - 2.971
+     - 153
+   * - ss_cold
+     - 40
+     - 200
+     - 12.2375
+     - 2.968
+     - 115
+   * - ff_hot
+     - 40
+     - 200
+     - 10.7520
+     - 8.665
+     - 100
+
+At 40 ps the gain moved by +0.0070 dB at tt and -0.0005 dB at ss_cold,
+and at 20 ps by +0.0056 dB and -0.0022 dB. The LO edges are 40 ps long
+and set breakpoints of their own, so a cap of 40 ps saves only 10 to 20%
+over 20 ps. The wakeup deck gave the same wake_ns at every cap, from
+``signoff sim -j 1 signoff/ronquad.toml wakeup --corner CORNER --at max_step=CAP``
+(2a6cfb6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step cap (ps)
+     - wake_ns
+     - Time (s)
+   * - tt
+     - 10
+     - 142.95
+     - 359
+   * - tt
+     - 20
+     - 142.95
+     - 272
+   * - tt
+     - 40
+     - 142.95
+     - 184
+   * - ss_cold
+     - 10
+     - 254.95
+     - 334
+   * - ss_cold
+     - 20
+     - 254.95
+     - 250
+   * - ss_cold
+     - 40
+     - 254.95
+     - 177
+   * - ff_hot
+     - 40
+     - 106.95
+     - 187
+
+The model bench runs the whole mixer's conv_gain deck beside its five
+block decks, two ngspice processes at once, each deck in its own folder.
+At 10 ps its figures at tt were the same to every printed digit as those
+of the serial bench of commit 9b9a767, and the wall time of a corner fell
+from 330 s to 213 s for about the same CPU time (327 s against 331 s).
+The mixer's deck took 198 s, and the five block decks 114 s one after
+another, 78 s of it commutation. At 40 ps the mixer's deck took 100 s against 59 s for the
+other five, so a third process could not shorten the bench. The figures
+come from ``signoff sim -j 1 signoff/ronquad.toml model --corner CORNER``
+on 2a6cfb6 (10 ps) and 6d904ba (40 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step cap (ps)
+     - gain_model_db
+     - gain_transistor_db
+     - Commutation
+     - t_wake_ns
+     - Wall (s)
+     - CPU (s)
+   * - tt
+     - 10
+     - 12.2082
+     - 12.2088
+     - 0.637069
+     - 101.739
+     - 213
+     - 327
+   * - tt
+     - 40
+     - 12.2054
+     - 12.2158
+     - 0.636770
+     - 101.739
+     - 112
+     - 172
+   * - ss_cold
+     - 10
+     - 12.2483
+     - 12.2380
+     - 0.636428
+     - 210.989
+     - 225
+     - 343
+   * - ss_cold
+     - 40
+     - 12.2425
+     - 12.2375
+     - 0.636024
+     - 210.989
+     - 108
+     - 182
+
+Against the previous 10 ps, the model's gain moved by -0.003 dB at tt and
+-0.006 dB at ss_cold, and IIP3 stayed at 4.21 dBm and 3.08 dBm.
+
+The whole CI run was not repeated. Scaled from the fresh-clone runs of
+9b9a767 and 40a648b by the run times above, it should take about 17 to 19
+minutes on 8 cores and about 80 CPU-minutes, and about 21 to 25 minutes
+and 97 CPU-minutes once the macro's configuration is added. make check
+(check.tcl) now gives signoff/ronquad.toml three jobs and six of the eight
+cores, since each model corner can hold two decks, and starts each block's
+configuration on one core as the cores free up, the longest first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Estimated wall time (s)
+     - Estimated CPU (min)
+     - Where it goes
+   * - ronquad
+     - 1000 to 1100
+     - 45
+     - rows at -j 3 (about 650 to 700 s), then the model's fault at three
+       corners in series (about 350 s)
+   * - ronquad_macro
+     - 1100 to 1150
+     - 18 to 19
+     - conv_gain at three corners on one core, about 350 s each
+   * - ronquad_bias
+     - 570
+     - 9.5
+     - wakeup at three corners
+   * - ronquad_core, ronquad_rfin, ronquad_loin
+     - 355 each
+     - 6 each
+     - conv_gain at three corners
+   * - ronquad_ref
+     - 195
+     - 3.3
+     - startup at three corners
+   * - ronquad_cmfb
+     - 25
+     - 0.4
+     - cmfb_loop at three corners
+
+With the macro, its configuration and ronquad_bias start beside
+signoff/ronquad.toml, and ronquad_loin is the last to start, when the
+mixer's configuration ends. A machine of 2 cores runs signoff/ronquad.toml
+alone on both cores and then two block configurations at a time, which
+should take about 60 minutes, or about 75 with the macro.

@@ -282,8 +282,8 @@ covered yet, because they belong to the macro's work.
      - Five more configurations run one after another would take CI past
        30 minutes.
      - medium
-     - make check starts every configuration side by side, ronquad.toml
-       first with four cores, waits for all, prints each verdict and
+     - make check starts the configurations longest first, ronquad.toml
+       first, within nproc ngspice processes, prints each verdict and
        fails if any fails. The transient decks use the KLU solver, which
        runs the extracted blocks 1.5 times faster.
      - .ci/run on fresh clones, 27 min 13 s and 109 CPU-minutes on

@@ -163,6 +163,9 @@ transistors:
 - IIP3 from a two-tone run of the model at 20 mV a tone, and gain_error_db
   against a run of the conv_gain deck and meas/fft.tcl
 
+The whole mixer's deck runs beside the five block decks, two ngspice
+processes at a time, and a failed deck stops the bench.
+
 | Corner | a1 | a3 (1/V2) | f_pole (MHz) | Commutation | t_wake (ns) | IIP3 (dBm) | Model gain (dB) | Transistor gain (dB) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 6.414 | -16.19 | 283.8 | 0.6371 | 101.7 | 4.21 | 12.208 | 12.209 |
@@ -226,9 +229,11 @@ make check        # tcltest cases, the layouts, then signoff run on each configu
 
 Every target builds the layouts that it needs, each GDS from its own
 script. `make test` runs the tcltest cases alone, among them the model's
-self-checking testbench. `make check` starts every configuration side by
-side, signoff/ronquad.toml first on four cores and each block's on one,
-prints each log and verdict, and fails if any configuration fails.
+self-checking testbench. `make check` runs check.tcl, which starts the
+configurations longest first, signoff/ronquad.toml on three quarters of the
+cores and each block's on one, and never runs more ngspice processes than
+`nproc` gives, counting two for each model corner. It prints each log and
+verdict, and fails if any configuration fails or cannot start.
 `make parasitics` extracts every block and sums the capacitance of its
 critical nets. `make sweeps` runs the device current-density sweeps behind
 the sizing, `make quad_density` the gain against switch width,
@@ -262,7 +267,11 @@ These stand in `signoff/pending`, each with its reason:
   noise, which the switching quad moves away from the IF. Referring the
   estimate at f_RF is the next work, with the macro.
 - CI time: the second fresh-clone run took 32 min 0 s against the 30
-  minutes that CI aims at (128 CPU-minutes, under the 180 allowed).
+  minutes that CI aims at (128 CPU-minutes, under the 180 allowed). The
+  40 ps step cap of the transient decks, the model bench's decks side by
+  side and the new order of make check should bring it to about 18 minutes
+  and 80 CPU-minutes (Design notes, Step cap and settling of the transient
+  decks), which no fresh-clone run has shown yet.
 - The project's own check that the schematic and the extracted gain at tt
   agree within 0.3 dB is unmet: 12.82 dB against 12.21 dB. The five blocks
   drawn last account for 0.03 dB of it, and the rest is the core's
