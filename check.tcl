@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # usage, from the project root: tclsh check.tcl CONFIG ...
-# the configurations start in the order given, each when its ngspice
-# processes fit in the cores that the running ones leave free
 
 set slots [exec nproc]
 set folder build/check
