@@ -104,7 +104,7 @@ proc prepare {name path values {drop {}}} {
 # decks run side by side, at most width at once, in the order given
 # a failed deck stops the others at once, so that no ngspice outlives the bench
 proc simulate_all {width names} {
-    global deck_channel deck_output deck_folder deck_figures
+    global deck_channel deck_output deck_folder
     set waiting $names
     array set deck_channel {}
     while {[llength $waiting] > 0 || [array size deck_channel] > 0} {
