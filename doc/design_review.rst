@@ -196,7 +196,7 @@ The drawn core, the model and the datasheet were read and run again, and
 the plan for drawing the other five blocks was read against the built
 project and the sign-off command's manual. Rows 18 to 22 come from the
 first reading and rows 23 to 27 from the second. Rows 18 and 21 are not
-covered yet, because they belong to the macro's work.
+covered yet, because they belong to the characterisation of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,7 @@ covered yet, because they belong to the macro's work.
        input at f_RF, print the 10 MHz figure beside it as an upper bound,
        and a transient with a test current at a fold node is to show the
        reason.
-     - not yet covered, the next work on the macro; nf_dsb stays listed in
+     - not yet covered, the characterisation of the macro; nf_dsb stays listed in
        signoff/pending
    * - 19
      - xbias.xm_sink_rf kept 17 mV of Vds - Vdsat at ss, 85 C, 1.62 V, and
@@ -245,7 +245,7 @@ covered yet, because they belong to the macro's work.
      - low
      - Not built yet. A two-tone transistor record at the three corners is
        to go into make records and the datasheet.
-     - not yet covered, the next work on the macro
+     - not yet covered, the characterisation of the macro
    * - 22
      - ref_startup at ss_cold had grown from 73 ns to 218 ns and set most of
        the 249 ns wake-up there.
@@ -311,3 +311,192 @@ covered yet, because they belong to the macro's work.
      - xm_p2 sits in its own n-well on source_b with its own tap ring and
        edge dummies, beside xm_p1's vdd well.
      - LVS of ronquad_ref, and ref_startup
+
+Review of the plan for the quadrature mode
+------------------------------------------
+
+The plan for ronquad_iq was read against the built project, and the linear
+LO path was worked through by a Fourier series of the bench LO, the LO
+coupling network, a 500 ohm and 133 fF polyphase network and 45 fF of
+quad gates a side. None of these rows is built yet, because the quadrature
+mode follows the macro and its characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A one-stage RC polyphase network gives every harmonic of the square
+       LO the same 90 degrees, where a quarter-period delay needs 270 for
+       the third. The I and Q zero crossings come out about 58 degrees
+       apart and the image rejection 13 to 21 dB against 30 dB.
+     - high
+     - Two RC low-pass poles near 2.4 GHz shape the LO toward a sine
+       before the network, and limiting buffers restore the swing.
+     - not built yet, iq_irr at every corner is planned
+   * - 29
+     - omega RC spreads from about 0.76 at ff_hot to 1.28 at ss_cold, so
+       the network's outputs differ by up to 2.4 dB and the two paths by
+       0.6 to 2.2 dB of gain.
+     - high
+     - Limiting buffers are the baseline, and each path's gate amplitude
+       is printed at every corner.
+     - not built yet, iq_irr and iq_gain at every corner are planned
+   * - 30
+     - Without buffers the network loads lg down to 0.72 V peak-to-peak at
+       ff_hot, and the Q path's gain falls to about 7.4 dB.
+     - high
+     - Buffers at the baseline, both paths judged at every corner, and
+       optionally 4 pF of RF coupling a side with 3.75 kohm ties.
+     - not built yet, iq_gain at every corner is planned
+   * - 31
+     - Two cores, two CMFB amplifiers and the shared bias take about
+       9.5 mW at tt, and four buffer outputs add about 1.6 mW, over a
+       10 mW row.
+     - medium
+     - iq_power at most 12 mW, with the buffers AC-coupled and tied to
+       vcm_lo.
+     - not built yet, iq_power is planned
+   * - 32
+     - Two runs for each image-rejection figure, over three corners and 30
+       samples, cost 240 to 300 CPU-minutes.
+     - medium
+     - One run with the wanted tone, and the image rejection from the
+       positive and negative IF bins of DFT(I) + j DFT(Q). The script's
+       tests use synthetic I and Q with a known 1 dB and 5 degree error in
+       both sign orders.
+     - not built yet
+
+Review of every block drawn
+---------------------------
+
+The project with every block drawn was read and run on a fresh clone
+(.ci/run timed, the six extracted netlists read against their schematics,
+the resistor models compared by an operating point, and the start-up
+after a pd release at ss_cold read node by node).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - CI took 1768 s of its 30 minutes and 115 CPU-minutes, with no room
+       for the macro. The critical path was ronquad.toml, whose fault
+       reruns take the model bench three times in series, and the model
+       bench ran its six decks one after another.
+     - high
+     - The model bench runs the whole mixer's deck beside its five block
+       decks. The RF transient decks cap the step at 40 ps instead of
+       10 ps, which moved the gain by +0.007 dB at tt and -0.0005 dB at
+       ss_cold. Their settling stays at 200 ns, because 100 ns read the
+       gain 1.74 dB low at ss_cold (design notes).
+     - CI_TIME_COVER
+   * - 34
+     - The review table said that the generic and the width-specific
+       res_high_po models agree at the generator widths, and several
+       sizing comments were taken to be stale.
+     - medium
+     - The statement holds for the combined library that signoff
+       simulates and fails for the kit's older ngspice library, which the
+       failing case had used (row 26). The sizing comments now give the
+       simulated values, and the tie time constants are 15.6 ns.
+     - make passives, which prints every resistor on both libraries
+   * - 35
+     - The check of the schematic against the extracted gain at tt
+       compared a core schematic that carries no wiring since the core
+       was drawn, so its 0.61 dB was the core's own fold wiring.
+     - low
+     - The check now holds the five support blocks as schematics against
+       every block extracted, within 0.3 dB.
+     - make support_gain, 12.238 against 12.209 dB at tt (c39725f), and
+       the macro's typical gain beside the core's in the README
+   * - 36
+     - A two-tone transistor run differs from the model's IIP3 by about
+       2 dB at ff_hot and 1.5 dB the other way at tt and ss_cold.
+     - low
+     - Not built yet. The two-tone transistor record and the model's
+       error with its cause belong to the characterisation of the macro.
+     - not yet covered, listed in signoff/pending
+   * - 37
+     - The datasheet's curves were recorded before the five support blocks
+       were drawn and before the saturation repair.
+     - medium
+     - Not built yet. Every record is to be made again on the drawn macro.
+     - not yet covered, listed in signoff/pending; the README and the
+       datasheet say which design the curves describe
+   * - 38
+     - ref_startup reads the drop across xr_deg, which rings until about
+       160 ns at ss_cold while vbn has settled by 80 ns.
+     - low
+     - None needed, because the figure is conservative.
+     - ref_startup
+
+Review of the budgets for the macro, its characterisation and the quadrature mode
+---------------------------------------------------------------------------------
+
+The budgets for the work after every block was drawn were recomputed by
+reading and calculation. The plan was changed for each row but the last,
+which a run showed to be wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Running the model bench's decks side by side and a 20 ps step cap
+       were expected to fall short of a 20-minute CI, since a 20 ps cap
+       was estimated to move the gain by about 0.028 dB.
+     - high
+     - No intermediate 20-minute gate. Measured, 20 ps moved the gain by
+       0.006 dB or less and 40 ps by 0.007 dB or less, so the decks keep
+       40 ps. CI with the macro is to stay under 30 minutes and 130
+       CPU-minutes.
+     - CI_TIME_COVER
+   * - 40
+     - A planted slip aimed at the image rejection would rerun a two-mixer
+       transient at three corners on one core.
+     - high
+     - A row on a bench of the LO path alone, at which the slip in
+       ronquad_lopp is aimed.
+     - not built yet
+   * - 41
+     - 30 mismatch samples of the two-mixer transient cost about 86
+       CPU-minutes, not 50.
+     - high
+     - The whole circuit's image rejection over mismatch is a make records
+       target, and CI holds the LO path's phase and amplitude over 30
+       samples.
+     - not built yet
+   * - 42
+     - make check started every configuration at once, about ten ngspice
+       runs, which on 2 cores would give each a fifth of a core and bring
+       the wakeup run near its time-out.
+     - medium
+     - make check (signoff/check.tcl) takes its slots from nproc, counts
+       two ngspice processes for each job of a configuration that holds
+       the model bench, starts ronquad.toml first with three quarters of
+       the slots, and starts each next configuration, longest first, only
+       when its processes fit.
+     - CHECK_COVER
+   * - 43
+     - A configuration with no locked limits file of its own was thought
+       to fail the lock check.
+     - none
+     - None, since the lock check passes such a configuration with a note.
+     - not run here yet, because no such configuration exists before the
+       quadrature mode
