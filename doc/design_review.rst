@@ -418,7 +418,7 @@ after a pd release at ss_cold read node by node).
      - low
      - The check now holds the five support blocks as schematics against
        every block extracted, within 0.3 dB.
-     - make support_gain, 12.238 against 12.209 dB at tt (c39725f), and
+     - make support_gain, 12.234 against 12.216 dB at tt (fcda035), and
        the macro's typical gain beside the core's in the README
    * - 36
      - A two-tone transistor run differs from the model's IIP3 by about
