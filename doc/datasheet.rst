@@ -148,15 +148,18 @@ corners at which its row is judged. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 85 C, low resistors and capacitors). "Extracted blocks" means
 that every block was simulated from its extracted netlist (capacitance
-only). "Model" means the real-number model fitted at that corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+only), and "extracted macro" that the whole macro was, with its top-level
+wiring. "Model" means the real-number model fitted at that corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
 The noise figure is an estimate from .noise with the quad frozen, because
 ngspice has no periodic noise analysis.
 
 The figures come from the signoff runs of .ci/run on a fresh clone of
-commit ad6cfac on 2026-12-23, and the table is generated from them by
+commit 1676b3d on 2026-12-23, and the table is generated from them by
 doc/characteristics.tcl. The project's README holds the same table with
 the configuration of each row. The rows of the block configurations
-repeat the mixer's own, on the same benches.
+repeat the mixer's own, on the same benches. The macro's conversion gain
+at tt is 12.20 dB against 12.22 dB for the blocks without top-level
+wiring, so the wiring between the blocks costs 0.013 dB.
 
 .. include:: characteristics.rst
 
@@ -279,22 +282,22 @@ power-down run. The values of the run above are:
      - idd_on (mA)
      - idd_pd (nA)
    * - tt
-     - 6.414
+     - 6.412
      - -16.19
      - 283.8
      - 101.7
      - 2.840
      - 0.94
    * - ss_cold
-     - 6.448
-     - -21.09
+     - 6.443
+     - -21.08
      - 223.7
      - 211.0
      - 1.834
      - 0.16
    * - ff_hot
-     - 5.371
-     - -47.16
+     - 5.373
+     - -47.18
      - 393.8
      - 68.7
      - 4.376
@@ -374,6 +377,14 @@ are measured from the macro's lower-left corner.
      - top
      - x 131.4 to 131.8
      - metal2
+
+The macro is clean in the PDK's KLayout DRC deck and in Magic's full
+rules, matches cells/ronquad.spice with every block in LVS, and its LEF
+agrees with the GDS (.ci/run above). ``make parasitics`` finds no
+capacitance between lines of different pairs among the RF, LO and IF
+nets. Each RF pin carries 115.7 fF, each LO pin 59.2 fF and each IF
+output 25.4 fF (if_p) and 24.2 fF (if_n), counting every capacitor that
+the extraction puts on the net.
 
 .. figure:: plots/macro_layout.png
 

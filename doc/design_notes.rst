@@ -789,10 +789,12 @@ on 2a6cfb6 (10 ps) and 6d904ba (40 ps):
 Against the previous 10 ps, the model's gain moved by -0.003 dB at tt and
 -0.006 dB at ss_cold, and IIP3 stayed at 4.21 dBm and 3.08 dBm.
 
-The whole CI run was not repeated. Scaled from the fresh-clone runs of
-9b9a767 and 40a648b by the run times above, it should take about 17 to 19
-minutes on 8 cores and about 80 CPU-minutes, and about 21 to 25 minutes
-and 97 CPU-minutes once the macro's configuration is added. make check
+Scaled from the fresh-clone runs of 9b9a767 and 40a648b by the run times
+above, the whole CI run was estimated at about 21 to 25 minutes and 97
+CPU-minutes with the macro's configuration. The fresh-clone .ci/run of
+1676b3d, with the macro, took 15 min 47 s and 67.6 CPU-minutes, because
+each block configuration's three conv_gain runs took 256 to 269 s in all
+and the macro's 295 s, where 350 s a run had been assumed. make check
 (signoff/check.tcl) now gives signoff/ronquad.toml three jobs and six of the eight
 cores, since each model corner can hold two decks, and starts each block's
 configuration on one core as the cores free up, the longest first.

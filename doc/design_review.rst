@@ -287,8 +287,9 @@ covered yet, because they belong to the characterisation of the macro.
        fails if any fails. The transient decks use the KLU solver, which
        runs the extracted blocks 1.5 times faster.
      - .ci/run on fresh clones, 27 min 13 s and 109 CPU-minutes on
-       ad6cfac but 32 min 0 s and 128 CPU-minutes on 40a648b, so the
-       30-minute aim is not held reliably and stands in signoff/pending
+       ad6cfac and 32 min 0 s and 128 CPU-minutes on 40a648b, then
+       15 min 47 s and 67.6 CPU-minutes on 1676b3d after the changes of
+       rows 33 and 42
    * - 26
      - Magic extracts each res_high_po as its width-specific model, while
        the schematics named the generic model, some at widths that no
@@ -400,7 +401,9 @@ after a pd release at ss_cold read node by node).
        10 ps, which moved the gain by +0.007 dB at tt and -0.0005 dB at
        ss_cold. Their settling stays at 200 ns, because 100 ns read the
        gain 1.74 dB low at ss_cold (design notes).
-     - CI_TIME_COVER
+     - .ci/run on a fresh clone of 1676b3d with the macro's configuration:
+       15 min 47 s and 67.6 CPU-minutes on 8 cores, against 1768 s and
+       115 CPU-minutes on 9b9a767 without it
    * - 34
      - The review table said that the generic and the width-specific
        res_high_po models agree at the generator widths, and several
@@ -466,7 +469,9 @@ which a run showed to be wrong.
        0.006 dB or less and 40 ps by 0.007 dB or less, so the decks keep
        40 ps. CI with the macro is to stay under 30 minutes and 130
        CPU-minutes.
-     - CI_TIME_COVER
+     - .ci/run on a fresh clone of 1676b3d with the macro's configuration:
+       15 min 47 s and 67.6 CPU-minutes on 8 cores, against 1768 s and
+       115 CPU-minutes on 9b9a767 without it
    * - 40
      - A planted slip aimed at the image rejection would rerun a two-mixer
        transient at three corners on one core.
@@ -492,7 +497,9 @@ which a run showed to be wrong.
        the model bench, starts ronquad.toml first with three quarters of
        the slots, and starts each next configuration, longest first, only
        when its processes fit.
-     - CHECK_COVER
+     - .ci/run on a fresh clone of 1676b3d on 8 cores, whose log shows
+       ronquad.toml on six slots and each block configuration started as a
+       slot freed; a machine of 2 cores was not tried
    * - 43
      - A configuration with no locked limits file of its own was thought
        to fail the lock check.

@@ -50,46 +50,44 @@ The GDS, LEF and extracted netlist are generated and never committed.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit ad6cfac on 2026-12-23. The whole run
-took 27 min 13 s on 8 cores and 109 CPU-minutes (6475 s user, 57 s
-system), while a run of `make crossings` shared the machine for its last
-15 minutes. A second fresh-clone run of commit 40a648b, which moves two
-drawing helpers and leaves every GDS unchanged, ended the same way in
-32 min 0 s and 128 CPU-minutes (7645 s user, 61 s system), over the
-30 minutes that CI aims at. Its critical path is signoff/ronquad.toml,
-whose fault reruns took 1002 s after 883 s of rows. A machine of 2 cores
-finishes such a run in about 65 minutes. Each of the
-seven configurations ended in SIGNOFF PASS. Every transistor bench
-simulates the extracted netlist (capacitance only) of every block, and
-the model rows come from the real-number model fitted at each corner.
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors
-and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and
-capacitors). Typ is the tt figure. The table is written by
-`make characteristics` (doc/characteristics.tcl) from that run, and the
-datasheet's electrical characteristics come from the same run.
+`.ci/run` on a fresh clone of commit 1676b3d on 2026-12-23, with ../shared
+beside it, an empty environment and no other work on the machine. The run
+ended with exit 0 in 15 min 47 s on 8 cores and 67.6 CPU-minutes (4007 s
+user, 51 s system), and each of the eight configurations ended in SIGNOFF
+PASS. Every transistor bench simulates the extracted netlist (capacitance
+only) of every block, the rows of ronquad_macro simulate the macro's whole
+extraction with its top-level wiring, and the model rows come from the
+real-number model fitted at each corner. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
+1.98 V, 85 C, low resistors and capacitors). Typ is the tt figure. The
+table is written by `make characteristics` (doc/characteristics.tcl) from
+that run, and the datasheet's electrical characteristics come from the
+same run.
 
 | Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| ronquad | conv_gain_typ | at least 11 | 12.21 | 12.21 | 12.21 | dB | extracted blocks | met |
-| ronquad | conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
+| ronquad | conv_gain_typ | at least 11 | 12.22 | 12.22 | 12.22 | dB | extracted blocks | met |
+| ronquad | conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
 | ronquad | wakeup | at most 500 | 107 | 143 | 255 | ns | extracted blocks | met |
 | ronquad | pd_current | at most 1 | 0.202 |  | 0.202 | uA | extracted blocks | met |
 | ronquad | power | at most 6 | 5.11 | 5.11 | 5.11 | mW | extracted blocks | met |
 | ronquad | offset | at most 10 | 3.28 | 3.28 | 3.28 | mV | extracted blocks | met |
 | ronquad | iip3 | at least -5 | -1.23 | 4.21 | 4.21 | dBm | model | met |
-| ronquad | model_gain | at most 1 | 0.001 | 0.001 | 0.086 | dB | model against extracted blocks | met |
+| ronquad | model_gain | at most 1 | 0.005 | 0.010 | 0.096 | dB | model against extracted blocks | met |
 | ronquad | cmfb_stability | at least 45 | 78.93 | 79.05 | 79.05 | deg | extracted blocks | met |
 | ronquad | ref_startup | at most 1000 | 13.87 | 77.07 | 237 | ns | extracted blocks | met |
 | ronquad | nf_dsb | at most 12 | 14.47 | 14.65 | 15.28 | dB | extracted blocks | missed, stretch |
 | ronquad | conv_gain_2g3 | at least 8 | 12.27 | 12.27 | 12.27 | dB | extracted blocks | met, stretch |
-| ronquad | conv_gain_2g5 | at least 8 | 12.15 | 12.15 | 12.15 | dB | extracted blocks | met, stretch |
+| ronquad | conv_gain_2g5 | at least 8 | 12.16 | 12.16 | 12.16 | dB | extracted blocks | met, stretch |
 | ronquad | startup_branch | at most 1 | 0.001 | 0.062 | 0.320 | uA | extracted blocks | met |
-| ronquad_core | core_conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
+| ronquad_core | core_conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
 | ronquad_ref | ref_startup | at most 1000 | 13.87 | 77.07 | 237 | ns | extracted blocks | met |
 | ronquad_bias | wakeup | at most 500 | 107 | 143 | 255 | ns | extracted blocks | met |
 | ronquad_cmfb | cmfb_stability | at least 45 | 78.93 | 79.05 | 79.05 | deg | extracted blocks | met |
-| ronquad_rfin | rfin_conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
-| ronquad_loin | loin_conv_gain | at least 8 | 10.74 | 12.21 | 12.24 | dB | extracted blocks | met |
+| ronquad_rfin | rfin_conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
+| ronquad_loin | loin_conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
+| ronquad_macro | macro_conv_gain | at least 8 | 10.74 | 12.20 | 12.23 | dB | extracted macro | met |
+| ronquad_macro | macro_conv_gain_typ | at least 11 | 12.20 | 12.20 | 12.20 | dB | extracted macro | met |
 
 The block configurations hold one locked row each, on the same benches,
 so their figures repeat those of signoff/ronquad.toml. startup_branch is a
@@ -97,7 +95,38 @@ row of the project's own. The offset is the sigma of 30 fixed-seed
 mismatch samples at tt. The reference's restart from a pd release, which
 the startup bench prints beside its row, is 130 ns at ss_cold, 77 ns at tt
 and 14 ns at ff_hot. The row's worst case at ss_cold is the 100 ns supply
-ramp, at 237 ns.
+ramp, at 237 ns. macro_conv_gain_typ is a row of the project's own.
+
+### CI time
+
+make check starts the configurations longest first and never runs more
+ngspice processes than `nproc` gives. On 8 cores signoff/ronquad.toml
+takes three jobs, counted as six processes because each model corner runs
+two decks side by side, and every other configuration one. The table
+compares the fresh-clone run of commit 9b9a767, before the model bench
+ran its decks side by side and before the 40 ps step cap, with the run of
+1676b3d above. Wall times are those of each configuration's `signoff run`.
+A block configuration runs one simulation at a time, so its CPU time is
+about its wall time, and the mixer's own is the rest of the run's total.
+
+| Configuration | Wall before (s) | Wall after (s) | CPU after (min) |
+|---|---|---|---|
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | about 37 |
+| ronquad_macro | (none) | 295 | 4.9 |
+| ronquad_bias | 1024 | 503 | 8.4 |
+| ronquad_core | 583 to 596 | 269 | 4.5 |
+| ronquad_rfin | 583 to 596 | 256 | 4.3 |
+| ronquad_loin | 583 to 596 | 259 | 4.3 |
+| ronquad_ref | 173 | 143 | 2.4 |
+| ronquad_cmfb | 25 | 18 | 0.3 |
+| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | |
+
+Only ronquad_macro, ronquad_bias and ronquad.toml started at once. Each
+later block configuration started when one of them ended, and the run
+ended with ronquad_ref, 124 s after signoff/ronquad.toml. A machine of 2
+cores was not tried. There the scheduler gives signoff/ronquad.toml one
+job of two processes and runs the block configurations after it, about
+50 minutes by the CPU times above.
 
 ## Drawn blocks
 
@@ -196,9 +225,9 @@ pins. ronquad_ref's vdd_start is tied to vdd at its pin.
 
 The macro is clean in the kit's KLayout deck and in Magic's full rules, it
 matches cells/ronquad.spice with every block in LVS, and its LEF agrees
-with the GDS (`signoff run signoff/ronquad_macro.toml --only
-lock,drc,lvs,lef,pex` on commit 733eaed). `make parasitics` gives the
-lines below from the macro's extraction on the same layout. No capacitor
+with the GDS (.ci/run on 1676b3d). `make parasitics` gives the lines
+below from the macro's extraction, on the layout of commit 733eaed, which
+the later commits leave unchanged. No capacitor
 is extracted between an RF, an LO and an IF net of different pairs.
 
 | Net | Macro (fF) | Of it to vss (fF) | Blocks alone (fF) | Coupling to its pair (fF) |
@@ -210,10 +239,11 @@ is extracted between an RF, an LO and an IF net of different pairs.
 | lg_p, lg_n | 57.4, 57.0 | 7.6, 7.1 | 53.9, 53.5 | 3.00, of it 1.92 in the blocks |
 
 The conversion gain of the whole extraction, top-level wiring included, is
-12.19 dB at tt with 5.11 mW of supply power (`signoff sim -j 1
-signoff/ronquad_macro.toml conv_gain --corner tt` on commit 733eaed, 235 s
-on one core), against 12.21 dB with every block extracted and no
-top-level wiring. The other corners of macro_conv_gain were not run.
+12.203 dB at tt, 12.228 dB at ss_cold and 10.745 dB at ff_hot in
+ronquad_macro.toml, against 12.216, 12.238 and 10.752 dB in
+ronquad_core.toml, whose netlists are the blocks' own extractions with no
+top-level wiring (.ci/run on 1676b3d). The top-level wiring costs 0.013 dB
+at tt. Supply power at tt is 5.11 mW in both.
 
 ## Model
 
@@ -238,13 +268,14 @@ transistors:
   against a run of the conv_gain deck and meas/fft.tcl
 
 The whole mixer's deck runs beside the five block decks, two ngspice
-processes at a time, and a failed deck stops the bench.
+processes at a time, and a failed deck stops the bench. The figures below
+come from the model bench in the CI run of 1676b3d.
 
 | Corner | a1 | a3 (1/V2) | f_pole (MHz) | Commutation | t_wake (ns) | IIP3 (dBm) | Model gain (dB) | Transistor gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.414 | -16.19 | 283.8 | 0.6371 | 101.7 | 4.21 | 12.208 | 12.209 |
-| ss_cold | 6.448 | -21.09 | 223.7 | 0.6364 | 211.0 | 3.08 | 12.248 | 12.238 |
-| ff_hot | 5.371 | -47.16 | 393.8 | 0.6411 | 68.7 | -1.23 | 10.653 | 10.739 |
+| tt | 6.412 | -16.19 | 283.8 | 0.6368 | 101.7 | 4.21 | 12.205 | 12.216 |
+| ss_cold | 6.443 | -21.08 | 223.7 | 0.6360 | 211.0 | 3.08 | 12.243 | 12.238 |
+| ff_hot | 5.373 | -47.18 | 393.8 | 0.6409 | 68.7 | -1.23 | 10.656 | 10.752 |
 
 The model bench's t_wake is shorter than the wakeup row's figure because
 its deck has no coupling networks and holds the quad frozen.
@@ -265,8 +296,8 @@ that signoff simulates.
 | cross_quad_drains | a quad riser on the wrong IF bus in layout/core.tcl | lvs of ronquad_core |
 | crossed_lo_pins | the lo_p and lo_n pins at the macro's top edge labelled on each other's line in layout/macro.tcl | lvs of ronquad_macro |
 
-crossed_lo_pins came after that run. It was caught by `signoff run
-signoff/ronquad_macro.toml --only faults` on commit e9b1927.
+crossed_lo_pins crosses the LO at the quad's gates, so netgen reports
+the fold nets of the core as wired differently (.ci/run above).
 
 ## Records and datasheet
 
@@ -279,7 +310,8 @@ from the model, and the wake-up waveform at ss_cold. The committed records
 were made before the other blocks were drawn and before the saturation
 repair, with the core extracted and the other blocks as schematics, and
 were not run again. `make datasheet` draws doc/plots/ from the records and
-a picture of each drawn block.
+a picture of each drawn block and of the macro (`make datasheet
+PLOTS=macro_layout` draws that one alone).
 
 ## Logic
 
