@@ -111,7 +111,7 @@ about its wall time, and the mixer's own is the rest of the run's total.
 
 | Configuration | Wall before (s) | Wall after (s) | CPU after (min) |
 |---|---|---|---|
-| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | about 37 |
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | about 38 |
 | ronquad_macro | (none) | 295 | 4.9 |
 | ronquad_bias | 1024 | 503 | 8.4 |
 | ronquad_core | 583 to 596 | 269 | 4.5 |
