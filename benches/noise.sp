@@ -1,4 +1,8 @@
 ronquad double-sideband noise figure estimate, quad frozen
+.param flo=2.4e9
+.param fif=10e6
+.csparam frf_hz={flo + fif}
+.csparam fif_hz={fif}
 .include cells/ronquad_core.spice
 .include benches/next_stage.spice
 
@@ -27,13 +31,19 @@ btemp temp_c 0 v=temper
 
 .control
 op
-noise v(if_p,if_n) vin lin 1 10e6 10e6
+let kelvin = op1.temp_c + 273.15
+
+* each frozen state at f_RF, then at the IF
+noise v(if_p,if_n) vin lin 1 $&frf_hz $&frf_hz
+noise v(if_p,if_n) vin lin 1 $&fif_hz $&fif_hz
 alter vlop dc = -0.3
 alter vlon dc = 0.3
-noise v(if_p,if_n) vin lin 1 10e6 10e6
-let kelvin = op1.temp_c + 273.15
-let in_a = noise1.inoise_spectrum
-let in_b = noise2.inoise_spectrum
+noise v(if_p,if_n) vin lin 1 $&frf_hz $&frf_hz
+noise v(if_p,if_n) vin lin 1 $&fif_hz $&fif_hz
+let rf_a = noise1.inoise_spectrum
+let if_a = noise2.inoise_spectrum
+let rf_b = noise3.inoise_spectrum
+let if_b = noise4.inoise_spectrum
 
 * circuit noise, the input-referred noise less the 100 ohm source's own,
 * is taken to reach the IF as in the frozen states, while the signal of
@@ -42,12 +52,13 @@ let in_b = noise2.inoise_spectrum
 let boltzmann = 1.380649e-23
 let source_here = 4 * boltzmann * kelvin * 100
 let source_290 = 4 * boltzmann * 290 * 100
-let circuit = (in_a * in_a + in_b * in_b) / 2 - source_here
-let frozen = 1 + circuit / source_290
-let dsb = 1 + circuit * pi * pi / 8 / source_290
-let nf_frozen_db = 10 * log10(frozen)
-let nf_dsb = 10 * log10(dsb)
+let circuit_rf = (rf_a * rf_a + rf_b * rf_b) / 2 - source_here
+let circuit_if = (if_a * if_a + if_b * if_b) / 2 - source_here
+let nf_frozen_db = 10 * log10(1 + circuit_rf / source_290)
+let nf_dsb = 10 * log10(1 + circuit_rf * pi * pi / 8 / source_290)
+let nf_dsb_if = 10 * log10(1 + circuit_if * pi * pi / 8 / source_290)
 echo "nf_frozen_db = $&nf_frozen_db"
 echo "nf_dsb_db = $&nf_dsb"
+echo "nf_dsb_if_db = $&nf_dsb_if"
 .endc
 .end
