@@ -9,7 +9,7 @@ RECORDS_OUT ?= build/records
 BLOCKS := core ref bias cmfb rfin loin
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/ronquad_$(block).gds)
 
-.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
+.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings injection noise_split records records_transistors records_model records_wakeup datasheet characteristics cases clean
 
 all: $(LAYOUTS)
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -113,6 +113,15 @@ quad_density: $(LAYOUTS)
 # outside CI, about 20 minutes on three cores
 crossings: $(LAYOUTS)
 	tclsh crossings/run.tcl
+
+# test currents into fold_p with the lo switching, against the frozen quad,
+# outside CI, about 2 minutes a corner
+injection: $(LAYOUTS)
+	signoff sim -j 1 benches/injection.toml injection --corner $(CORNER) --out build/injection/$(CORNER)
+
+# frozen-quad noise by device group on the schematic, whose names it needs, outside CI
+noise_split:
+	signoff sim -j 1 benches/noise_split.toml noise_split --corner $(CORNER) --schematic --out build/noise_split/$(CORNER)
 
 # outside CI, three simulations at a time: about 9, 11 and 6 minutes
 records: records_transistors records_model records_wakeup

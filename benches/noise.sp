@@ -48,7 +48,8 @@ let if_b = noise4.inoise_spectrum
 * circuit noise, the input-referred noise less the 100 ohm source's own,
 * is taken to reach the IF as in the frozen states, while the signal of
 * each sideband sees (2/pi)^2 of the frozen gain; an estimate, because
-* ngspice has no periodic noise analysis
+* ngspice has no periodic noise analysis. The loads and the next stage give
+* the IF nodes a white noise current, so f_RF refers them as the IF would.
 let boltzmann = 1.380649e-23
 let source_here = 4 * boltzmann * kelvin * 100
 let source_290 = 4 * boltzmann * 290 * 100

@@ -166,3 +166,55 @@ write_pairs step_over.txt t $times {-0.155 * ($t < 100e-9 ? 0.0 : 1.0 + 0.5 * ex
 write_pairs step_dip.txt t $times "-0.155 * $rise * (\$t > 500e-9 && \$t < 520e-9 ? 0.8 : 1.0)"
 write_pairs step_slow.txt t $times {-0.155 * ($t < 100e-9 ? 0.0 : 1.0 - 0.9 * exp(-($t - 100e-9) / 1e-6))}
 write_pairs step_early.txt t $times {-0.155 * ($t < 100e-9 ? 0.95 : 1.0)}
+
+# noise blocks for noise_split.tcl, both states alike: at 2.41, 7.21 and
+# 12.01 GHz the source gives 1, the pair 2 and the load 1 (V2/Hz at the if, gain 1,
+# if impedance 1 ohm); at 10 MHz the source 1, the pair 2 (half of it 1/f) and
+# the load 8, with 2 ohm of if impedance
+proc split_block {state frequency impedance groups} {
+    set total 0.0
+    foreach {name power} $groups {
+        if {![regexp {_thermal$|\.id$|\.1overf$} $name]} {
+            set total [expr {$total + $power}]
+        }
+    }
+    set text "@@ noise $state $frequency\n"
+    append text [format "frequency = %.10e\n" $frequency]
+    append text [format "inoise_spectrum = %.10e\n" [expr {sqrt($total)}]]
+    foreach {name power} $groups {
+        append text [format "%s = %.10e\n" $name [expr {sqrt($power)}]]
+    }
+    append text [format "onoise_spectrum = %.10e\n" [expr {sqrt($total)}]]
+    append text "@@ impedance $state $frequency\n"
+    append text [format "z_if = %.10e\n" $impedance]
+    return $text
+}
+set pair onoise.m.xcore.xgm.xpair_p.msky130_fd_pr__pfet_01v8
+set load onoise_r.xcore.xload.xrl_p1.x0.rbody
+set rf_groups [list onoise_rgp 0.5 onoise_rgp_thermal 0.5 onoise_rgn 0.5 $pair 2.0 $pair.id 2.0 $load 1.0 ${load}_thermal 1.0]
+proc if_groups {load_power} {
+    global pair load
+    list onoise_rgp 0.5 onoise_rgn 0.5 $pair 2.0 $pair.1overf 1.0 $load $load_power
+}
+# components repeat their device's total and must not add to it
+proc split_case {name load_power {edit {}}} {
+    global rf_groups
+    set text ""
+    foreach state {1 2} {
+        append text [split_block $state 1e7 2.0 [if_groups $load_power]]
+        foreach frequency {2.41e9 7.21e9 12.01e9} {
+            append text [split_block $state $frequency 1.0 $rf_groups]
+        }
+    }
+    if {$edit ne ""} {
+        set text [apply [list text $edit] $text]
+    }
+    write_text $name $text
+}
+split_case split.txt 8.0
+split_case split_double.txt 16.0
+split_case split_missing.txt 8.0 {regsub {@@ noise 2 7.21e9\n(.*?)(@@ impedance 2 7.21e9)} $text {\2}}
+split_case split_garbled.txt 8.0 {regsub {(@@ noise 1 2.41e9\n[^\n]*\n)} $text "\\1inoise_spectrum 2.0\n"}
+split_case split_negative.txt 8.0 {regsub {onoise_rgn = 7} $text {onoise_rgn = -7}}
+split_case split_unknown.txt 8.0 {regsub {(@@ noise 1 1e7\n)} $text "\\1onoise_q1 = 1.0e-09\n"}
+split_case split_short.txt 8.0 {regsub {(@@ noise 1 1e7\n(?:[^@][^\n]*\n)*?)onoise_rgn[^\n]*\n} $text {\1}}
