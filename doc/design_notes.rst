@@ -837,3 +837,241 @@ signoff/ronquad.toml, and ronquad_loin is the last to start, when the
 mixer's configuration ends. A machine of 2 cores runs signoff/ronquad.toml
 alone on both cores and then two block configurations at a time, which
 should take about 60 minutes, or about 75 with the macro.
+
+Noise estimate taken at the IF
+------------------------------
+
+The noise bench first took .noise at the 10 MHz IF with the quad frozen in
+each state, and gave a DSB estimate of 14.65 dB at tt, 14.47 dB at ss_cold
+and 15.28 dB at ff_hot (.ci/run on 1676b3d) against the stretch limit of
+12 dB. At 10 MHz the folding sinks give 67% of the output noise, and 86%
+of their own noise is 1/f. With the LO running, the quad moves noise that
+enters a fold node at 10 MHz up to f_LO +- 10 MHz, so what reaches the IF
+is the fold node's noise near f_LO and its odd harmonics.
+benches/noise.sp now takes the frozen .noise at f_RF = 2.41 GHz in both
+states and prints nf_dsb_db from it, with the 10 MHz figure beside it as
+nf_dsb_if_db. The circuit noise, the input-referred noise less the 100 ohm
+source's own and averaged over the two states, is counted at the IF as in
+the frozen state, while each sideband's signal sees (2/pi)^2 of the frozen
+gain. The circuit noise is therefore scaled by pi^2/8 against the source
+at 290 K.
+
+The figures below come from ``signoff sim -j 1 signoff/ronquad.toml noise
+--corner CORNER`` on commit 2a6600c, with every block extracted and again
+with ``--schematic``, 4 to 7 s a corner. The f_RF estimate meets 12 dB at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nf_dsb_db, extracted (dB)
+     - nf_dsb_if_db, extracted (dB)
+     - nf_dsb_db, schematic (dB)
+     - nf_dsb_if_db, schematic (dB)
+   * - tt
+     - 10.66
+     - 14.65
+     - 10.48
+     - 14.63
+   * - ss_cold
+     - 10.45
+     - 14.48
+     - 10.28
+     - 14.50
+   * - ff_hot
+     - 11.03
+     - 15.28
+     - 10.83
+     - 15.20
+
+``make noise_split CORNER=CORNER`` (benches/noise_split.sp with
+meas/noise_split.tcl, 4 s a corner on the schematic, whose device names it
+needs) splits the same frozen runs by device group. The shares of the
+output noise at tt, mean of the two states, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - At 2.41 GHz (%)
+     - At 10 MHz (%)
+     - 1/f part at 10 MHz (%)
+   * - Input pair
+     - 33.2
+     - 14.4
+     - 10.9
+   * - Folding sinks
+     - 25.1
+     - 66.9
+     - 86.4
+   * - Sink degeneration
+     - 14.2
+     - 5.6
+     -
+   * - 100 ohm source
+     - 11.2
+     - 4.4
+     -
+   * - Pair degeneration
+     - 6.6
+     - 2.6
+     -
+   * - Loads
+     - 5.2
+     - 1.9
+     -
+   * - Quad
+     - 3.3
+     - 3.8
+     - 93.4
+   * - Tails
+     - 0.8
+     - 0.3
+     -
+   * - Next stage
+     - 0.37
+     - 0.14
+     -
+   * - Common-mode sense
+     - 0.14
+     - 0.03
+     -
+   * - CMFB amplifier, bias and reference
+     - under 0.01
+     - under 0.01
+     -
+
+At ss_cold the sinks give 26.6% at 2.41 GHz and 70.2% at 10 MHz, and at
+ff_hot 23.0% and 62.2%, while the pair gives 32.1% and 33.9% at 2.41 GHz.
+
+The loads, the common-mode sense, the next stage and the CMFB amplifier sit
+at the IF and are never commutated, while the bench refers them at f_RF. A
+source at an IF node and the signal current that the conducting switch
+delivers there reach the output through the same IF impedance, so the
+referral holds when the source's noise current into the IF nodes is the
+same at f_RF as at 10 MHz. meas/noise_split.tcl gives that ratio from the
+frozen runs. It is 1.005 for the loads at tt (1.008 at ss_cold, 1.002 at
+ff_hot) and 1.000 for the next stage. The sense resistors read 1.3 to 1.8
+because of their distributed capacitance, but they carry 0.14% of the
+output noise at f_RF, and the CMFB amplifier's differential noise is far
+smaller. With the four IF-side groups referred by their 10 MHz noise
+current, the schematic estimate moves by -0.003 dB at tt, -0.005 dB at
+ss_cold and -0.002 dB at ff_hot (nf_if_side_db against nf_bench_db, which
+repeats the bench's figure). The bench's referral was therefore kept.
+
+``make injection CORNER=CORNER`` (benches/injection.sp run by
+benches/injection.toml, outside CI) checks the same weighting with the LO
+switching. The whole mixer runs with the bench LO and no RF, and a 10 uA
+test current enters fold_p, which the extraction keeps by name, so the run
+uses every block extracted. One transient has the current at 10 MHz and a
+second at f_LO + 10 MHz, with a 10 uA differential test current into the IF
+nodes at 20 MHz beside it. meas/fft.tcl reads each IF tone over three IF
+cycles after 200 ns of settling, against a reference column that holds the
+IF amplitude the frozen quad would give for the same current. That
+frozen-state transfer from fold_p to the IF at 10 MHz, the share of the
+fold current that reaches the IF at f_RF against 10 MHz, and the frozen IF
+impedance come from AC runs of the same deck with the quad gates held at
+vcm_lo +- 0.3 V through 50 ohm, mean of the two states. The expected ratio
+at f_LO + 10 MHz is 2/pi times that share times the switched IF impedance
+over the frozen one. Runs on commit 2a6600c, about 1 min 52 s a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frozen transfer (ohm)
+     - IF from 10 MHz (uV)
+     - Against frozen (dB)
+     - IF from f_LO + 10 MHz (mV)
+     - Against frozen (dB)
+     - Fold share at f_RF (dB)
+     - Switched IF impedance (dB)
+     - Expected (dB)
+   * - tt
+     - 1348
+     - 2.51
+     - -74.6
+     - 7.35
+     - -5.13
+     - -0.51
+     - -0.64
+     - -5.07
+   * - ss_cold
+     - 1611
+     - 3.02
+     - -74.5
+     - 8.65
+     - -5.25
+     - -0.60
+     - -0.67
+     - -5.19
+   * - ff_hot
+     - 970
+     - 1.87
+     - -74.3
+     - 5.50
+     - -4.78
+     - -0.35
+     - -0.51
+     - -4.78
+   * - tt, schematic
+     - 1352
+     - 0.00023
+     - -155.4
+     - 7.81
+     - -4.61
+     - -0.24
+     - -0.40
+     - -4.56
+
+The current at f_LO + 10 MHz arrives with 0.537 to 0.567 of the frozen
+transfer, within 0.07 dB of the expected ratio at every corner. The 10 MHz
+current leaves 2 to 3 uV on the extraction, which is the response to the
+current and not a settling floor, because a run with the current's sign
+turned (``--at test_current=-10u`` at tt) reads the same 2.51 uV with its
+phase turned by 180 degrees. The schematic, which is symmetric, gives
+0.23 nV.
+
+The estimate leaves out the following:
+
+- The switches' own 1/f noise. The quad's noise at 10 MHz is 93% 1/f in the
+  frozen run, and with the LO running it reaches the IF through the LO
+  transitions, by moving the switching instants against the fold node's DC
+  current and through the fold capacitance. The frozen run at f_RF holds
+  only the switches' noise at f_RF.
+- The noise of the LO transitions. While both switches of a pair conduct,
+  their channel noise and the LO source's noise reach the IF. The same
+  transitions carry charge from one IF node to the other, a shunt of about
+  41 kohm differential at tt (from the switched IF impedance above), whose
+  noise the frozen runs do not hold. Were it the thermal noise of a
+  41 kohm resistor, it would add about 9% to the loads' noise, or about
+  0.5% of the output noise at tt. That figure is an estimate, not a run.
+- Folding from the LO's odd harmonics where the fold node is not white.
+  nf_harmonics_db of make noise_split takes the fold side and the source
+  from the upper sidebands of the first, third and fifth LO harmonics, each
+  at (2/(n pi))^2 a sideband, with the weight of the higher harmonics on the
+  fifth. It gives 10.42 dB against 10.48 dB at tt, 10.20 against 10.28 dB at
+  ss_cold and 10.82 against 10.83 dB at ff_hot (schematic). The lower
+  sidebands and the LO's finite edges, which weaken its higher harmonics,
+  are not in it.
+- The RF coupling network. The bench drives the gate nets from the 100 ohm
+  source through 50 ohm a side, so ronquad_rfin's loss and the noise of its
+  gate ties are not in the figure. This was not run.
+- The fold node's low-frequency noise that the LO's asymmetry passes to the
+  IF. By the injection run it reaches the IF at about -75 dB of its frozen
+  transfer on the extraction, which is negligible at 10 MHz.
+
+Collapsed operating point in the injection deck at ss_cold
+----------------------------------------------------------
+
+The first injection run at ss_cold read the frozen transfer from fold_p at
+805 ohm, half the schematic's 1613 ohm, and the f_LO + 10 MHz current
+0.77 dB above the frozen transfer. In the first frozen state the whole
+mixer's operating point had settled with vsink at 0 V and both IF nodes and
+fold nodes at vdd, while the second state was right. The deck now sets a
+nodeset of 0.6 vdd on both IF nodes, and it checks the IF common mode after
+each frozen operating point and over each transient window against 0.4 to
+0.8 vdd. Out of range, it quits before it writes its tones files, so the
+measurement fails. A copy of the deck without the nodeset fails that way
+at ss_cold.
