@@ -166,3 +166,32 @@ write_pairs step_over.txt t $times {-0.155 * ($t < 100e-9 ? 0.0 : 1.0 + 0.5 * ex
 write_pairs step_dip.txt t $times "-0.155 * $rise * (\$t > 500e-9 && \$t < 520e-9 ? 0.8 : 1.0)"
 write_pairs step_slow.txt t $times {-0.155 * ($t < 100e-9 ? 0.0 : 1.0 - 0.9 * exp(-($t - 100e-9) / 1e-6))}
 write_pairs step_early.txt t $times {-0.155 * ($t < 100e-9 ? 0.95 : 1.0)}
+
+# two-tone records for two_tone.tcl, scaled down to an LO of 20 MHz and tones
+# of 30 and 31 MHz: 40 mV a tone at the pins from 50 mV of emf, IF
+# fundamentals of 160 and 140 mV, IM3 of 1.0 mV at 9 MHz and 0.4 mV at 12 MHz,
+# then the two products traded
+proc write_triple {name times source_script rf_script if_script} {
+    global here pi
+    set channel [open [file join $here $name] w]
+    foreach t $times {
+        puts $channel [format " %.9e %.9e %.9e %.9e %.9e %.9e" $t [expr $source_script] $t [expr $rf_script] $t [expr $if_script]]
+    }
+    close $channel
+}
+set times [time_axis 1200e-9 0.5e-9]
+set source {0.05 * (sin(2 * $pi * 30e6 * $t) + sin(2 * $pi * 31e6 * $t))}
+set rf {0.04 * sin(2 * $pi * 30e6 * $t + 0.2) + 0.04 * sin(2 * $pi * 31e6 * $t + 0.5) + 0.01 * sin(2 * $pi * 20e6 * $t)}
+set if_common {1.1 + 0.16 * cos(2 * $pi * 10e6 * $t + 0.3) + 0.14 * sin(2 * $pi * 11e6 * $t) + 0.002 * sin(2 * $pi * 1e6 * $t) + 0.05 * sin(2 * $pi * 20e6 * $t) + 1e-4 * sin(2 * $pi * 13e6 * $t)}
+write_triple two_tone.txt $times $source $rf "$if_common + 1.0e-3 * sin(2 * \$pi * 9e6 * \$t + 1.0) + 0.4e-3 * sin(2 * \$pi * 12e6 * \$t - 0.7)"
+write_triple two_tone_swapped.txt $times $source $rf "$if_common + 0.4e-3 * sin(2 * \$pi * 9e6 * \$t + 1.0) + 1.0e-3 * sin(2 * \$pi * 12e6 * \$t - 0.7)"
+set channel [open [file join $here two_tone.txt] r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+set channel [open [file join $here two_tone_garbled.txt] w]
+set index 0
+foreach line $lines {
+    puts $channel [expr {$index == 1200 ? [lreplace $line 3 3 0.04x] : $line}]
+    incr index
+}
+close $channel

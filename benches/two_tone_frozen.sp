@@ -1,0 +1,66 @@
+ronquad two-tone intermodulation with the quad frozen, gate nets driven
+* klu runs the extracted blocks 1.5 times faster
+.option klu
+.param f1=10e6
+.param fspace=1e6
+.param lo_v=0.6
+* peak differential emf of each tone at the gate nets
+.param tone_v=42m
+* 1 shorts the if nodes through 1 uF probes, 0 leaves them to the loads
+.param short_if=0
+.param max_step=40p
+.param settle=200n
+.csparam f1_hz={f1}
+.csparam f2_hz={f1+fspace}
+.csparam window_s={1/fspace}
+.csparam tone_v_v={tone_v}
+.csparam max_step_s={max_step}
+.csparam settle_s={settle}
+.include cells/ronquad_core.spice
+.include benches/next_stage.spice
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+xref vdd 0 pd pd_i en_i vbn vdd ronquad_ref
+xbias vdd 0 pd_i en_i vbn vbp vcm_rf vcm_lo vbn_cm ronquad_bias
+xcore vdd 0 g_p g_n lg_p lg_n if_p if_n vbp vsink vcm ronquad_core
+xcmfb vdd 0 vcm vsink vbn_cm pd_i en_i ronquad_cmfb
+
+* two tones in series on each side around vcm_rf, 50 ohm a side
+vgp1 drive_p drive_mid_p sin(0 {tone_v/2} {f1})
+vgp2 drive_mid_p vcm_rf sin(0 {tone_v/2} {f1+fspace})
+vgn1 drive_n drive_mid_n sin(0 {-tone_v/2} {f1})
+vgn2 drive_mid_n vcm_rf sin(0 {-tone_v/2} {f1+fspace})
+rgp drive_p g_p 50
+rgn drive_n g_n 50
+
+* lo frozen at vcm_lo +-lo_v/2 through 50 ohm
+vlop lo_src_p vcm_lo {lo_v/2}
+vlon lo_src_n vcm_lo {-lo_v/2}
+rlop lo_src_p lg_p 50
+rlon lo_src_n lg_n 50
+
+* if current probes, open at dc
+vprobe_p if_p probe_p 0
+vprobe_n if_n probe_n 0
+cprobe_p probe_p 0 {1e-18 + short_if * 1u}
+cprobe_n probe_n 0 {1e-18 + short_if * 1u}
+
+xnext if_p if_n 0 ronquad_next_stage
+
+.control
+save v(drive_p) v(drive_n) v(g_p) v(g_n) v(if_p) v(if_n) i(vprobe_p) i(vprobe_n)
+let stop = settle_s + window_s
+tran $&max_step_s $&stop 0 $&max_step_s
+
+* the output is read at the tone frequencies; the current file serves the shorted runs
+let vsrc = v(drive_p) - v(drive_n)
+let vgate = v(g_p) - v(g_n)
+let vif = v(if_p) - v(if_n)
+let iif = i(vprobe_p) - i(vprobe_n)
+wrdata two_tone.txt vsrc vgate vif
+wrdata if_current.txt vsrc vgate iif
+echo "-flo 0 -f1 $&f1_hz -f2 $&f2_hz -window $&window_s -emf $&tone_v_v" > tones.txt
+.endc
+.end
