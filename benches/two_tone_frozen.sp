@@ -14,6 +14,7 @@ ronquad two-tone intermodulation with the quad frozen, gate nets driven
 .csparam f2_hz={f1+fspace}
 .csparam window_s={1/fspace}
 .csparam tone_v_v={tone_v}
+.csparam short_if_on={short_if}
 .csparam max_step_s={max_step}
 .csparam settle_s={settle}
 .include cells/ronquad_core.spice
@@ -54,13 +55,15 @@ save v(drive_p) v(drive_n) v(g_p) v(g_n) v(if_p) v(if_n) i(vprobe_p) i(vprobe_n)
 let stop = settle_s + window_s
 tran $&max_step_s $&stop 0 $&max_step_s
 
-* the output is read at the tone frequencies; the current file serves the shorted runs
+* a shorted run reads the if current times 1 kohm, so its levels are
+* not those of the loaded mixer and only iip3_dbm carries over
 let vsrc = v(drive_p) - v(drive_n)
 let vgate = v(g_p) - v(g_n)
-let vif = v(if_p) - v(if_n)
-let iif = i(vprobe_p) - i(vprobe_n)
-wrdata two_tone.txt vsrc vgate vif
-wrdata if_current.txt vsrc vgate iif
+let output = v(if_p) - v(if_n)
+if short_if_on > 0.5
+  let output = 1000 * (i(vprobe_p) - i(vprobe_n))
+end
+wrdata two_tone.txt vsrc vgate output
 echo "-flo 0 -f1 $&f1_hz -f2 $&f2_hz -window $&window_s -emf $&tone_v_v" > tones.txt
 .endc
 .end

@@ -7,6 +7,8 @@ ronquad two-tone intermodulation with the lo switching, gate nets driven
 .param lo_v=0.6
 * peak differential emf of each tone at the gate nets
 .param tone_v=42m
+* 1 shorts the if nodes through 1 uF probes, 0 leaves them to the loads
+.param short_if=0
 .param max_step=40p
 .param settle=200n
 .csparam flo_hz={flo}
@@ -14,6 +16,7 @@ ronquad two-tone intermodulation with the lo switching, gate nets driven
 .csparam f2_hz={flo+fif+fspace}
 .csparam window_s={1/fspace}
 .csparam tone_v_v={tone_v}
+.csparam short_if_on={short_if}
 .csparam max_step_s={max_step}
 .csparam settle_s={settle}
 .include cells/ronquad_core.spice
@@ -43,17 +46,28 @@ vlon lo_src_n 0 pulse({lo_v} 0 0 40p 40p {0.5/flo-40p} {1/flo})
 rlop lo_src_p lo_p 50
 rlon lo_src_n lo_n 50
 
+* if current probes, open at dc
+vprobe_p if_p probe_p 0
+vprobe_n if_n probe_n 0
+cprobe_p probe_p 0 {1e-18 + short_if * 1u}
+cprobe_n probe_n 0 {1e-18 + short_if * 1u}
+
 xnext if_p if_n 0 ronquad_next_stage
 
 .control
-save v(drive_p) v(drive_n) v(g_p) v(g_n) v(if_p) v(if_n)
+save v(drive_p) v(drive_n) v(g_p) v(g_n) v(if_p) v(if_n) i(vprobe_p) i(vprobe_n)
 let stop = settle_s + window_s
 tran $&max_step_s $&stop 0 $&max_step_s
 
+* a shorted run reads the if current times 1 kohm, so its levels are
+* not those of the loaded mixer and only iip3_dbm carries over
 let vsrc = v(drive_p) - v(drive_n)
 let vgate = v(g_p) - v(g_n)
-let vif = v(if_p) - v(if_n)
-wrdata two_tone.txt vsrc vgate vif
+let output = v(if_p) - v(if_n)
+if short_if_on > 0.5
+  let output = 1000 * (i(vprobe_p) - i(vprobe_n))
+end
+wrdata two_tone.txt vsrc vgate output
 echo "-flo $&flo_hz -f1 $&f1_hz -f2 $&f2_hz -window $&window_s -emf $&tone_v_v" > tones.txt
 .endc
 .end
