@@ -837,3 +837,140 @@ signoff/ronquad.toml, and ronquad_loin is the last to start, when the
 mixer's configuration ends. A machine of 2 cores runs signoff/ronquad.toml
 alone on both cores and then two block configurations at a time, which
 should take about 60 minutes, or about 75 with the macro.
+
+Two-tone IIP3 of the macro against the model
+--------------------------------------------
+
+The model's IIP3 comes from a cubic term fitted to a DC sweep of the gate
+nets into the frozen quad and its loads. benches/two_tone.sp measures it on
+the drawn macro instead, with the conv_gain deck's LO, source, next stage,
+step cap and settling, and two tones of 46 mV emf at f_LO + 10 MHz and
+f_LO + 11 MHz, about -19.9 dBm a tone at the pins. meas/two_tone.tcl reads
+the tones, the IF fundamentals and the products at 9 and 12 MHz over 1 us,
+whole periods of every tone and of the LO, and refers every level to
+100 ohm through the model bench's own procedures. At tt a second run 6 dB
+lower (``--at tone_v=23m``) moved IM3 by 18.45 dB, a slope of 3.07, and
+IIP3 from 3.47 to 3.70 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Macro IIP3 (dBm)
+     - Model IIP3 (dBm)
+     - Model less macro (dB)
+   * - tt
+     - 3.47
+     - 4.21
+     - +0.74
+   * - ss_cold
+     - 1.90
+     - 3.08
+     - +1.18
+   * - ff_hot
+     - 1.40
+     - -1.23
+     - -2.63
+
+The macro's figures come from ``signoff sim -j 1 records/macro.toml
+two_tone --corner tt`` and ``signoff sim -j 2 records/macro.toml two_tone
+--corner ss_cold,ff_hot``, the model's from ``signoff sim -j 1
+signoff/ronquad.toml model --corner CORNER``, all on aa3c641. A run takes
+about 150 s.
+
+A 2.41 GHz tone read on ngspice's own time points loses 0.15 dB at the
+40 ps step cap, because the DFT integrates the straight lines between
+points. meas/two_tone.tcl therefore scales each pin tone by what the known
+source emf loses on the same points. A run at tt with ``--at
+max_step=10p`` gave the tone level within 0.004 dB of the 40 ps run and
+IIP3 3.52 dBm, 0.06 dB above it, although its IF fundamentals were
+0.12 dB higher.
+
+The cause was found with runs at about -20.6 dBm a tone at the gate nets,
+every block extracted (benches/two_tone_blocks.toml). benches/two_tone_frozen.sp
+holds the quad in one state with the LO nets driven as in the model's
+decks, and benches/two_tone_gate.sp is the whole mixer without its RF
+coupling network, with the bench LO. With ``--at short_if=1`` the IF nodes
+are shorted by 1 uF and the IF current is read. Every figure is referred
+to the differential gate voltage. The macro's figure less 20 log of the
+pin-to-gate ratio of the model bench (0.934, 0.940 and 0.926) agrees with
+the gate-driven switching run within 0.04 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (gate-referred IIP3, dBm)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC sweep, (4/3 abs(c1/c3))^0.5 from the model bench
+     - 3.62
+     - 2.56
+     - -1.87
+   * - frozen, 10 MHz, loads, -32.6 dBm a tone
+     - 3.56
+     - 2.54
+     - -2.01
+   * - frozen, 10 MHz, loads
+     - 2.22
+     - 2.23
+     - -2.18
+   * - frozen, 10 MHz, IF shorted
+     - 4.82
+     - 2.50
+     - 4.12
+   * - frozen, 2.41 GHz, loads
+     - 3.59
+     - 1.49
+     - 4.34
+   * - frozen, 2.41 GHz, IF shorted
+     - 3.51
+     - 1.43
+     - 4.23
+   * - switching, IF shorted
+     - 3.73
+     - 2.05
+     - 4.58
+   * - switching, loads
+     - 2.89
+     - 1.40
+     - 0.69
+   * - macro, pin-referred IIP3 less 20 log of the pin-to-gate ratio
+     - 2.87
+     - 1.36
+     - 0.73
+
+The frozen runs are ``signoff sim -j 1 benches/two_tone_blocks.toml
+two_tone_frozen --corner CORNER``, at 10 MHz with ``--at max_step=1n``
+(``--at tone_v=10.5m`` for the low level) and at 2.41 GHz with ``--at
+f1=2.41e9``, on aa3c641, whose deck wrote the IF current to if_current.txt
+for meas/two_tone.tcl. The switching runs are ``signoff sim
+benches/two_tone_blocks.toml two_tone_gate``, with loads on aa3c641 and
+shorted on 70493d3. A frozen run at 10 MHz takes 8 s, one at 2.41 GHz
+65 s, and a switching run about 150 s.
+
+The fit is not in error. At -32.6 dBm the frozen two-tone at 10 MHz agrees
+with the sweep's cubic within 0.15 dB at every corner, so model/fit.tcl and
+meas/polyfit.tcl were left unchanged. The difference lies in what a frozen
+DC sweep holds that the running mixer does not:
+
+- The sweep sees the IF swing at the frozen DC gain (17.8 dB from gate to
+  IF at tt), and the switches and loads under that swing set much of its
+  cubic. Shorting the IF at 10 MHz raises the frozen IIP3 by 1.2 dB at
+  tt and 6.0 dB at ff_hot over the sweep, and barely moves it at ss_cold.
+  In the running mixer the IF swing is about 5 dB smaller (12.6 dB from
+  gate to IF at tt), and the IF side costs 0.84, 0.66 and 3.88 dB
+  (switching runs, loads against IF shorted).
+- At 2.41 GHz part of the RF current flows into the fold node's
+  capacitance, and the share depends on the conducting switch's
+  current-dependent conductance. With the IF shorted, moving the frozen
+  tones from 10 MHz to 2.41 GHz costs 1.31 dB at tt and 1.07 dB at ss_cold,
+  and gains 0.11 dB at ff_hot. The sweep cannot see this.
+- The switching itself adds 0.22, 0.63 and 0.35 dB (switching against
+  frozen at 2.41 GHz, both with the IF shorted).
+
+At tt and ss_cold the fold node's loss is the larger term, so the model
+is optimistic by 0.7 and 1.2 dB. At ff_hot
+the sweep's IF-side cubic, taken at the frozen gain, is far larger than in
+the running mixer, so the model is pessimistic by 2.6 dB. The iip3 row
+holds at every corner with both figures.
