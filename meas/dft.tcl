@@ -108,12 +108,8 @@ proc dft::value_at {times values time} {
     return [expr {$x0 + ($x1 - $x0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# amplitude and phase (deg) of the tone at frequency over [start, stop]
-proc dft::tone {times values frequency start stop} {
-    if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
-        fail "window $start to $stop lies outside the data ([lindex $times 0] to [lindex $times end])"
-    }
-    set omega [expr {2.0 * acos(-1) * $frequency}]
+# integral of the piecewise-linear x(t) times exp(-j w t) over [start, stop]
+proc dft::integral {times values omega start stop} {
     set sum_re 0.0
     set sum_im 0.0
     set previous_time $start
@@ -132,12 +128,34 @@ proc dft::tone {times values frequency start stop} {
         set previous_value $value
     }
     lassign [segment $omega $previous_time $previous_value $stop [value_at $times $values $stop]] re im
-    set sum_re [expr {$sum_re + $re}]
-    set sum_im [expr {$sum_im + $im}]
+    return [list [expr {$sum_re + $re}] [expr {$sum_im + $im}]]
+}
+
+# amplitude and phase (deg) of the tone at frequency over [start, stop]
+proc dft::tone {times values frequency start stop} {
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
+        fail "window $start to $stop lies outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
     set length [expr {$stop - $start}]
+    lassign [integral $times $values $omega $start $stop] sum_re sum_im
     set amplitude [expr {2.0 * hypot($sum_re, $sum_im) / $length}]
-    set phase [expr {atan2($sum_im, $sum_re) * 180.0 / acos(-1)}]
-    return [list $amplitude $phase]
+    set phase [expr {atan2($sum_im, $sum_re)}]
+
+    # the straight lines between time points lose part of a tone that has
+    # few points a period (0.15 dB at 2.41 GHz with steps of up to 40 ps),
+    # so the amplitude is divided by what a pure tone of the same frequency
+    # and phase loses on the same points
+    set first [locate $times $start]
+    set last [expr {min([locate $times $stop] + 1, [llength $times] - 1)}]
+    set span [lrange $times $first $last]
+    set pure [lmap time $span {expr {cos($omega * $time + $phase)}}]
+    lassign [integral $span $pure $omega $start $stop] pure_re pure_im
+    set kept [expr {2.0 * hypot($pure_re, $pure_im) / $length}]
+    if {!($kept > 0.5)} {
+        fail "too few time points a period at $frequency Hz"
+    }
+    return [list [expr {$amplitude / $kept}] [expr {$phase * 180.0 / acos(-1)}]]
 }
 
 # running integral of x(t) exp(-j w t) at every time point

@@ -37,4 +37,9 @@ test fft-7 {a missing frequency fails} -body {
     lindex [measure fft.tcl -fif 10e6 [file join $cases tone.txt]] 0
 } -result 1
 
+test fft-8 {a tone with ten uneven points a period keeps its amplitude} -body {
+    lassign [measure fft.tcl -frf 240e6 -fif 10e6 [file join $cases coarse.txt]] code figures
+    list $code [near [dict get $figures rf_mv] 10.0 0.01] [near [dict get $figures gain_db] 10.0 0.005]
+} -result {0 1 1}
+
 cleanupTests

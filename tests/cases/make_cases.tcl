@@ -247,3 +247,8 @@ foreach line $lines {
     incr index
 }
 close $channel
+
+# an rf tone with about ten uneven points a period, as a 2.41 GHz tone gets
+# from steps of up to 40 ps, scaled down to 240 MHz; gain 10 dB
+set times [time_axis 520e-9 0.4e-9]
+write_case coarse.txt $times {0.010 * sin(2 * $pi * 240e6 * $t + 0.3)} {0.031623 * cos(2 * $pi * 10e6 * $t + $pi / 6) + 0.9}
