@@ -4,9 +4,9 @@ ronquad conversion gain and supply power
 .param flo=2.4e9
 .param fif=10e6
 .param lo_v=0.6
-* the lo edges set breakpoints of their own, so a 40 ps cap keeps the gain
-* within 0.01 dB of a 10 ps one. 100 ns of settling reads it 1.7 dB low at ss_cold
-.param max_step=40p
+* a 20 ps cap reads the gain 0.03 dB and a 40 ps one 0.12 dB under a 10 ps
+* one at tt. 100 ns of settling reads it 1.7 dB low at ss_cold
+.param max_step=10p
 .param settle=200n
 .csparam flo_hz={flo}
 .csparam max_step_s={max_step}

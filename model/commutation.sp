@@ -7,7 +7,7 @@ ronquad quad commutation and switched IF impedance under the bench LO
 .param drive=10m
 .param test_current=10u
 .param settle=20n
-.param max_step=40p
+.param max_step=10p
 .csparam max_step_s={max_step}
 .csparam frf_hz={flo+fif}
 .csparam fif_hz={fif}
