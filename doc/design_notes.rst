@@ -1212,3 +1212,72 @@ is optimistic by 0.7 and 1.2 dB. At ff_hot
 the sweep's IF-side cubic, taken at the frozen gain, is far larger than in
 the running mixer, so the model is pessimistic by 2.6 dB. The iip3 row
 holds at every corner with both figures.
+
+Gain read high at a coarse step
+-------------------------------
+
+meas/dft.tcl integrates the straight lines between ngspice's time points.
+A 2.41 GHz tone has about ten points a period at a 40 ps cap, and the
+straight lines lose part of its amplitude, so the RF pin tone read about
+0.15 dB low and the gain 0.15 dB high. The error was seen while the
+two-tone bench was written, whose script scales each pin tone by what the
+known source loses on the same points. It had hidden a second error. At
+40 ps the simulated IF itself comes out 0.12 dB low, and the two cancelled,
+so the step-cap table above showed the 40 ps cap within 0.007 dB of the
+10 ps one.
+
+dft::tone now divides each amplitude by what a pure tone of the same
+frequency and phase keeps on the same time points. A tcltest case with
+about ten uneven points a period reads the gain within 0.005 dB, and fails
+without the division. With it, the gain at each cap, from
+``signoff sim -j 4 signoff/ronquad.toml conv_gain --corner tt,ss_cold --at flo=2.4e9 --at max_step=10p,20p,40p``
+(decks of 7c50c13, meas/dft.tcl of d82352a, every block extracted), with
+the wall time of each run folder, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cap (ps)
+     - Gain (dB)
+     - Time (s)
+   * - tt
+     - 10
+     - 12.194
+     - 156
+   * - tt
+     - 20
+     - 12.165
+     - 120
+   * - tt
+     - 40
+     - 12.070
+     - 91
+   * - ss_cold
+     - 10
+     - 12.223
+     - 160
+   * - ss_cold
+     - 20
+     - 12.186
+     - 104
+   * - ss_cold
+     - 40
+     - 12.092
+     - 79
+
+The error falls as the square of the cap, so 10 ps lies within about
+0.01 dB of a finer step. Neither 20 ps (0.03 and 0.04 dB) nor 40 ps
+(0.12 and 0.13 dB) keeps the gain within 0.02 dB of 10 ps, so
+benches/conv_gain.sp and model/commutation.sp return to 10 ps. Gear
+integration and trtol=1 were tried at tt on copies of the deck and read
+worse or no better (11.725 and 12.042 dB with gear at 40 and 20 ps,
+12.066 and 12.157 dB with trtol=1). The wakeup deck keeps 40 ps, since
+wake_ns compares the IF with its own final amplitude and was the same at
+every cap. benches/two_tone.sp keeps 40 ps as well, because IIP3 moved by
+0.06 dB at 10 ps.
+
+The model bench at tt with both decks at 10 ps
+(``signoff sim -j 1 signoff/ronquad.toml model --corner tt``, 173 s)
+gives a commutation factor of 0.636, a model gain of 12.194 dB against
+12.194 dB on the transistors, and an IIP3 of 4.21 dBm.
