@@ -6,10 +6,12 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RECORDS_OUT ?= build/records
+# ngspice processes at once for make crossings and make records; a model bench run counts two
+JOBS ?= 3
 BLOCKS := core ref bias cmfb rfin loin
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/ronquad_$(block).gds)
 
-.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings records records_transistors records_model records_wakeup datasheet characteristics cases clean
+.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings records records_transistors records_model records_two_tone records_wakeup datasheet characteristics cases clean
 
 all: $(LAYOUTS)
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -110,21 +112,24 @@ sweeps:
 quad_density: $(LAYOUTS)
 	tclsh benches/quad_density.tcl
 
-# outside CI, about 20 minutes on three cores
+# outside CI, each bench at the five crossed conditions as one signoff sim call; MINUTES_CROSSINGS
 crossings: $(LAYOUTS)
-	tclsh crossings/run.tcl
+	tclsh crossings/run.tcl -jobs $(JOBS)
 
-# outside CI, three simulations at a time: about 9, 11 and 6 minutes
-records: records_transistors records_model records_wakeup
+# outside CI, each sweep one signoff sim call; the records and records/README.md give each target's run time
+records: records_transistors records_model records_two_tone records_wakeup
 
-records_transistors: $(LAYOUTS)
-	tclsh records/run.tcl -out $(RECORDS_OUT) transistors
+records_transistors: build/layout/ronquad.gds
+	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) transistors
 
 records_model: $(LAYOUTS)
-	tclsh records/run.tcl -out $(RECORDS_OUT) model
+	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) model
 
-records_wakeup: $(LAYOUTS)
-	tclsh records/run.tcl -out $(RECORDS_OUT) wakeup
+records_two_tone: build/layout/ronquad.gds
+	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) two_tone
+
+records_wakeup: build/layout/ronquad.gds
+	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) wakeup
 
 datasheet: $(LAYOUTS) build/layout/ronquad.gds
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox

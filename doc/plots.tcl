@@ -8,7 +8,7 @@ package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source records/record.tcl
-source records/jobs.tcl
+source records/printed.tcl
 
 set plots doc/plots
 set work build/plots
@@ -210,7 +210,7 @@ proc block_layout {block} {
     lassign $box x0 y0 x1 y1 width height
     set step [expr {($x1 - $x0) / $width}]
     set size [format "%.1f by %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-    lassign [jobs::commit] commit
+    set commit [lindex [split [printed::commit] ,] 0]
     gnuplot ${block}_layout [join [list $common \
         "set label 1 \"doc/plots.tcl from $gds ($cell as drawn, $size, commit $commit)\" at screen 0.01, screen 0.025 font \",8\" textcolor rgb \"#555555\"" \
         "set xrange \[$x0:$x1\]" "set yrange \[$y0:$y1\]" {

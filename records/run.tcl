@@ -1,146 +1,112 @@
 #!/usr/bin/env tclsh
-# usage: run.tcl ?-out DIR? transistors|model|wakeup|readme ...
+# usage: run.tcl ?-out DIR? ?-jobs N? transistors|model|two_tone|wakeup|readme ...
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source records/jobs.tcl
-source records/toml.tcl
+source records/printed.tcl
 source records/reduce.tcl
 source records/record.tcl
 
-set config signoff/ronquad.toml
+set macro records/macro.toml
+set mixer signoff/ronquad.toml
 set out build/records
-set most 3
+set jobs 3
 
-set parts {}
-while {[llength $argv] > 0} {
-    set argv [lassign $argv word]
-    if {$word eq "-out" && [llength $argv] > 0} {
-        set argv [lassign $argv out]
-    } elseif {$word in {transistors model wakeup readme}} {
-        lappend parts $word
-    } else {
-        puts stderr "usage: run.tcl ?-out DIR? transistors|model|wakeup|readme ..."
-        exit 2
-    }
+set targets {
+    transistors records_transistors
+    model records_model
+    two_tone records_two_tone
+    wakeup records_wakeup
 }
-if {[llength $parts] == 0} {
-    puts stderr "usage: run.tcl ?-out DIR? transistors|model|wakeup|readme ..."
-    exit 2
-}
-set out [file normalize $out]
-
-foreach {section entry} [toml_read $config] {
-    if {$section eq "corner"} {
-        dict set corners [dict get $entry name] $entry
-    }
+set corner_words {
+    tt "tt (tt process, 1.8 V, 27 C, typical resistors and capacitors)"
+    ss_cold "ss_cold (ss process, 1.62 V, -40 C, high resistors and capacitors)"
+    ff_hot "ff_hot (ff process, 1.98 V, 85 C, low resistors and capacitors)"
 }
 
-lassign [jobs::commit] commit tree
-set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-set targets {transistors records_transistors model records_model wakeup records_wakeup}
-
-proc corner_words {name} {
-    set corner [dict get $::corners $name]
-    set rescap typical
-    if {[dict exists $corner res]} {
-        set rescap [dict get $corner res]
-    }
-    return "$name ([dict get $corner process] process, [dict get $corner vdd] V, [dict get $corner temp] C, $rescap resistors and capacitors)"
+# the model bench runs two ngspice processes at once
+proc model_jobs {} {
+    global jobs
+    return [expr {max(1, $jobs / 2)}]
 }
 
-# signoff sim runs, three at a time, each in its own folder under $out
-
-proc sim {bench corner at} {
-    global config out
-    set name [join [concat $bench $corner [string map {= _} $at]] .]
-    set command [list signoff sim -j 1 $config $bench --corner $corner --out $out/$name]
-    foreach setting $at {
-        lappend command --at $setting
-    }
-    set job [list $bench $corner {*}$at]
-    jobs::add $job $command $out/logs/$name.log [format "%-10s %-8s %s" $bench $corner $at]
-    return $job
+# one signoff sim call in its own folder under $out; the command as the
+# record gives it leaves --out out
+proc call {name arguments} {
+    global out
+    set command [concat signoff sim $arguments]
+    lassign [printed::sim [concat $command --out $out/$name] $out/$name.log] code text seconds
+    return [dict merge [reading $text [lindex $arguments 3] $code] \
+        [dict create command [join $command] seconds $seconds]]
 }
 
-proc run_all {} {
-    global out most
-    file mkdir $out/logs
-    set start [clock seconds]
-    jobs::run $most
-    return [expr {[clock seconds] - $start}]
+# the runs of BENCH in what one call printed, or why there are none
+proc reading {text bench code} {
+    set result [dict create runs {} failure "" netlist ""]
+    if {$code ni {0 1}} {
+        set reason [lindex [split [string trim $text] \n] end]
+        dict set result failure "signoff sim exit $code: $reason"
+        return $result
+    }
+    if {[catch {
+        dict set result runs [printed::runs $text $bench]
+        dict set result netlist [printed::netlist $text]
+    } message]} {
+        dict set result failure $message
+    }
+    return $result
 }
 
-proc figures {job} {
-    lassign $job bench corner
-    return [jobs::figures $jobs::text($job) $bench $corner]
+# {value reason} of a figure of the run at CORNER with these settings
+proc point {call corner settings name} {
+    if {[dict get $call failure] ne ""} {
+        return [list "" "failed ([dict get $call failure])"]
+    }
+    return [printed::value [printed::find [dict get $call runs] $corner $settings] $name]
 }
 
-# "" where the run gave the figure, else the reason that it did not
-proc missing {job name} {
-    if {![jobs::ran $job]} {
-        return "failed ($jobs::exit($job))"
+proc netlist_words {call config} {
+    set netlist [dict get $call netlist]
+    if {$netlist eq ""} {
+        return "not stated, the call failed"
     }
-    if {![dict exists [figures $job] $name]} {
-        return "failed (no $name printed)"
+    if {$netlist ne "configured"} {
+        return "$netlist, the other blocks as $config gives them (signoff sim)"
     }
-    return ""
-}
-
-proc netlists {jobs} {
-    set kinds {}
-    foreach job $jobs {
-        dict incr kinds [jobs::netlist $jobs::text($job)]
-    }
-    if {[dict size $kinds] == 1} {
-        set kind [lindex [dict keys $kinds] 0]
-        return "[netlist_words $kind] (signoff sim, every run)"
-    }
-    set words {}
-    dict for {kind count} $kinds {
-        lappend words "[netlist_words $kind] in $count runs"
-    }
-    return "[join $words {, }] (signoff sim)"
-}
-
-proc netlist_words {kind} {
-    switch -- $kind {
-        "extracted blocks" {
-            return "every block extracted"
+    switch -- $config {
+        records/macro.toml {
+            return "the macro's whole extraction from build/layout/ronquad.gds (make layout), top-level wiring included, capacitance only (signoff sim, records/macro.toml)"
         }
-        "extracted core" {
-            return "extracted core, with the reference, bias, coupling networks and CMFB as schematics"
-        }
-        "schematic core" {
-            return "schematic core"
+        signoff/ronquad.toml {
+            return "the extracted netlist of every block, capacitance only (signoff sim, signoff/ronquad.toml)"
         }
     }
-    return "not stated"
+    return "as $config gives it (signoff sim)"
 }
 
-proc failed_rows {rows} {
-    return [llength [lsearch -all -not -exact [lmap row $rows {lindex $row end}] ok]]
-}
-
-proc duration {seconds} {
+proc minutes {seconds} {
     return [format "%.1f min" [expr {$seconds / 60.0}]]
 }
 
-proc number {value {format %.4g}} {
+proc number {value format} {
     if {$value eq ""} {
         return ""
     }
     return [format $format $value]
 }
 
+proc failed_rows {rows} {
+    return [llength [lsearch -all -not -exact [lmap row $rows {lindex $row end}] ok]]
+}
+
 # a record: header lines "# key: text", the column names, then one line a point
 
 proc write_record {name title part header columns rows} {
-    global commit tree date targets
+    global targets commit date
     set lines [list "# $title"]
     lappend lines "# generated: by `make [dict get $targets $part]` (records/run.tcl $part), do not edit"
-    lappend lines "# commit: $commit$tree"
+    lappend lines "# commit: $commit"
     lappend lines "# date: $date"
     foreach {key text} $header {
         lappend lines "# $key: $text"
@@ -153,93 +119,6 @@ proc write_record {name title part header columns rows} {
     puts $channel [join $lines \n]
     close $channel
     puts "wrote records/$name"
-}
-
-# conversion gain and power against f_LO and against LO amplitude, at tt
-
-proc transistors {} {
-    set frequencies {2.3e9 2.35e9 2.4e9 2.45e9 2.5e9}
-    set amplitudes {0.2 0.3 0.4 0.5 0.6}
-
-    foreach flo $frequencies {
-        dict set by_frequency $flo [sim conv_gain tt [list flo=$flo lo_v=0.6]]
-    }
-    foreach lo_v [lrange $amplitudes 0 end-1] {
-        dict set by_amplitude $lo_v [sim conv_gain tt [list flo=2.4e9 lo_v=$lo_v]]
-    }
-    dict set by_amplitude 0.6 [dict get $by_frequency 2.4e9]
-    set seconds [run_all]
-    set all [concat [dict values $by_frequency] [lrange [dict values $by_amplitude] 0 end-1]]
-    set failed 0
-
-    set rows {}
-    set gains {}
-    set powers {}
-    dict for {flo job} $by_frequency {
-        set found [figures $job]
-        set status [missing $job gain_db]
-        set gain ""
-        set power ""
-        if {$status eq ""} {
-            set gain [dict get $found gain_db]
-            lappend gains [list $gain [expr {$flo / 1e9}]]
-            set status ok
-        } else {
-            incr failed
-        }
-        if {[dict exists $found power_mw] && [jobs::ran $job]} {
-            set power [dict get $found power_mw]
-            lappend powers $power
-        }
-        lappend rows [list [format %.2f [expr {$flo / 1e9}]] [format %.2f [expr {($flo + 10e6) / 1e9}]] \
-            [number $gain %.3f] [number $power %.3f] $status]
-    }
-    set results [concat [gain_results $gains "f_LO" "GHz"] [power_results $powers]]
-    set common [list \
-        corner [corner_words tt] \
-        figures transistors \
-        source "benches/conv_gain.sp through signoff sim" \
-        netlist [netlists $all]]
-    write_record gain_frequency.csv "Ronquad conversion gain and supply power against RF frequency" transistors \
-        [concat $common [list \
-            command "signoff sim -j 1 signoff/ronquad.toml conv_gain --corner tt --at flo=F_LO --at lo_v=0.6, one run a row" \
-            note "f_IF is 10 MHz and f_RF is f_LO + f_IF. RF is 20 mV peak differential from 100 ohm, LO 1.2 V peak-to-peak differential from 2 x 50 ohm. Gain is from the differential RF pins to the differential IF and power is vdd times the mean supply current, as the bench prints them (gain_db, power_mw)." \
-            {*}$results \
-            time "[llength $all] conv_gain runs for this record and gain_lo_amplitude.csv in [duration $seconds], three at a time"]] \
-        {f_lo_ghz f_rf_ghz gain_db power_mw status} $rows
-
-    set rows {}
-    set gains {}
-    set powers {}
-    dict for {lo_v job} $by_amplitude {
-        set found [figures $job]
-        set status [missing $job gain_db]
-        set gain ""
-        set power ""
-        if {$status eq ""} {
-            set gain [dict get $found gain_db]
-            lappend gains [list $gain $lo_v]
-            set status ok
-        } elseif {$lo_v != 0.6} {
-            incr failed
-        }
-        if {[dict exists $found power_mw] && [jobs::ran $job]} {
-            set power [dict get $found power_mw]
-            lappend powers $power
-        }
-        lappend rows [list [format %.2f $lo_v] [format %.2f [expr {2 * $lo_v}]] \
-            [number $gain %.3f] [number $power %.3f] $status]
-    }
-    set results [concat [gain_results $gains "lo_v" "V"] [power_results $powers]]
-    write_record gain_lo_amplitude.csv "Ronquad conversion gain and supply power against LO amplitude" transistors \
-        [concat $common [list \
-            command "signoff sim -j 1 signoff/ronquad.toml conv_gain --corner tt --at flo=2.4e9 --at lo_v=LO_V, one run a row; the 0.6 V row is the 2.4 GHz run of gain_frequency.csv" \
-            note "lo_v is the peak of each of the two complementary LO pulse sources (0 to lo_v, 40 ps edges, 50 ohm each), so the differential LO swings 2 lo_v peak-to-peak at the sources. The specification allows 1.2 V peak-to-peak differential at most, and the bench LO is 1.2 V. f_LO is 2.4 GHz and f_RF 2.41 GHz." \
-            {*}$results \
-            time "counted in gain_frequency.csv"]] \
-        {lo_v lo_vpp_diff gain_db power_mw status} $rows
-
-    return $failed
 }
 
 # results "lowest" and "highest" from pairs of gain and where it was taken
@@ -263,6 +142,88 @@ proc power_results {powers} {
     return [list "result supply power" [format "%.3f mW to %.3f mW" [lindex $sorted 0] [lindex $sorted end]]]
 }
 
+# conversion gain and power against f_LO and against LO amplitude, at tt, on the macro
+
+proc gain_row {call settings} {
+    lassign [point $call tt $settings gain_db] gain status
+    lassign [point $call tt $settings power_mw] power
+    if {$status eq ""} {
+        set status ok
+    }
+    return [list [number $gain %.3f] [number $power %.3f] $status]
+}
+
+proc transistors {} {
+    global macro jobs corner_words
+    set frequencies {2.3e9 2.35e9 2.4e9 2.45e9 2.5e9}
+    set amplitudes {0.2 0.3 0.4 0.5}
+
+    set by_frequency [call gain_frequency [list -j $jobs $macro conv_gain --corner tt --at flo=[join $frequencies ,]]]
+    set by_amplitude [call gain_lo_amplitude [list -j $jobs $macro conv_gain --corner tt --at lo_v=[join $amplitudes ,]]]
+    set seconds [expr {[dict get $by_frequency seconds] + [dict get $by_amplitude seconds]}]
+    set time "[minutes $seconds] for make records_transistors, two signoff sim calls of 5 and 4 conv_gain runs, $jobs ngspice processes at once"
+
+    set rows {}
+    set gains {}
+    set powers {}
+    foreach flo $frequencies {
+        lassign [gain_row $by_frequency [list flo $flo]] gain power status
+        if {$status eq "ok"} {
+            lappend gains [list $gain [expr {$flo / 1e9}]]
+        }
+        if {$power ne ""} {
+            lappend powers $power
+        }
+        lappend rows [list [format %.2f [expr {$flo / 1e9}]] [format %.2f [expr {($flo + 10e6) / 1e9}]] $gain $power $status]
+    }
+    set common [list \
+        corner [dict get $corner_words tt] \
+        figures transistors \
+        source "benches/conv_gain.sp through signoff sim" \
+        netlist [netlist_words $by_frequency $macro]]
+    write_record gain_frequency.csv "Ronquad conversion gain and supply power against RF frequency" transistors \
+        [concat $common [list \
+            command [dict get $by_frequency command] \
+            note "f_IF is 10 MHz and f_RF is f_LO + f_IF. RF is 20 mV peak differential from 100 ohm, LO 1.2 V peak-to-peak differential from 2 x 50 ohm. Gain is from the differential RF pins to the differential IF and power is vdd times the mean supply current, as the bench prints them (gain_db, power_mw)." \
+            {*}[gain_results $gains "f_LO" "GHz"] {*}[power_results $powers] \
+            time $time]] \
+        {f_lo_ghz f_rf_ghz gain_db power_mw status} $rows
+    set failed [failed_rows $rows]
+
+    set rows {}
+    set gains {}
+    set powers {}
+    foreach lo_v [concat $amplitudes 0.6] {
+        if {$lo_v == 0.6} {
+            set values [gain_row $by_frequency {flo 2.4e9}]
+        } else {
+            set values [gain_row $by_amplitude [list lo_v $lo_v]]
+        }
+        lassign $values gain power status
+        if {$status eq "ok"} {
+            lappend gains [list $gain $lo_v]
+        }
+        if {$power ne ""} {
+            lappend powers $power
+        }
+        lappend rows [list [format %.2f $lo_v] [format %.2f [expr {2 * $lo_v}]] $gain $power $status]
+    }
+    set common [list \
+        corner [dict get $corner_words tt] \
+        figures transistors \
+        source "benches/conv_gain.sp through signoff sim" \
+        netlist [netlist_words $by_amplitude $macro]]
+    write_record gain_lo_amplitude.csv "Ronquad conversion gain and supply power against LO amplitude" transistors \
+        [concat $common [list \
+            command [dict get $by_amplitude command] \
+            note "The 0.6 V row is the 2.4 GHz run of gain_frequency.csv. lo_v is the peak of each of the two complementary LO pulse sources (0 to lo_v, 40 ps edges, 50 ohm each), so the differential LO swings 2 lo_v peak-to-peak at the sources. The specification allows 1.2 V peak-to-peak differential at most, and the bench LO is 1.2 V. f_LO is 2.4 GHz and f_RF 2.41 GHz." \
+            {*}[gain_results $gains "lo_v" "V"] {*}[power_results $powers] \
+            time $time]] \
+        {lo_v lo_vpp_diff gain_db power_mw status} $rows
+    incr failed [failed_rows $rows]
+    return $failed
+}
+
 # the model bench's fitted parameters, as ronquad_model::run takes them
 proc model_parameters {found} {
     foreach name {a1 a3 f_pole_mhz t_wake_ns idd_on_ma idd_pd_ua} {
@@ -279,29 +240,40 @@ proc model_parameters {found} {
         idd_pd [expr {[dict get $found idd_pd_ua] * 1e-6}]]
 }
 
-# compression and two-tone sweeps of the model with the parameters of one model
-# bench run at tt, and IIP3 of the model bench against LO amplitude
+proc parameter_words {found reason} {
+    if {$reason ne ""} {
+        return "none, the model bench at tt and lo_v = 0.6 V gave none ($reason)"
+    }
+    set words {}
+    foreach name {a1 a3 f_pole_mhz t_wake_ns idd_on_ma idd_pd_ua} {
+        lappend words "$name = [dict get $found $name]"
+    }
+    return "[join $words {, }], as the model bench at tt and lo_v = 0.6 V printed them"
+}
+
+# compression and two-tone sweeps of the model with the parameters of the
+# model bench at tt and lo_v = 0.6 V, and IIP3 of the model bench against LO amplitude
 
 proc model {} {
-    global out
+    global mixer out corner_words
     if {[catch {source model/model.tcl} message]} {
         puts stderr "error: cannot load the model: $message"
         return 1
     }
 
-    set base [sim model tt {}]
     set amplitudes {0.3 0.4 0.5 0.6}
-    foreach lo_v $amplitudes {
-        dict set by_amplitude $lo_v [sim model tt [list lo_v=$lo_v]]
-    }
-    set seconds [run_all]
+    set bench [call model [list -j [model_jobs] $mixer model --corner tt --at lo_v=[join $amplitudes ,]]]
+    set seconds [dict get $bench seconds]
     set failed 0
 
     # compression, then two tones up to the 1 dB point
-    set found [figures $base]
-    set status [missing $base a1]
-    if {$status eq "" && [catch {model_parameters $found} parameters]} {
-        set status "failed ($parameters)"
+    set base ""
+    set status [lindex [point $bench tt {lo_v 0.6} a1] 1]
+    if {$status eq ""} {
+        set base [dict get [printed::find [dict get $bench runs] tt {lo_v 0.6}] figures]
+        if {[catch {model_parameters $base} parameters]} {
+            set status "failed ($parameters)"
+        }
     }
     set start [clock seconds]
     set rows {}
@@ -309,7 +281,6 @@ proc model {} {
     if {$status eq ""} {
         lassign [compression_sweep $parameters] rows levels gains reference
     }
-    set tone_seconds [expr {[clock seconds] - $start}]
     set results {}
     if {$status ne ""} {
         lappend rows [list "" "" "" "" $status]
@@ -324,21 +295,20 @@ proc model {} {
         lappend results "result input P1dB" [format "%.2f dBm" $p1db]
     }
     set common [list \
-        corner [corner_words tt] \
+        corner [dict get $corner_words tt] \
         figures model \
         source "model/ronquad.sv through ronquad_model::run of model/model.tcl" \
-        parameters [parameter_words $base] \
-        netlist "model bench block runs: [netlists [list $base]]"]
-    write_record compression.csv "Ronquad conversion gain against RF input level, model" model \
+        parameters [parameter_words $base $status] \
+        netlist "model bench block runs: [netlist_words $bench $mixer]"]
+    set compression [list compression.csv "Ronquad conversion gain against RF input level, model" model \
         [concat $common [list \
-            command "signoff sim -j 1 signoff/ronquad.toml model --corner tt, then ronquad_model::run with one tone at each level" \
-            note "The input level is that of the differential RF pin voltage into 100 ohm, P = A^2 / (2 x 100 ohm), with A its peak. f_LO is 2.4 GHz, f_IF 10 MHz and lo_v 0.6 V. Levels rise in 1 dB steps from -40 dBm until 3 dB past the 1 dB compression point, 61 levels at most." \
+            command [dict get $bench command] \
+            note "ronquad_model::run simulates the model alone with one tone at each level and the parameters of the model bench's lo_v = 0.6 V run. The input level is that of the differential RF pin voltage into 100 ohm, P = A^2 / (2 x 100 ohm), with A its peak. f_LO is 2.4 GHz, f_IF 10 MHz and lo_v 0.6 V. Levels rise in 1 dB steps from -40 dBm until 3 dB past the 1 dB compression point, 61 levels at most." \
             {*}$results \
-            time "model bench runs in [duration $seconds] (five, three at a time), model runs in [duration $tone_seconds]"]] \
-        {input_dbm input_mv if_mv gain_db status} $rows
+            time TIME]] \
+        {input_dbm input_mv if_mv gain_db status} $rows]
     incr failed [failed_rows $rows]
 
-    set start [clock seconds]
     set rows {}
     set intercept ""
     if {$status eq ""} {
@@ -348,7 +318,7 @@ proc model {} {
         }
         lassign [two_tone_sweep $parameters $top] rows intercept
     }
-    set two_seconds [expr {[clock seconds] - $start}]
+    set tone_seconds [expr {[clock seconds] - $start}]
     set results {}
     if {$status ne ""} {
         lappend rows [list "" "" "" "" $status]
@@ -359,36 +329,31 @@ proc model {} {
         lassign $intercept level fund_dbm iip3
         lappend results "result IIP3" [format "%.2f dBm, extrapolated from %.0f dBm each" $iip3 $level]
         lappend results "result OIP3" [format "%.2f dBm" [expr {$fund_dbm + $iip3 - $level}]]
-        if {[dict exists $found iip3_dbm]} {
-            lappend results "result IIP3 of the model bench" [format "%.2f dBm" [dict get $found iip3_dbm]]
+        if {[dict exists $base iip3_dbm]} {
+            lappend results "result IIP3 of the model bench" [format "%.2f dBm" [dict get $base iip3_dbm]]
         }
     }
-    write_record two_tone.csv "Ronquad two-tone fundamental and IM3 against RF input level, model" model \
+    set two_tone [list two_tone.csv "Ronquad two-tone fundamental and IM3 against RF input level, model" model \
         [concat $common [list \
-            command "signoff sim -j 1 signoff/ronquad.toml model --corner tt, then ronquad_model::run with two tones at each level" \
-            note "Two equal tones 1 MHz apart, each at the input level given, into 100 ohm differential. Output levels are the IF amplitudes expressed the same way, P = A^2 / (2 x 100 ohm), so the 1:1 and 3:1 lines meet at IIP3 on the input axis. fund is the mean of the two fundamentals and im3 the larger of the two third-order products. iip3 is ronquad_model::iip3_dbm at that level, and the intercept is taken at the lowest level." \
+            command [dict get $bench command] \
+            note "ronquad_model::run simulates the model alone with two tones at each level and the parameters of the model bench's lo_v = 0.6 V run. Two equal tones 1 MHz apart, each at the input level given, into 100 ohm differential. Output levels are the IF amplitudes expressed the same way, P = A^2 / (2 x 100 ohm), so the 1:1 and 3:1 lines meet at IIP3 on the input axis. fund is the mean of the two fundamentals and im3 the larger of the two third-order products. iip3 is ronquad_model::iip3_dbm at that level, and the intercept is taken at the lowest level." \
             {*}$results \
-            time "model runs in [duration $two_seconds]"]] \
-        {input_dbm fund_dbm im3_dbm iip3_dbm status} $rows
+            time TIME]] \
+        {input_dbm fund_dbm im3_dbm iip3_dbm status} $rows]
     incr failed [failed_rows $rows]
 
     # IIP3 against LO amplitude
     set rows {}
     set pairs {}
-    dict for {lo_v job} $by_amplitude {
-        set found [figures $job]
-        set reason [missing $job iip3_dbm]
+    foreach lo_v $amplitudes {
         set row [list [format %.2f $lo_v] [format %.2f [expr {2 * $lo_v}]]]
         foreach name {iip3_dbm gain_model_db gain_transistor_db gain_error_db} {
-            if {[dict exists $found $name] && [jobs::ran $job]} {
-                lappend row [format %.3f [dict get $found $name]]
-            } else {
-                lappend row ""
-            }
+            lappend row [number [lindex [point $bench tt [list lo_v $lo_v] $name] 0] %.3f]
         }
+        lassign [point $bench tt [list lo_v $lo_v] iip3_dbm] iip3 reason
         if {$reason eq ""} {
             lappend row ok
-            lappend pairs [list [dict get $found iip3_dbm] $lo_v]
+            lappend pairs [list $iip3 $lo_v]
         } else {
             lappend row $reason
         }
@@ -402,19 +367,24 @@ proc model {} {
         lappend results "result lowest IIP3" [format "%.2f dBm at lo_v = %s V" {*}[lindex $sorted 0]]
         lappend results "result highest IIP3" [format "%.2f dBm at lo_v = %s V" {*}[lindex $sorted end]]
     }
-    write_record iip3_lo_amplitude.csv "Ronquad IIP3 against LO amplitude, model bench" model \
+    set against_lo [list iip3_lo_amplitude.csv "Ronquad IIP3 against LO amplitude, model bench" model \
         [list \
-            corner [corner_words tt] \
+            corner [dict get $corner_words tt] \
             figures "model, except gain_transistor_db" \
             source "the model bench (model/fit.tcl), IIP3 from a two-tone run of the real-number model fitted at that LO amplitude, and the gains of the model and of a whole-mixer transistor run" \
-            netlist "model bench block and whole-mixer runs: [netlists [dict values $by_amplitude]]" \
-            command "signoff sim -j 1 signoff/ronquad.toml model --corner tt --at lo_v=LO_V, one run a row" \
+            netlist "model bench block and whole-mixer runs: [netlist_words $bench $mixer]" \
+            command [dict get $bench command] \
             note "lo_v is the peak of each of the two complementary LO pulse sources, so the differential LO swings 2 lo_v peak-to-peak at the sources. IIP3 is referred to 100 ohm differential." \
             {*}$results \
-            time "counted in compression.csv"] \
-        {lo_v lo_vpp_diff iip3_dbm gain_model_db gain_transistor_db gain_error_db status} $rows
+            time TIME] \
+        {lo_v lo_vpp_diff iip3_dbm gain_model_db gain_transistor_db gain_error_db status} $rows]
     incr failed [failed_rows $rows]
 
+    set time "[minutes [expr {$seconds + $tone_seconds}]] for make records_model, the model bench at four LO amplitudes in [minutes $seconds], [model_jobs] run at a time with two ngspice processes each, then the model alone in [minutes $tone_seconds]"
+    foreach record [list $compression $two_tone $against_lo] {
+        lassign $record name title part header columns rows
+        write_record $name $title $part [lmap item $header {expr {$item eq "TIME" ? $time : $item}}] $columns $rows
+    }
     return [expr {$failed > 0}]
 }
 
@@ -480,34 +450,89 @@ proc two_tone_sweep {parameters top} {
     return [list $rows $intercept]
 }
 
-proc parameter_words {job} {
-    set found [figures $job]
-    set words {}
-    foreach name {a1 a3 f_pole_mhz t_wake_ns idd_on_ma idd_pd_ua} {
-        if {[dict exists $found $name]} {
-            lappend words "$name = [dict get $found $name]"
+# IIP3 of the macro's two-tone bench against the model bench's, a row a corner
+
+proc two_tone_rows {transistors model corners} {
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        set reasons {}
+        foreach name {tone_dbm fund_dbm im3_low_dbm im3_high_dbm im3_dbm iip3_dbm} {
+            lassign [point $transistors $corner {} $name] value reason
+            lappend row [number $value %.3f]
+            if {$reason ne "" && $reason ni $reasons} {
+                lappend reasons $reason
+            }
         }
+        set transistor [lindex $row end]
+        lassign [point $model $corner {} iip3_dbm] modelled reason
+        lappend row [number $modelled %.3f]
+        if {$reason ne ""} {
+            lappend reasons "model bench $reason"
+        }
+        if {[llength $reasons] == 0} {
+            lappend row [format %.3f [expr {$modelled - $transistor}]] ok
+        } else {
+            lappend row "" [join $reasons "; "]
+        }
+        lappend rows $row
     }
-    if {[llength $words] == 0} {
-        return "none, the model bench at tt gave none ([missing $job a1])"
-    }
-    return "[join $words {, }], as the model bench at tt printed them"
+    return $rows
 }
 
-# wake-up at ss_cold, reduced to the IF amplitude over one IF cycle centred on each time
+proc two_tone {} {
+    global macro mixer jobs corner_words
+    set corners {tt ss_cold ff_hot}
+    set transistors [call two_tone_transistors [list -j $jobs $macro two_tone --corner [join $corners ,]]]
+    set model [call two_tone_model [list -j [model_jobs] $mixer model --corner [join $corners ,]]]
+    set seconds [expr {[dict get $transistors seconds] + [dict get $model seconds]}]
+    set rows [two_tone_rows $transistors $model $corners]
+
+    set results {}
+    set worst ""
+    foreach row $rows {
+        if {[lindex $row end] ne "ok"} {
+            continue
+        }
+        set difference [lindex $row end-1]
+        if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
+            set worst [list [lindex $row 0] $difference]
+        }
+        lappend results "result IIP3 at [lindex $row 0]" \
+            [format "%.2f dBm on transistors, %.2f dBm from the model, %+.2f dB" [lindex $row 6] [lindex $row 7] $difference]
+    }
+    if {$worst eq ""} {
+        lappend results "result IIP3" "none, no corner gave both figures"
+    } else {
+        lappend results "result largest difference" [format "%+.2f dB at %s" [lindex $worst 1] [lindex $worst 0]]
+    }
+    write_record two_tone_transistors.csv "Ronquad IIP3 of the drawn macro against the model, at three corners" two_tone \
+        [list \
+            corner [join [lmap corner $corners {dict get $corner_words $corner}] "; "] \
+            figures "transistors, except iip3_model_dbm" \
+            source "the two_tone bench through signoff sim, and the model bench (model/fit.tcl) at the same corners" \
+            netlist "two_tone: [netlist_words $transistors $macro]. Model bench: [netlist_words $model $mixer]" \
+            command "[dict get $transistors command]; [dict get $model command]" \
+            note "Levels are in dBm referred to 100 ohm differential, as the two_tone bench prints them, tone_dbm being the level of each input tone. iip3_transistor_dbm is the bench's iip3_dbm. iip3_model_dbm is the model bench's IIP3 at that corner, from a two-tone run of the model fitted there, and iip3_difference_db is the model's figure less the transistors', so a positive difference is a model that reads too linear." \
+            {*}$results \
+            time "[minutes $seconds] for make records_two_tone, the two_tone bench at three corners with $jobs ngspice processes at once, then the model bench at three corners, [model_jobs] run at a time with two ngspice processes each"] \
+        {corner tone_dbm fund_dbm im3_low_dbm im3_high_dbm im3_dbm iip3_transistor_dbm iip3_model_dbm iip3_difference_db status} $rows
+    return [expr {[failed_rows $rows] > 0}]
+}
+
+# wake-up at ss_cold on the macro, reduced to the IF amplitude over one IF cycle centred on each time
 
 proc wakeup {} {
-    global out
-    set job [sim wakeup ss_cold {}]
-    set seconds [run_all]
-    set found [figures $job]
-    set folder [glob -nocomplain -directory $out/wakeup.ss_cold/spec/wakeup -type d *]
+    global macro out corner_words
+    set bench [call wakeup [list -j 1 $macro wakeup --corner ss_cold]]
+    set seconds [dict get $bench seconds]
+    lassign [point $bench ss_cold {} wake_ns] wake status
+    set folder [glob -nocomplain -directory $out/wakeup/spec/wakeup -type d *]
 
-    set status [missing $job wake_ns]
     set rows {}
     set results {}
     if {$status eq "" && [llength $folder] != 1} {
-        set status "failed (no single run folder under $out/wakeup.ss_cold/spec/wakeup)"
+        set status "failed (no single run folder under $out/wakeup/spec/wakeup)"
     }
     if {$status eq ""} {
         set folder [lindex $folder 0]
@@ -521,20 +546,21 @@ proc wakeup {} {
         lappend results "result wake-up" "none, $status"
     } else {
         set release [dict get [tones $folder] release]
-        lappend results "result wake-up" [format "%.1f ns from the release of pd to an IF amplitude within 1 dB of final" [dict get $found wake_ns]]
-        lappend results "result final IF amplitude" [format "%.2f mV" [dict get $found final_mv]]
+        lassign [point $bench ss_cold {} final_mv] final
+        lappend results "result wake-up" [format "%.1f ns from the release of pd to an IF amplitude within 1 dB of final" $wake]
+        lappend results "result final IF amplitude" [format "%.2f mV" $final]
         lappend results "result release" [format "%.2f ns" [expr {1e9 * $release}]]
     }
     write_record wakeup_ss_cold.csv "Ronquad wake-up from power-down at ss_cold" wakeup \
         [list \
-            corner [corner_words ss_cold] \
+            corner [dict get $corner_words ss_cold] \
             figures transistors \
             source "benches/wakeup.sp through signoff sim, reduced by records/envelope.tcl" \
-            netlist [netlists [list $job]] \
-            command "signoff sim -j 1 signoff/ronquad.toml wakeup --corner ss_cold" \
+            netlist [netlist_words $bench $macro] \
+            command [dict get $bench command] \
             note "if_mv is the amplitude of the 10 MHz IF over the one IF cycle centred on each time, as meas/wake.tcl takes it, at 301 centres from 50 ns to 950 ns. pd_v is the bench's pd source (vdd until its 100 ps falling edge, centred on the release), not a saved node. The final amplitude and the wake-up time are those that meas/wake.tcl printed for the run." \
             {*}$results \
-            time "one wakeup run in [duration $seconds]"] \
+            time "[minutes $seconds] for make records_wakeup, one wakeup run"] \
         {time_ns if_mv pd_v status} $rows
     return [expr {$status ne ""}]
 }
@@ -585,25 +611,33 @@ proc wake_rows {folder} {
 # records/README.md, from the records' own header lines
 
 proc readme {} {
+    global targets
     set records {
-        gain_frequency.csv    "Conversion gain and power against RF frequency"
-        gain_lo_amplitude.csv "Conversion gain and power against LO amplitude"
-        compression.csv       "Conversion gain against RF input level"
-        two_tone.csv          "Two-tone fundamental and IM3 against RF input level"
-        iip3_lo_amplitude.csv "IIP3 against LO amplitude"
-        wakeup_ss_cold.csv    "Wake-up waveform at ss_cold"
+        gain_frequency.csv        transistors "Conversion gain and power against RF frequency"
+        gain_lo_amplitude.csv     transistors "Conversion gain and power against LO amplitude"
+        compression.csv           model       "Conversion gain against RF input level"
+        two_tone.csv              model       "Two-tone fundamental and IM3 against RF input level"
+        iip3_lo_amplitude.csv     model       "IIP3 against LO amplitude"
+        two_tone_transistors.csv  two_tone    "IIP3 of the macro against the model at three corners"
+        wakeup_ss_cold.csv        wakeup      "Wake-up waveform at ss_cold"
     }
     set table {}
     lappend table "| Record | Figure | Corner | From | Results | Commit | Date |"
     lappend table "|---|---|---|---|---|---|---|"
     set absent {}
-    foreach {name figure} $records {
+    set headers {}
+    set commands {}
+    foreach {name part figure} $records {
         if {![file exists records/$name]} {
             lappend absent $name
             lappend table "| $name | $figure | | | not recorded yet | | |"
             continue
         }
         lassign [record::read records/$name] header columns rows
+        dict lappend commands $part {*}[dict get $header command]
+        if {![dict exists $headers $part]} {
+            dict set headers $part $header
+        }
         set results {}
         dict for {key texts} $header {
             if {[string match "result *" $key]} {
@@ -614,9 +648,29 @@ proc readme {} {
         if {$failed > 0} {
             lappend results "$failed of [llength $rows] points failed"
         }
-        set source [lindex [dict get $header figures] 0]
-        set corner [lindex [dict get $header corner] 0 0]
-        lappend table "| $name | $figure | $corner | $source | [join $results {<br>}] | [lindex [dict get $header commit] 0] | [lindex [dict get $header date] 0] |"
+        set corners [lmap corner [split [lindex [dict get $header corner] 0] ";"] {lindex $corner 0}]
+        lappend table "| $name | $figure | [join $corners {, }] | [lindex [dict get $header figures] 0] | [join $results {<br>}] | [lindex [split [lindex [dict get $header commit] 0] ,] 0] | [lindex [dict get $header date] 0] |"
+    }
+
+    set runs {}
+    lappend runs "| Target | Commands | Run time |"
+    lappend runs "|---|---|---|"
+    foreach {part target} $targets {
+        if {![dict exists $headers $part]} {
+            lappend runs "| make $target | not run yet | |"
+            continue
+        }
+        set listed {}
+        foreach text [dict get $commands $part] {
+            foreach command [split $text ";"] {
+                set command [string trim $command]
+                if {$command ni $listed} {
+                    lappend listed $command
+                }
+            }
+        }
+        set header [dict get $headers $part]
+        lappend runs "| make $target | [join [lmap command $listed {string cat "`" $command "`"}] {<br>}] | [lindex [dict get $header time] 0] |"
     }
 
     set lines {}
@@ -624,17 +678,15 @@ proc readme {} {
     lappend lines ""
     lappend lines "This file is generated by records/run.tcl from the records beside it, do not edit."
     lappend lines ""
-    lappend lines "These records hold sweeps that run too long for CI. Each is a CSV file whose header lines give the command that wrote it, the commit and date, the corner, the netlist that was simulated, and whether the figures come from the transistors or from the real-number model. A point that failed stays in its record, with the reason in its status column. `make datasheet` draws doc/plots/ from them."
+    lappend lines "These records hold sweeps that run too long for CI. Each is a CSV file whose header lines give the command that wrote it, the commit and date, the corner, the netlist that was simulated, the run time, and whether the figures come from the transistors or from the real-number model. A point that failed stays in its record, with the reason in its status column. `make datasheet` draws doc/plots/ from them."
     lappend lines ""
     lappend lines {*}$table
     lappend lines ""
-    lappend lines "| Target | Records | Runs |"
-    lappend lines "|---|---|---|"
-    lappend lines "| make records_transistors | gain_frequency.csv, gain_lo_amplitude.csv | nine conv_gain runs at tt, three at a time |"
-    lappend lines "| make records_model | compression.csv, two_tone.csv, iip3_lo_amplitude.csv | five model bench runs at tt, three at a time, then the model alone |"
-    lappend lines "| make records_wakeup | wakeup_ss_cold.csv | one wakeup run at ss_cold |"
+    lappend lines "Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. The transistor, two-tone and wake-up records simulate the macro's whole extraction through records/macro.toml (make layout first), and the model records the model bench of signoff/ronquad.toml on the extracted blocks."
     lappend lines ""
-    lappend lines "`make records` runs all three. Each writes its simulations under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file."
+    lappend lines {*}$runs
+    lappend lines ""
+    lappend lines "`make records` runs all four. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file."
     if {[llength $absent] > 0} {
         lappend lines ""
         lappend lines "Not recorded yet: [join $absent {, }]."
@@ -645,11 +697,47 @@ proc readme {} {
     puts "wrote records/README.md"
 }
 
-set failed 0
-foreach part $parts {
-    if {$part ne "readme"} {
-        incr failed [$part]
+proc main {arguments} {
+    global out jobs commit date
+    set usage "usage: run.tcl ?-out DIR? ?-jobs N? transistors|model|two_tone|wakeup|readme ..."
+    set parts {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word eq "-out" && [llength $arguments] > 0} {
+            set arguments [lassign $arguments out]
+        } elseif {$word eq "-jobs" && [llength $arguments] > 0} {
+            set arguments [lassign $arguments jobs]
+            if {![string is integer -strict $jobs] || $jobs < 1} {
+                puts stderr $usage
+                exit 2
+            }
+        } elseif {$word in {transistors model two_tone wakeup readme}} {
+            lappend parts $word
+        } else {
+            puts stderr $usage
+            exit 2
+        }
     }
+    if {[llength $parts] == 0} {
+        puts stderr $usage
+        exit 2
+    }
+    set out [file normalize $out]
+
+    # taken before the runs, which the worktree may outlast
+    set commit [printed::commit]
+    set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+
+    set failed 0
+    foreach part $parts {
+        if {$part ne "readme"} {
+            incr failed [$part]
+        }
+    }
+    readme
+    exit [expr {$failed > 0}]
 }
-readme
-exit [expr {$failed > 0}]
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
+}

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root records reduce.tcl]
-source [file join $root records jobs.tcl]
+source [file join $root records printed.tcl]
+source [file join $root records run.tcl]
 
 # runs records/envelope.tcl; returns exit code and the list of amplitudes
 proc envelope {file args} {
@@ -90,38 +91,89 @@ test compression-5 {a garbled gain fails} -body {
     catch {reduce::compression {-40 -30 -20} {12.0 x 10.0}}
 } -result 1
 
-set printed {conv_gain tt flo=2400000000.0 lo_v=0.4: idd=-0.0027717, power_mw=4.9891, gain_db=12.022
-row conv_gain, met on the schematic: 12.0217 dB (at least 8) at tt flo=2400000000.0 lo_v=0.4
-Not a sign-off. Schematic of ronquad_ref, ronquad_bias, ronquad_rfin, ronquad_loin, ronquad_cmfb; runs in spec}
+proc text {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
-test printed-1 {figures of a run with two --at settings} -body {
-    set found [jobs::figures $printed conv_gain tt]
-    list [dict get $found gain_db] [dict get $found power_mw] [dict size $found]
-} -result {12.022 4.9891 3}
+test printed-1 {figures and failures of a sweep at two corners} -body {
+    set sweep [printed::runs [text signoff_sweep.txt] conv_gain]
+    set run [printed::find $sweep tt {flo 2.4e9}]
+    list [dict size $sweep] [dict get $run figures gain_db] [dict get $run figures power_mw] \
+        [dict get [printed::find $sweep ss_cold {flo 2.4e9}] figures gain_db] \
+        [string range [dict get [printed::find $sweep tt {flo 2.5e9}] reason] 0 13]
+} -result {4 12.203 5.1118 12.228 {ngspice: Error}}
 
-test printed-2 {another corner's or bench's line gives nothing} -body {
-    list [dict size [jobs::figures $printed conv_gain ss_cold]] [dict size [jobs::figures $printed wakeup tt]]
-} -result {0 0}
+test printed-2 {a run that failed or was never printed gives its reason} -body {
+    set sweep [printed::runs [text signoff_sweep.txt] conv_gain]
+    list [printed::value [printed::find $sweep tt {flo 2.3e9}] gain_db] \
+        [string match "failed (ngspice: Error: timestep too small*" [lindex [printed::value [printed::find $sweep tt {flo 2.5e9}] gain_db] 1]] \
+        [printed::value [printed::find $sweep tt {flo 2.35e9}] gain_db] \
+        [printed::value [printed::find $sweep tt {flo 2.3e9}] wake_ns]
+} -result {{12.27 {}} 1 {{} {failed (signoff sim printed no line for this run)}} {{} {failed (no wake_ns printed)}}}
 
-test printed-3 {a value that is not a number is left out} -body {
-    jobs::figures "wakeup ss_cold: wake_ns=12x, final_mv=80.5" wakeup ss_cold
-} -result {final_mv 80.5}
+test printed-3 {another bench's lines give nothing} -body {
+    dict size [printed::runs [text signoff_sweep.txt] wakeup]
+} -result 0
 
-test netlist-1 {the core extracted, the other blocks as schematics} -body {
-    jobs::netlist $printed
-} -result {extracted core}
+test printed-4 {a garbled figure fails} -body {
+    catch {printed::runs [text signoff_garbled.txt] conv_gain}
+} -result 1
 
-test netlist-2 {a core block or a shortened list among the schematics} -body {
-    list [jobs::netlist "Not a sign-off. Schematic of ronquad_ref, ronquad_quad; runs"] \
-        [jobs::netlist "Not a sign-off. Schematic of ronquad_ref, ronquad_bias and 3 more; runs"]
-} -result {{schematic core} {schematic core}}
+test printed-5 {output cut short fails} -body {
+    catch {printed::runs [text signoff_cut.txt] conv_gain} message
+    set message
+} -result {signoff sim did not finish: no "Not a sign-off." line}
 
-test netlist-4 {every block as configured, all of them drawn} -body {
-    jobs::netlist "row pd_current, met: 0.2 uA (at most 1) at ff_hot\nNot a sign-off. Configured netlists; runs in build/x/spec"
-} -result {extracted blocks}
+test printed-6 {the mismatch summary is no run} -body {
+    set sweep [printed::runs [text signoff_offset.txt] offset]
+    list [dict keys $sweep] [dict get [printed::find $sweep ss_hot_low] figures offset_mv]
+} -result {ss_hot_low 0.415}
 
-test netlist-3 {no such line} -body {
-    jobs::netlist "error: the bench failed"
-} -result unknown
+test rows-1 {signoff's own verdict on each row} -body {
+    set rows [printed::rows [text signoff_sweep.txt]]
+    list [dict get $rows macro_conv_gain status] [dict get $rows macro_conv_gain_typ status] \
+        [dict get $rows macro_conv_gain_typ text]
+} -result {{not measured} met {12.203 dB (at least 11) at tt flo=2400000000.0; 3 values from 12.203 to 12.27}}
+
+test rows-2 {a row line that cannot be read fails} -body {
+    catch {printed::rows "row conv_gain met 12 dB"}
+} -result 1
+
+test netlist-1 {every block as configured, or the blocks simulated as schematics} -body {
+    list [printed::netlist [text signoff_sweep.txt]] [printed::netlist [text signoff_offset.txt]]
+} -result {configured {schematic of ronquad_core, ronquad_ref}}
+
+test netlist-2 {no such line fails} -body {
+    catch {printed::netlist "error: the bench failed"}
+} -result 1
+
+# IIP3 of the two-tone bench and of the model bench, model less transistors
+test two_tone-1 {a row a corner, the model bench failed at ff_hot} -body {
+    set rows [two_tone_rows [reading [text two_tone_macro.txt] two_tone 0] \
+        [reading [text two_tone_model.txt] model 1] {tt ss_cold ff_hot}]
+    list [lrange [lindex $rows 0] 6 end] [lrange [lindex $rows 1] 6 end] \
+        [lrange [lindex $rows 2] 6 8] [string match "model bench failed (command exit 1*" [lindex $rows 2 end]]
+} -result {{5.550 4.210 -1.340 ok} {4.220 3.080 -1.140 ok} {2.400 {} {}} 1}
+
+test two_tone-2 {every figure of the two-tone bench in its column} -body {
+    lindex [two_tone_rows [reading [text two_tone_macro.txt] two_tone 0] \
+        [reading [text two_tone_model.txt] model 1] {tt}] 0
+} -result {tt -25.000 -12.800 -73.900 -74.100 -73.900 5.550 4.210 -1.340 ok}
+
+test two_tone-3 {a call that stopped fails every corner with its reason} -body {
+    set rows [two_tone_rows [reading "SIGNOFF ERROR: no bench two_tone" two_tone 2] \
+        [reading [text two_tone_model.txt] model 1] {tt ss_cold}]
+    lmap row $rows {lindex $row end}
+} -result {{failed (signoff sim exit 2: SIGNOFF ERROR: no bench two_tone)} {failed (signoff sim exit 2: SIGNOFF ERROR: no bench two_tone)}}
+
+test two_tone-4 {a garbled two-tone output fails every corner} -body {
+    set garbled [string map {iip3_dbm=5.55 iip3_dbm=5.5.5} [text two_tone_macro.txt]]
+    set rows [two_tone_rows [reading $garbled two_tone 0] [reading [text two_tone_model.txt] model 1] {tt ss_cold}]
+    lmap row $rows {string match "failed (a figure that is not a number*" [lindex $row end]}
+} -result {1 1}
 
 cleanupTests

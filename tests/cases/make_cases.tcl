@@ -111,6 +111,46 @@ write_text gain_missing.txt {conv_gain tt flo=2400000000.0: idd=-0.0028399, powe
 row conv_gain_typ, failed: no figure at tt flo=2400000000.0
 }
 
+# signoff sim output for records/printed.tcl: a sweep of two corners with
+# one failed run, the same with a garbled figure, one cut short, and a
+# mismatch run on schematics
+write_text signoff_sweep.txt {signoff sim -j 3 records/macro.toml conv_gain --corner tt,ss_cold --at flo=2.3e9,2.4e9,2.5e9
+conv_gain tt flo=2300000000.0: idd=-0.0028402, power_mw=5.1124, if_cm_v=1.1064, gain_db=12.27
+conv_gain tt flo=2400000000.0: idd=-0.0028399, power_mw=5.1118, if_cm_v=1.1063, gain_db=12.203
+conv_gain tt flo=2500000000.0: ngspice: Error: timestep too small; see build/records/gain_frequency/spec/conv_gain/tt_flo_2500000000.0/run.log
+conv_gain ss_cold flo=2400000000.0: idd=-0.0024032, power_mw=3.8932, if_cm_v=0.99802, gain_db=12.228
+row macro_conv_gain, not measured: 1 of 4 runs gave no value: at tt flo=2500000000.0, ngspice: Error: timestep too small
+row macro_conv_gain_typ, met: 12.203 dB (at least 11) at tt flo=2400000000.0; 3 values from 12.203 to 12.27
+Not a sign-off. Configured netlists; runs in build/records/gain_frequency/spec
+}
+write_text signoff_garbled.txt {conv_gain tt flo=2300000000.0: idd=-0.0028402, power_mw=5.1124, if_cm_v=1.1064, gain_db=12.2x7
+row macro_conv_gain, met: 12.27 dB (at least 8) at tt flo=2300000000.0; 1 values from 12.27 to 12.27
+Not a sign-off. Configured netlists; runs in build/records/gain_frequency/spec
+}
+write_text signoff_cut.txt {conv_gain tt flo=2300000000.0: idd=-0.0028402, power_mw=5.1124, if_cm_v=1.1064, gain_db=12.27
+conv_gain tt flo=2400000000.0: idd=-0.0028399, power_mw=5.1118,
+}
+write_text signoff_offset.txt {offset ss_hot_low: offset_p_mv=0.52, offset_n_mv=0.31, offset_mv=0.415
+offset ss_hot_low mismatch: offset_mv=-5.0916..4.8702(sigma 2.915)
+row offset, met: 2.915 mV (at most 10) at ss_hot_low, sigma of 30 samples; 1 values from 2.915 to 2.915
+Not a sign-off. Schematic of ronquad_core, ronquad_ref; runs in build/crossings/offset/spec
+}
+
+# the macro's two_tone bench and the model bench at three corners; the model
+# bench fails at ff_hot
+write_text two_tone_macro.txt {two_tone tt: tone_dbm=-25, fund_dbm=-12.8, im3_low_dbm=-73.9, im3_high_dbm=-74.1, im3_dbm=-73.9, iip3_dbm=5.55
+two_tone ss_cold: tone_dbm=-25, fund_dbm=-12.76, im3_low_dbm=-71.2, im3_high_dbm=-71.5, im3_dbm=-71.2, iip3_dbm=4.22
+two_tone ff_hot: tone_dbm=-25, fund_dbm=-14.2, im3_low_dbm=-69.3, im3_high_dbm=-69, im3_dbm=-69, iip3_dbm=2.4
+Not a sign-off. Configured netlists; runs in build/records/two_tone_transistors/spec
+}
+write_text two_tone_model.txt {model tt: a1=6.412, a3=-16.19, f_pole_mhz=283.8, t_wake_ns=101.7, idd_on_ma=2.84, idd_pd_ua=0.00086, iip3_dbm=4.21, gain_model_db=12.205, gain_transistor_db=12.216, gain_error_db=0.011
+model ss_cold: a1=6.443, a3=-21.08, f_pole_mhz=223.7, t_wake_ns=211, idd_on_ma=2.21, idd_pd_ua=0.00002, iip3_dbm=3.08, gain_model_db=12.243, gain_transistor_db=12.238, gain_error_db=0.005
+model ff_hot: command exit 1: the sweep's slope and the AC gain differ by 1.3 dB
+row iip3, not measured: 1 of 3 runs gave no value: at ff_hot, command exit 1
+row model_gain, not measured: 1 of 3 runs gave no value: at ff_hot, command exit 1
+Not a sign-off. Configured netlists; runs in build/records/two_tone_model/spec
+}
+
 # if_p and if_n coupled by 0.75 fF and 250 aF written in either node order;
 # rf_p has no capacitor to either
 write_text coupled.spice {* coupling between two nets
