@@ -1,46 +1,43 @@
 #!/usr/bin/env tclsh
+# usage: run.tcl ?-jobs N?
 package require Tcl 8.6
+package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source records/jobs.tcl
-source records/toml.tcl
+source records/printed.tcl
 
 set config crossings/crossings.toml
 set out build/crossings
 set report crossings/report.md
-set most 3
+set jobs 3
 
-set corners {}
-set crossings {}
-set one_corner {}
-set stretch {}
-foreach {section entry} [toml_read $config] {
-    if {$section eq "corner"} {
-        dict set corners [dict get $entry name] $entry
-    }
-    if {$section eq "spec" && [dict exists $entry corners]} {
-        dict set one_corner [dict get $entry name] [dict get $entry corners]
-    }
-    if {$section eq "spec" && [dict exists $entry stretch] && [dict get $entry stretch] eq "true"} {
-        lappend stretch [dict get $entry name]
-    }
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs" && [string is integer -strict [lindex $argv 1]] && [lindex $argv 1] > 0} {
+    set jobs [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: run.tcl ?-jobs N?"
+    exit 2
 }
-foreach {section entry} [toml_read signoff/ronquad.toml] {
-    if {$section eq "corner"} {
-        dict set ci_corners [dict get $entry name] 1
-    }
-}
-foreach name [dict keys $corners] {
-    if {![dict exists $ci_corners $name]} {
-        lappend crossings $name
-    }
-}
-set conditions [concat [dict keys $ci_corners] $crossings]
 
-# rows judged at the crossings, and the figures of the saturation deck
+set ci_corners {tt ss_cold ff_hot}
+set crossed {ss_hot_low ff_cold_low ff_hot_low ss_cold_lowres ff_hot_highres}
 
-set rows {conv_gain conv_gain_typ power wakeup pd_current offset cmfb_stability ref_startup startup_branch nf_dsb}
+# each bench with its rows in the report's order, and its options beyond the corner list
+set benches {
+    conv_gain  {conv_gain conv_gain_typ power}
+    wakeup     {wakeup}
+    pd_current {pd_current}
+    offset     {offset}
+    cmfb_loop  {cmfb_stability}
+    startup    {ref_startup startup_branch}
+    noise      {nf_dsb}
+}
+set options {
+    conv_gain {--at flo=2.4e9}
+    offset {--samples 30}
+}
+set stated_at {conv_gain_typ tt power tt pd_current ff_hot}
+set stretch {nf_dsb}
 
 set margins {
     tail_p_margin_v      "xcore.xgm.xtail_p"
@@ -68,156 +65,145 @@ set nodes {
     iref_ua              "Reference current, xref.xm_n2 (uA)"
 }
 
-# runs, the long ones first so that three slots stay busy
+# one signoff sim call a bench, with every condition in its corner list
 
-set jobs {}
-foreach bench {wakeup conv_gain pd_current offset cmfb_loop startup noise} {
-    foreach condition $crossings {
-        lappend jobs [list $bench $condition]
-    }
-}
-foreach condition $conditions {
-    lappend jobs [list saturation $condition]
-}
-
-proc options {bench} {
-    switch -- $bench {
-        conv_gain {
-            # without --at, the rows' 2.3 and 2.5 GHz variants would run as well
-            return {--at flo=2.4e9}
-        }
-        offset {
-            return {--samples 30}
-        }
-        saturation {
-            return {--schematic}
+set commit [printed::commit]
+set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+file delete -force $out
+set calls {}
+foreach bench [concat [dict keys $benches] saturation] {
+    if {$bench eq "saturation"} {
+        # the deck reads Vdsat from device probes, which need the schematic's instance names
+        set arguments [list -j $jobs $config saturation --corner [join [concat $ci_corners $crossed] ,] --schematic]
+    } else {
+        set arguments [list -j $jobs $config $bench --corner [join $crossed ,]]
+        if {[dict exists $options $bench]} {
+            lappend arguments {*}[dict get $options $bench]
         }
     }
-    return {}
+    set command [concat signoff sim $arguments]
+    lassign [printed::sim [concat $command --out $out/$bench] $out/$bench.log] code text seconds
+    set call [dict create command [join $command] seconds $seconds text $text runs {} rows {} netlist "" failure ""]
+    if {$code ni {0 1}} {
+        dict set call failure "signoff sim exit $code: [lindex [split [string trim $text] \n] end]"
+    } elseif {[catch {
+        dict set call runs [printed::runs $text $bench]
+        dict set call rows [printed::rows $text]
+        dict set call netlist [printed::netlist $text]
+    } message]} {
+        dict set call failure $message
+    }
+    dict set calls $bench $call
 }
 
-file delete -force $out/logs
-file mkdir $out/logs
-
-# -j 1 keeps each signoff sim at one simulation, so three of them run three at most
-foreach job $jobs {
-    lassign $job bench condition
-    jobs::add $job [list signoff sim -j 1 $config $bench --corner $condition \
-        --out $out/$bench.$condition {*}[options $bench]] \
-        $out/logs/$bench.$condition.log [format "%-10s %-15s" $bench $condition]
-}
-jobs::run $most
-
-proc failure {job} {
-    if {![jobs::ran $job]} {
-        return "failed ($jobs::exit($job))"
+# a row's value at each condition from the spec/values.csv that signoff sim left,
+# where "CONDITION", "CONDITION flo=..." or "CONDITION, sigma of 30 samples"
+proc row_values {bench} {
+    global out
+    set path $out/$bench/spec/values.csv
+    set values {}
+    if {![file readable $path]} {
+        return $values
     }
-    if {[string match "*collapsed operating point*" $jobs::text($job)]} {
-        return "failed (collapsed operating point)"
+    set channel [open $path r]
+    gets $channel header
+    if {$header ne "row,where,value,unit,netlist"} {
+        close $channel
+        error "$path: unexpected header $header"
     }
-    return "failed (no figure)"
-}
-
-set failures {}
-proc value {job name} {
-    if {![info exists jobs::exit($job)]} {
-        set jobs::exit($job) "not run"
-        set jobs::text($job) ""
+    while {[gets $channel line] >= 0} {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            close $channel
+            error "$path: cannot read line: $line"
+        }
+        lassign $fields row where value
+        dict set values $row [lindex [split $where " ,"] 0] $value
     }
-    lassign $job bench condition
-    set found [jobs::figures $jobs::text($job) $bench $condition]
-    if {[jobs::ran $job] && [dict exists $found $name]} {
-        return [dict get $found $name]
-    }
-    dict lappend ::failures $job $name
-    return ""
+    close $channel
+    return $values
 }
 
 proc number {value} {
     return [format %.4g $value]
 }
 
-# signoff sim's own verdict on a row, from its line
-# "row NAME, met: VALUE UNIT (LIMIT) at CONDITION ...", where a row with an
-# undrawn block in its bench says "met on the schematic"
-proc verdict {condition name} {
-    global jobs
-    foreach job $jobs {
-        if {[lindex $job 1] ne $condition || ![info exists jobs::text($job)]} {
-            continue
-        }
-        foreach line [split $jobs::text($job) \n] {
-            if {![string match "row $name, *" $line]} {
-                continue
-            }
-            if {[regexp "^row $name, (met|missed)(?: on the \[^:\]+)?: (\\S+) (\\S+) \\((\[^)\]*)\\)" $line -> result value unit limit]} {
-                return [list $result $value $unit $limit]
-            }
-            return [list failed $line]
-        }
-    }
-    return [list failed "no row line"]
-}
+# bench table, with signoff's own verdict on each row over the five crossings
 
-# bench table
-
+set failures {}
 set missed {}
 set missed_elsewhere {}
-set row_failures {}
-set sources {}
+set unmeasured {}
 set bench_table {}
-lappend bench_table "| Row | [join $crossings { | }] |"
-lappend bench_table "|---|[string repeat ---| [llength $crossings]]"
-foreach name $rows {
-    set cells {}
-    foreach condition $crossings {
-        set found [verdict $condition $name]
-        if {[lindex $found 0] eq "failed"} {
-            lappend cells "failed"
-            lappend row_failures "$name at $condition: [lindex $found 1]"
-            continue
+lappend bench_table "| Row | [join $crossed { | }] | signoff sim |"
+lappend bench_table "|---|[string repeat ---| [expr {[llength $crossed] + 1}]]"
+dict for {bench rows} $benches {
+    set call [dict get $calls $bench]
+    if {[catch {row_values $bench} values]} {
+        lappend failures "$bench: $values"
+        set values {}
+    }
+    foreach name $rows {
+        set cells {}
+        foreach condition $crossed {
+            if {[dict exists $values $name $condition]} {
+                lappend cells [number [dict get $values $name $condition]]
+            } else {
+                lappend cells "no figure"
+            }
         }
-        lassign $found result value unit limit
-        lappend cells "[number $value] $result"
-        if {$result eq "missed"} {
-            set entry "$name at $condition: [number $value] $unit ($limit)"
+        if {[dict get $call failure] ne ""} {
+            set status "not run"
+        } elseif {![dict exists $call rows $name]} {
+            set status "no verdict"
+            lappend failures "$name: signoff sim printed no verdict"
+        } else {
+            set status [dict get $call rows $name status]
+            set entry "$name, [dict get $call rows $name text]"
             if {$name in $stretch} {
                 append entry ", a stretch row"
             }
-            if {[dict exists $one_corner $name]} {
-                lappend missed_elsewhere "$entry, a row stated at [join [dict get $one_corner $name] {, }]"
-            } else {
+            if {[string match missed* $status] && [dict exists $stated_at $name]} {
+                lappend missed_elsewhere "$entry, a row stated at [dict get $stated_at $name]"
+            } elseif {[string match missed* $status]} {
                 lappend missed $entry
+            } elseif {![string match met* $status]} {
+                lappend unmeasured "$name, $status: [dict get $call rows $name text]"
             }
         }
+        lappend bench_table "| $name | [join $cells { | }] | $status |"
     }
-    lappend bench_table "| $name | [join $cells { | }] |"
 }
 
 # saturation table
 
+set conditions [concat $ci_corners $crossed]
+set saturation [dict get $calls saturation]
 set negative {}
+set smallest ""
 set saturation_table {}
 lappend saturation_table "| Device or node | [join $conditions { | }] |"
 lappend saturation_table "|---|[string repeat ---| [llength $conditions]]"
 foreach {name label} [concat $margins $nodes] {
     set cells {}
     foreach condition $conditions {
-        set job [list saturation $condition]
-        set value [value $job $name]
-        if {$value eq ""} {
-            lappend cells [failure $job]
+        if {[dict get $saturation failure] ne ""} {
+            lappend cells "not run"
             continue
         }
+        lassign [printed::value [printed::find [dict get $saturation runs] $condition] $name] value reason
+        if {$value eq ""} {
+            lappend cells "no figure"
+            continue
+        }
+        lappend cells [format [expr {$name eq "iref_ua" ? "%.2f" : "%.3f"}] $value]
         if {[string match *_margin_v $name]} {
-            lappend cells [format %.3f $value]
             if {$value < 0} {
                 lappend negative "$label at $condition: [format %.3f $value] V"
             }
-        } elseif {$name eq "iref_ua"} {
-            lappend cells [format %.2f $value]
-        } else {
-            lappend cells [format %.3f $value]
+            if {$smallest eq "" || $value < [lindex $smallest 0]} {
+                set smallest [list $value $label $condition]
+            }
         }
     }
     if {[string match *_margin_v $name]} {
@@ -226,122 +212,148 @@ foreach {name label} [concat $margins $nodes] {
     lappend saturation_table "| $label | [join $cells { | }] |"
 }
 
-# where the figures came from
+# failed calls and runs, with signoff's reason
 
-foreach job $jobs {
-    dict lappend sources [jobs::netlist $jobs::text($job)] [join $job .]
-}
-set source_lines {}
-foreach kind [dict keys $sources] {
-    set count [llength [dict get $sources $kind]]
-    switch -- $kind {
-        "extracted blocks" {
-            lappend source_lines "$count runs simulated the extracted netlist of every block."
-        }
-        "extracted core" {
-            lappend source_lines "$count runs simulated the core's extracted netlist, with the reference, bias, coupling networks and CMFB as schematics."
-        }
-        "schematic core" {
-            lappend source_lines "$count runs simulated the core's schematic as well: [join [dict get $sources $kind] {, }]."
-        }
-        default {
-            lappend source_lines "$count runs did not say what they simulated: [join [dict get $sources $kind] {, }]."
+dict for {bench call} $calls {
+    if {[dict get $call failure] ne ""} {
+        lappend failures "$bench: [dict get $call failure]"
+        continue
+    }
+    set expected [expr {$bench eq "saturation" ? $conditions : $crossed}]
+    foreach condition $expected {
+        set run [printed::find [dict get $call runs] $condition [expr {$bench eq "conv_gain" ? {flo 2.4e9} : {}}]]
+        if {$run eq ""} {
+            lappend failures "$bench at $condition: signoff sim printed no line for it"
+        } elseif {[dict get $run reason] ne ""} {
+            lappend failures "$bench at $condition: [dict get $run reason]"
         }
     }
 }
 
-# conditions table
+# conditions as the saturation runs simulated them, from the decks that signoff wrote
+
+proc deck_condition {condition} {
+    global out
+    set path $out/saturation/spec/saturation/$condition/run.sp
+    if {![file readable $path]} {
+        return [list "no deck" "" "" "" ""]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set process ""
+    set rescap ""
+    set temp ""
+    set vdd ""
+    set design "table of benches/startup.sp"
+    regexp -line {/corners/(\w+)\.spice$} $text -> process
+    regexp -line {/rescap/res_(\w+)__cap_(\w+)\.spice$} $text -> res cap
+    if {[info exists res]} {
+        set rescap [expr {$res eq $cap ? $res : "$res resistors, $cap capacitors"}]
+    }
+    regexp -line {^\.temp (\S+)$} $text -> temp
+    regexp -line {^\.param vdd=(\S+)$} $text -> vdd
+    foreach {-> value} [regexp -all -inline -line {^\.param iref_design_ua=(\S+)$} $text] {
+        if {$value != 0} {
+            set design $value
+        }
+    }
+    return [list $process $vdd $temp $rescap $design]
+}
 
 set condition_table {}
 lappend condition_table "| Condition | Process | vdd (V) | Temperature (C) | Resistors and capacitors | Reference design current (uA) | Run |"
 lappend condition_table "|---|---|---|---|---|---|---|"
 foreach condition $conditions {
-    set corner [dict get $corners $condition]
-    set rescap typical
-    if {[dict exists $corner res]} {
-        set rescap [dict get $corner res]
-    }
-    if {[dict exists $corner params iref_design_ua]} {
-        set design [dict get $corner params iref_design_ua]
-        set run "every bench and saturation"
-    } else {
-        set design "table of benches/startup.sp"
-        set run "saturation"
-    }
-    lappend condition_table "| $condition | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | $rescap | $design | $run |"
+    set run [expr {$condition in $crossed ? "every bench and saturation" : "saturation"}]
+    lappend condition_table "| $condition | [join [deck_condition $condition] { | }] | $run |"
 }
 
-# report
+# calls, with what signoff sim simulated
 
-lassign [jobs::commit] commit tree
-set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set total 0
+set call_table {}
+lappend call_table "| Bench | Command | Netlist | Run time (min) |"
+lappend call_table "|---|---|---|---|"
+dict for {bench call} $calls {
+    set netlist [dict get $call netlist]
+    if {$netlist eq "configured"} {
+        set netlist "every block extracted"
+    } elseif {$netlist eq ""} {
+        set netlist "not stated"
+    }
+    incr total [dict get $call seconds]
+    lappend call_table "| $bench | `[dict get $call command]` | $netlist | [format %.1f [expr {[dict get $call seconds] / 60.0}]] |"
+}
 
 proc items {list empty} {
     if {[llength $list] == 0} {
         return [list $empty]
     }
-    set lines {}
-    foreach item $list {
-        lappend lines "- $item"
-    }
-    return $lines
+    return [lmap item $list {string cat "- " $item}]
 }
 
 set lines {}
 lappend lines "# Ronquad at the crossed conditions"
 lappend lines ""
-lappend lines "This file is generated. \`make crossings\` (crossings/run.tcl) wrote it on $when from commit $commit$tree."
+lappend lines "This file is generated. \`make crossings\` (crossings/run.tcl) wrote it on $when from commit $commit, in [format %.1f [expr {$total / 60.0}]] min with $jobs ngspice processes at once."
 lappend lines ""
-lappend lines "The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Every bench of signoff/ronquad.toml was run once at each of them with \`signoff sim -j 1 crossings/crossings.toml\`, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions. Logs are in build/crossings/logs/."
+lappend lines "The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Each bench of signoff/ronquad.toml was run at the five of them in one \`signoff sim\` call of crossings/crossings.toml with the corner list, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions in one call. The calls and signoff's logs are in build/crossings/."
 lappend lines ""
 lappend lines "## Conditions"
 lappend lines ""
 lappend lines {*}$condition_table
 lappend lines ""
-lappend lines "benches/startup.sp and crossings/saturation.sp give no figure unless the reference current lies within 0.5 and 1.5 times its design current. At the CI corners the decks take it from their own table, and at a crossing from the parameter iref_design_ua of crossings/crossings.toml."
+lappend lines "Each condition is read from the deck that signoff sim wrote for its saturation run. benches/startup.sp and crossings/saturation.sp give no figure unless the reference current lies within 0.5 and 1.5 times its design current. At the CI corners the decks take it from their own table, and at a crossing from the parameter iref_design_ua of crossings/crossings.toml."
 lappend lines ""
 lappend lines "## Bench figures"
 lappend lines ""
 lappend lines {*}$bench_table
 lappend lines ""
-lappend lines "Each cell is the figure and the verdict that signoff sim printed for the row at that condition, against the limits of signoff/ronquad.toml and the locked limits that it includes. signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. The noise row is a stretch row. A cell reads failed where no verdict was printed, and the run is listed under Findings."
+lappend lines "Each figure is the row's value at that condition from the spec/values.csv that signoff sim left, and the last column is the verdict that signoff sim printed for the row over the five conditions, against the limits of signoff/ronquad.toml and the locked limits that it includes. signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. nf_dsb is a stretch row. signoff sim leaves no values for a row where any of its runs failed, so such a row reads no figure at every condition and its runs are listed under Findings."
 lappend lines ""
 lappend lines "## Saturation margins and node voltages"
 lappend lines ""
 lappend lines {*}$saturation_table
 lappend lines ""
 lappend lines "Margins are |Vds| - |Vdsat| from the operating point of the reference, bias, core and CMFB with the LO frozen in one state, as benches/offset.sp builds them. A collapsed operating point (reference current outside 0.5 to 1.5 times its design value, or IF common mode outside 0.4 to 0.8 vdd) gives no figure."
+if {$smallest ne ""} {
+    lassign $smallest value label condition
+    lappend lines ""
+    lappend lines "The smallest margin is [format %.0f [expr {1e3 * $value}]] mV, $label at $condition."
+}
 lappend lines ""
 lappend lines "## Findings"
 lappend lines ""
-lappend lines "Rows missed at a crossing:"
+lappend lines "Rows that signoff sim judged missed over the crossings:"
 lappend lines ""
 lappend lines {*}[items $missed "None."]
 lappend lines ""
-lappend lines "Rows that the limits state at one corner alone, outside their limit at a crossing, for information:"
+lappend lines "Rows that the limits state at one corner alone, missed at a crossing, for information:"
 lappend lines ""
 lappend lines {*}[items $missed_elsewhere "None."]
+lappend lines ""
+lappend lines "Rows that signoff sim did not measure:"
+lappend lines ""
+lappend lines {*}[items $unmeasured "None."]
 lappend lines ""
 lappend lines "Current sources with a negative margin:"
 lappend lines ""
 lappend lines {*}[items $negative "None."]
 lappend lines ""
-lappend lines "Runs that failed or gave no figure:"
+lappend lines "Calls and runs that failed or gave no figure:"
 lappend lines ""
-set failed_runs {}
-dict for {job names} $failures {
-    lassign $job bench condition
-    lappend failed_runs "$bench at $condition, [failure $job], without [join [lsort -unique $names] {, }]"
-}
-lappend lines {*}[items [concat $failed_runs $row_failures] "None."]
+lappend lines {*}[items $failures "None."]
 lappend lines ""
-lappend lines "## Sources"
+lappend lines "## Runs"
 lappend lines ""
-lappend lines "Every figure above is simulated. crossings/saturation.sp always runs with --schematic, since its device probes need the schematic's instance names. The bench runs use whatever netlist signoff sim chooses for the configuration. [join $source_lines { }]"
+lappend lines {*}$call_table
+lappend lines ""
+lappend lines "Every figure above is simulated. The saturation deck runs with --schematic, because it reads Vdsat from device probes (@m...\[vdsat\]) that need the schematic's instance names, which extraction renames. Every bench call simulates what the configuration gives, which signoff sim reports as above."
 
 set channel [open $report w]
 puts $channel [join $lines \n]
 close $channel
 
-puts "wrote $report: [llength $missed] rows missed, [llength $missed_elsewhere] outside a one-corner limit, [llength $negative] negative margins, [expr {[dict size $failures] + [llength $row_failures]}] runs or rows without a figure"
-exit [expr {[dict size $failures] > 0 || [llength $row_failures] > 0}]
+puts "wrote $report: [llength $missed] rows missed, [llength $missed_elsewhere] missed outside their stated corner, [llength $unmeasured] not measured, [llength $negative] negative margins, [llength $failures] calls or runs without a figure"
+exit [expr {[llength $failures] > 0 || [llength $unmeasured] > 0}]

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # writes doc/characteristics.rst, and the README's results table on stdout,
-# from the spec/values.csv of each signoff run in a project folder
+# from the report.json, spec/table.md and spec/values.csv of each signoff run
+# in a project folder
 package require Tcl 8.6
 package require csv
+package require json
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -16,18 +18,87 @@ lassign $argv project run
 set project [file normalize $project]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-source [file join $root records toml.tcl]
-
-# spec rows of a configuration and its includes, in order
-proc read_rows {path} {
+proc read_file {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
-    set rows {}
-    foreach {section entry} [toml_read $path] {
-        if {$section eq "spec"} {
-            lappend rows [dict merge {stretch false min {} max {} unit {}} $entry]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# signoff's verdict on each row of a run's report.json, in the order of the
+# rows: binding rows are items of the spec check, stretch rows its notes
+proc read_verdicts {path} {
+    if {[catch {json::json2dict [read_file $path]} report]} {
+        fail "$path: $report"
+    }
+    if {![dict exists $report checks spec items] || ![dict exists $report checks spec notes]} {
+        fail "$path holds no spec check"
+    }
+    set binding {}
+    foreach item [dict get $report checks spec items] {
+        if {[dict get $item name] eq "corners"} {
+            continue
         }
+        set verdict [dict get $item status]
+        if {[dict exists {pass met fail missed} $verdict]} {
+            set verdict [dict get {pass met fail missed} $verdict]
+        }
+        lappend binding [dict create name [dict get $item name] verdict $verdict text [dict get $item text]]
+    }
+    set stretch {}
+    foreach note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\w+), ([a-z ]+): (.*)$} $note -> name status text]} {
+            lappend stretch [dict create name $name verdict "$status, stretch" text $text]
+        }
+    }
+    return [list $binding $stretch]
+}
+
+# spec/table.md of a run: one dict a row, in the configuration's order
+proc read_table {path} {
+    set rows {}
+    foreach line [split [read_file $path] \n] {
+        if {![string match "| *" $line] || [string match "| Row |*" $line] || [string match "|---*" $line]} {
+            continue
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 8} {
+            fail "$path: cannot read line: $line"
+        }
+        lappend rows [dict create about [lindex $cells 0] limit [lindex $cells 1] unit [lindex $cells 3] status [lindex $cells 7]]
+    }
+    if {[llength $rows] == 0} {
+        fail "$path holds no row"
+    }
+    return $rows
+}
+
+# the rows of one run, each with its name and verdict from report.json and
+# its words from spec/table.md; where report.json states a limit and unit,
+# they must be those of the table row paired with it
+proc read_rows {folder} {
+    lassign [read_verdicts [file join $folder report.json]] binding stretch
+    set rows {}
+    foreach row [read_table [file join $folder spec table.md]] {
+        if {[string match "*(stretch)" [dict get $row status]]} {
+            set stretch [lassign $stretch verdict]
+        } else {
+            set binding [lassign $binding verdict]
+        }
+        if {$verdict eq ""} {
+            fail "$folder: report.json has fewer rows than spec/table.md"
+        }
+        if {[regexp {^\S+ (\S+) \(((?:at least|at most) [^)]+)\)} [dict get $verdict text] -> unit limit]
+                && ($unit ne [dict get $row unit] || $limit ne [dict get $row limit])} {
+            fail "$folder: row [dict get $verdict name] ($limit $unit) does not pair with \"[dict get $row about]\""
+        }
+        lappend rows [dict merge $row $verdict]
+    }
+    if {[llength $binding] > 0 || [llength $stretch] > 0} {
+        fail "$folder: report.json has more rows than spec/table.md"
     }
     return $rows
 }
@@ -71,52 +142,21 @@ proc figure {value} {
 }
 
 proc source_of {row name} {
-    switch -glob -- [dict get $row figure] {
-        model.iip3* { return "model" }
-        model.* { return "model against extracted blocks" }
-        default { return [expr {$name eq "ronquad_macro" ? "extracted macro" : "extracted blocks"}] }
+    switch -- [dict get $row name] {
+        iip3 { return "model" }
+        model_gain { return "model against extracted blocks" }
     }
+    return [expr {$name eq "ronquad_macro" ? "extracted macro" : "extracted blocks"}]
 }
 
-proc status_of {row least most} {
-    if {$least eq ""} {
-        return "no figure"
-    }
-    if {[dict get $row min] ne ""} {
-        set met [expr {$least >= [dict get $row min]}]
-    } else {
-        set met [expr {$most <= [dict get $row max]}]
-    }
-    set status [expr {$met ? "met" : "missed"}]
-    if {[dict get $row stretch] eq "true"} {
-        append status ", stretch"
-    }
-    return $status
-}
-
-proc limit_of {row} {
-    if {[dict get $row min] ne ""} {
-        return "at least [dict get $row min]"
-    }
-    return "at most [dict get $row max]"
-}
-
-set configurations {
-    ronquad signoff/ronquad.toml
-    ronquad_core signoff/ronquad_core.toml
-    ronquad_ref signoff/ronquad_ref.toml
-    ronquad_bias signoff/ronquad_bias.toml
-    ronquad_cmfb signoff/ronquad_cmfb.toml
-    ronquad_rfin signoff/ronquad_rfin.toml
-    ronquad_loin signoff/ronquad_loin.toml
-    ronquad_macro signoff/ronquad_macro.toml
-}
+set configurations {ronquad ronquad_core ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_macro}
 cd $root
 
 set table {}
-foreach {name config} $configurations {
-    set values [read_values [file join $project build signoff $name spec values.csv]]
-    foreach row [read_rows $config] {
+foreach name $configurations {
+    set folder [file join $project build signoff $name]
+    set values [read_values [file join $folder spec values.csv]]
+    foreach row [read_rows $folder] {
         set key [dict get $row name]
         if {![dict exists $values $key]} {
             lappend table [list $row {} {} {} {} $name]
@@ -152,11 +192,11 @@ foreach heading {Parameter Limit Min Typ Max Unit Source Corners} {
 foreach entry $table {
     lassign $entry row least typical most wheres name
     set about [dict get $row about]
-    if {[dict get $row stretch] eq "true"} {
+    if {[string match "*stretch" [dict get $row verdict]]} {
         append about " (stretch)"
     }
     lappend lines "   * - $about"
-    lappend lines "     - [limit_of $row]"
+    lappend lines "     - [dict get $row limit]"
     lappend lines "     - [figure $least]"
     lappend lines "     - [figure $typical]"
     lappend lines "     - [figure $most]"
@@ -173,5 +213,5 @@ puts "| Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |
 puts "|---|---|---|---|---|---|---|---|---|"
 foreach entry $table {
     lassign $entry row least typical most wheres name
-    puts "| $name | [dict get $row name] | [limit_of $row] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row $name] | [status_of $row $least $most] |"
+    puts "| $name | [dict get $row name] | [dict get $row limit] | [figure $least] | [figure $typical] | [figure $most] | [dict get $row unit] | [source_of $row $name] | [dict get $row verdict] |"
 }
