@@ -277,7 +277,7 @@ lappend call_table "| Bench | Command | Netlist | Run time (min) |"
 lappend call_table "|---|---|---|---|"
 dict for {bench call} $calls {
     set netlist [dict get $call netlist]
-    if {$netlist eq "configured"} {
+    if {$netlist in {configured extracted}} {
         set netlist "every block extracted"
     } elseif {$netlist eq ""} {
         set netlist "not stated"

@@ -148,12 +148,12 @@ proc printed::rows {text} {
     return $rows
 }
 
-# what the runs simulated, as signoff sim says it: "configured" where every
-# block was simulated as the configuration gives it, else the list of
-# blocks that it simulated as schematics
+# what the runs simulated, as signoff sim says it: "extracted" or
+# "configured" where every block was simulated as the configuration gives
+# it, else the list of blocks that it simulated as schematics
 proc printed::netlist {text} {
-    if {[regexp -line {^Not a sign-off\. Configured netlists;} $text]} {
-        return configured
+    if {[regexp -line {^Not a sign-off\. (\w+) netlists;} $text -> kind]} {
+        return [string tolower $kind]
     }
     if {[regexp -line {^Not a sign-off\. Schematic of ([^;]+);} $text -> blocks]} {
         return "schematic of $blocks"

@@ -71,7 +71,7 @@ proc netlist_words {call config} {
     if {$netlist eq ""} {
         return "not stated, the call failed"
     }
-    if {$netlist ne "configured"} {
+    if {$netlist ni {configured extracted}} {
         return "$netlist, the other blocks as $config gives them (signoff sim)"
     }
     switch -- $config {

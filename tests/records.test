@@ -143,9 +143,9 @@ test rows-2 {a row line that cannot be read fails} -body {
     catch {printed::rows "row conv_gain met 12 dB"}
 } -result 1
 
-test netlist-1 {every block as configured, or the blocks simulated as schematics} -body {
+test netlist-1 {every block extracted, or the blocks simulated as schematics} -body {
     list [printed::netlist [text signoff_sweep.txt]] [printed::netlist [text signoff_offset.txt]]
-} -result {configured {schematic of ronquad_core, ronquad_ref}}
+} -result {extracted {schematic of ronquad_core, ronquad_ref}}
 
 test netlist-2 {no such line fails} -body {
     catch {printed::netlist "error: the bench failed"}

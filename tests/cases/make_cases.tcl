@@ -121,7 +121,7 @@ conv_gain tt flo=2500000000.0: ngspice: Error: timestep too small; see build/rec
 conv_gain ss_cold flo=2400000000.0: idd=-0.0024032, power_mw=3.8932, if_cm_v=0.99802, gain_db=12.228
 row macro_conv_gain, not measured: 1 of 4 runs gave no value: at tt flo=2500000000.0, ngspice: Error: timestep too small
 row macro_conv_gain_typ, met: 12.203 dB (at least 11) at tt flo=2400000000.0; 3 values from 12.203 to 12.27
-Not a sign-off. Configured netlists; runs in build/records/gain_frequency/spec
+Not a sign-off. Extracted netlists; runs in build/records/gain_frequency/spec
 }
 write_text signoff_garbled.txt {conv_gain tt flo=2300000000.0: idd=-0.0028402, power_mw=5.1124, if_cm_v=1.1064, gain_db=12.2x7
 row macro_conv_gain, met: 12.27 dB (at least 8) at tt flo=2300000000.0; 1 values from 12.27 to 12.27
