@@ -12,7 +12,7 @@ These records hold sweeps that run too long for CI. Each is a CSV file whose hea
 | two_tone.csv | Two-tone fundamental and IM3 against RF input level | tt | model | IIP3 4.61 dBm, extrapolated from -40 dBm each<br>OIP3 16.78 dBm<br>IIP3 of the model bench 4.60 dBm | 2c3d1ee | 2026-12-23 09:34 UTC |
 | iip3_lo_amplitude.csv | IIP3 against LO amplitude | tt | model, except gain_transistor_db | lowest IIP3 0.14 dBm at lo_v = 0.3 V<br>highest IIP3 4.74 dBm at lo_v = 0.5 V | 2c3d1ee | 2026-12-23 09:34 UTC |
 | two_tone_transistors.csv | IIP3 of the macro against the model at three corners | | | not recorded yet | | |
-| wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 248.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 77.55 mV<br>release 100.05 ns | 39fff05 | 2026-12-23 09:18 UTC |
+| wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 255.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 78.95 mV<br>release 100.05 ns | 4355c1f | 2026-12-23 23:52 UTC |
 
 Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. The transistor, two-tone and wake-up records simulate the macro's whole extraction through records/macro.toml (make layout first), and the model records the model bench of signoff/ronquad.toml on the extracted blocks.
 
@@ -21,7 +21,7 @@ Each target runs its sweeps as signoff sim calls, one call a sweep with its corn
 | make records_transistors | `signoff sim -j 3 records/macro.toml conv_gain --corner tt --at flo=2.3e9,2.35e9,2.4e9,2.45e9,2.5e9`<br>`signoff sim -j 3 records/macro.toml conv_gain --corner tt --at lo_v=0.2,0.3,0.4,0.5` | 5.6 min for make records_transistors, two signoff sim calls of 5 and 4 conv_gain runs, 3 ngspice processes at once |
 | make records_model | `signoff sim -j 1 signoff/ronquad.toml model --corner tt, then ronquad_model::run with one tone at each level`<br>`signoff sim -j 1 signoff/ronquad.toml model --corner tt, then ronquad_model::run with two tones at each level`<br>`signoff sim -j 1 signoff/ronquad.toml model --corner tt --at lo_v=LO_V, one run a row` | model bench runs in 9.3 min (five, three at a time), model runs in 0.8 min |
 | make records_two_tone | not run yet | |
-| make records_wakeup | `signoff sim -j 1 signoff/ronquad.toml wakeup --corner ss_cold` | one wakeup run in 5.4 min |
+| make records_wakeup | `signoff sim -j 1 records/macro.toml wakeup --corner ss_cold` | 2.6 min for make records_wakeup, one wakeup run |
 
 `make records` runs all four. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file.
 
