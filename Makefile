@@ -112,11 +112,12 @@ sweeps:
 quad_density: $(LAYOUTS)
 	tclsh benches/quad_density.tcl
 
-# outside CI, each bench at the five crossed conditions as one signoff sim call; MINUTES_CROSSINGS
+# outside CI, each bench at the five crossed conditions as one signoff sim call, about 11 minutes with JOBS=3
 crossings: $(LAYOUTS)
 	tclsh crossings/run.tcl -jobs $(JOBS)
 
-# outside CI, each sweep one signoff sim call; the records and records/README.md give each target's run time
+# outside CI, each sweep one signoff sim call; with JOBS=3, records_transistors took 5.6 min and
+# records_wakeup 2.6 min (records/README.md gives each target's time from its records)
 records: records_transistors records_model records_two_tone records_wakeup
 
 records_transistors: build/layout/ronquad.gds

@@ -22,7 +22,7 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs" && [string is integer -s
 set ci_corners {tt ss_cold ff_hot}
 set crossed {ss_hot_low ff_cold_low ff_hot_low ss_cold_lowres ff_hot_highres}
 
-# each bench with its rows in the report's order, and its options beyond the corner list
+# benches with their rows, in the report's order
 set benches {
     conv_gain  {conv_gain conv_gain_typ power}
     wakeup     {wakeup}
@@ -65,7 +65,7 @@ set nodes {
     iref_ua              "Reference current, xref.xm_n2 (uA)"
 }
 
-# one signoff sim call a bench, with every condition in its corner list
+# one signoff sim call a bench
 
 set commit [printed::commit]
 set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
@@ -96,8 +96,7 @@ foreach bench [concat [dict keys $benches] saturation] {
     dict set calls $bench $call
 }
 
-# a row's value at each condition from the spec/values.csv that signoff sim left,
-# where "CONDITION", "CONDITION flo=..." or "CONDITION, sigma of 30 samples"
+# row values by condition from signoff's spec/values.csv
 proc row_values {bench} {
     global out
     set path $out/$bench/spec/values.csv
@@ -128,7 +127,7 @@ proc number {value} {
     return [format %.4g $value]
 }
 
-# bench table, with signoff's own verdict on each row over the five crossings
+# bench table
 
 set failures {}
 set missed {}
@@ -212,7 +211,7 @@ foreach {name label} [concat $margins $nodes] {
     lappend saturation_table "| $label | [join $cells { | }] |"
 }
 
-# failed calls and runs, with signoff's reason
+# failed calls and runs
 
 dict for {bench call} $calls {
     if {[dict get $call failure] ne ""} {
@@ -222,6 +221,10 @@ dict for {bench call} $calls {
     set expected [expr {$bench eq "saturation" ? $conditions : $crossed}]
     foreach condition $expected {
         set run [printed::find [dict get $call runs] $condition [expr {$bench eq "conv_gain" ? {flo 2.4e9} : {}}]]
+        # a bench run with samples alone prints its mismatch summary and no run
+        if {$run eq "" && [regexp -line "^$bench $condition mismatch: " [dict get $call text]]} {
+            continue
+        }
         if {$run eq ""} {
             lappend failures "$bench at $condition: signoff sim printed no line for it"
         } elseif {[dict get $run reason] ne ""} {
@@ -230,7 +233,7 @@ dict for {bench call} $calls {
     }
 }
 
-# conditions as the saturation runs simulated them, from the decks that signoff wrote
+# conditions as simulated, from the saturation decks that signoff wrote
 
 proc deck_condition {condition} {
     global out
@@ -269,7 +272,7 @@ foreach condition $conditions {
     lappend condition_table "| $condition | [join [deck_condition $condition] { | }] | $run |"
 }
 
-# calls, with what signoff sim simulated
+# calls
 
 set total 0
 set call_table {}

@@ -28,8 +28,8 @@ proc read_file {path} {
     return $text
 }
 
-# signoff's verdict on each row of a run's report.json, in the order of the
-# rows: binding rows are items of the spec check, stretch rows its notes
+# signoff's verdicts from report.json
+# Binding rows are items of the spec check and stretch rows are its notes.
 proc read_verdicts {path} {
     if {[catch {json::json2dict [read_file $path]} report]} {
         fail "$path: $report"
@@ -57,7 +57,7 @@ proc read_verdicts {path} {
     return [list $binding $stretch]
 }
 
-# spec/table.md of a run: one dict a row, in the configuration's order
+# rows of spec/table.md, in the configuration's order
 proc read_table {path} {
     set rows {}
     foreach line [split [read_file $path] \n] {
@@ -76,9 +76,9 @@ proc read_table {path} {
     return $rows
 }
 
-# the rows of one run, each with its name and verdict from report.json and
-# its words from spec/table.md; where report.json states a limit and unit,
-# they must be those of the table row paired with it
+# rows of one run with their verdicts
+# report.json has no row text and table.md no row names, so the two are
+# paired in order and a pair whose limit or unit differs stops the script.
 proc read_rows {folder} {
     lassign [read_verdicts [file join $folder report.json]] binding stretch
     set rows {}

@@ -2,9 +2,9 @@ package require Tcl 8.6
 
 namespace eval printed {}
 
-# one signoff sim call, its output echoed and kept in LOG; returns the exit
-# code and the text. Exit 1 means a row missed or not measured, which is a
-# result, so only the caller can tell a failed call from one that ran
+# one signoff sim call, echoed and logged
+# Exit 1 is a row missed or not measured, not a failed call, so the caller
+# reads the code.
 proc printed::sim {command log} {
     file mkdir [file dirname $log]
     set file [open $log w]
@@ -38,10 +38,8 @@ proc printed::sim {command log} {
     return [list $code $text $seconds]
 }
 
-# the runs of one bench: where -> {corner C settings {NAME VALUE ...}
-# figures {NAME VALUE ...} reason TEXT}, reason "" where the run printed
-# figures. Lines "BENCH WHERE: name=value, ..." or "BENCH WHERE: reason".
-# Mismatch summaries ("tt mismatch: ...") are not runs and are left out.
+# runs of one bench by where they ran, with their figures or the reason
+# that they have none
 proc printed::runs {text bench} {
     if {![regexp -line {^Not a sign-off\. } $text]} {
         error "signoff sim did not finish: no \"Not a sign-off.\" line"
@@ -55,6 +53,7 @@ proc printed::runs {text bench} {
             error "cannot read the line: $line"
         }
         set words [split $where]
+        # a mismatch summary, not a run
         if {[lindex $words end] eq "mismatch"} {
             continue
         }
@@ -92,8 +91,7 @@ proc printed::figures {list line} {
     return $result
 }
 
-# the run at CORNER whose settings equal the given ones within a part in a
-# million, or "" where signoff sim printed none
+# the run at a corner with these settings, or ""
 proc printed::find {runs corner {settings {}}} {
     dict for {where run} $runs {
         if {[dict get $run corner] ne $corner} {
@@ -117,7 +115,7 @@ proc printed::find {runs corner {settings {}}} {
     return ""
 }
 
-# a figure of a run, or the reason that there is none, as {value reason}
+# {value reason} of one figure of a run
 proc printed::value {run name} {
     if {$run eq ""} {
         return [list "" "failed (signoff sim printed no line for this run)"]
@@ -131,9 +129,7 @@ proc printed::value {run name} {
     return [list [dict get $run figures $name] ""]
 }
 
-# signoff's own verdict on each row: name -> {status S text T}, from
-# "row NAME, STATUS: TEXT", STATUS being met, missed, not measured or
-# one of these with words after it ("met on the schematic")
+# signoff's verdict on each row
 proc printed::rows {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -148,9 +144,7 @@ proc printed::rows {text} {
     return $rows
 }
 
-# what the runs simulated, as signoff sim says it: "extracted" or
-# "configured" where every block was simulated as the configuration gives
-# it, else the list of blocks that it simulated as schematics
+# what the runs simulated, in signoff's words
 proc printed::netlist {text} {
     if {[regexp -line {^Not a sign-off\. (\w+) netlists;} $text -> kind]} {
         return [string tolower $kind]

@@ -31,8 +31,7 @@ proc model_jobs {} {
     return [expr {max(1, $jobs / 2)}]
 }
 
-# one signoff sim call in its own folder under $out; the command as the
-# record gives it leaves --out out
+# one signoff sim call, in its own folder under $out
 proc call {name arguments} {
     global out
     set command [concat signoff sim $arguments]
@@ -41,7 +40,7 @@ proc call {name arguments} {
         [dict create command [join $command] seconds $seconds]]
 }
 
-# the runs of BENCH in what one call printed, or why there are none
+# runs of one call, or why there are none
 proc reading {text bench code} {
     set result [dict create runs {} failure "" netlist ""]
     if {$code ni {0 1}} {
@@ -58,7 +57,7 @@ proc reading {text bench code} {
     return $result
 }
 
-# {value reason} of a figure of the run at CORNER with these settings
+# {value reason} of a figure at a corner and settings
 proc point {call corner settings name} {
     if {[dict get $call failure] ne ""} {
         return [list "" "failed ([dict get $call failure])"]
@@ -100,7 +99,7 @@ proc failed_rows {rows} {
     return [llength [lsearch -all -not -exact [lmap row $rows {lindex $row end}] ok]]
 }
 
-# a record: header lines "# key: text", the column names, then one line a point
+# header lines "# key: text", the column names, then one line a point
 
 proc write_record {name title part header columns rows} {
     global targets commit date
@@ -251,8 +250,7 @@ proc parameter_words {found reason} {
     return "[join $words {, }], as the model bench at tt and lo_v = 0.6 V printed them"
 }
 
-# compression and two-tone sweeps of the model with the parameters of the
-# model bench at tt and lo_v = 0.6 V, and IIP3 of the model bench against LO amplitude
+# model sweeps at tt, and the model bench's IIP3 against LO amplitude
 
 proc model {} {
     global mixer out corner_words
@@ -450,7 +448,7 @@ proc two_tone_sweep {parameters top} {
     return [list $rows $intercept]
 }
 
-# IIP3 of the macro's two-tone bench against the model bench's, a row a corner
+# IIP3 of the macro against the model, a row a corner
 
 proc two_tone_rows {transistors model corners} {
     set rows {}
@@ -520,7 +518,7 @@ proc two_tone {} {
     return [expr {[failed_rows $rows] > 0}]
 }
 
-# wake-up at ss_cold on the macro, reduced to the IF amplitude over one IF cycle centred on each time
+# wake-up at ss_cold on the macro
 
 proc wakeup {} {
     global macro out corner_words
@@ -682,7 +680,7 @@ proc readme {} {
     lappend lines ""
     lappend lines {*}$table
     lappend lines ""
-    lappend lines "Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. The transistor, two-tone and wake-up records simulate the macro's whole extraction through records/macro.toml (make layout first), and the model records the model bench of signoff/ronquad.toml on the extracted blocks."
+    lappend lines "Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. make records_transistors, records_two_tone and records_wakeup simulate the macro's whole extraction through records/macro.toml (make layout first), and make records_model and records_two_tone the model bench of signoff/ronquad.toml on the extracted blocks. Each record's header names the netlist that made it."
     lappend lines ""
     lappend lines {*}$runs
     lappend lines ""
@@ -724,7 +722,7 @@ proc main {arguments} {
     }
     set out [file normalize $out]
 
-    # taken before the runs, which the worktree may outlast
+    # taken before the runs, since files may change while they last
     set commit [printed::commit]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 

@@ -14,7 +14,7 @@ These records hold sweeps that run too long for CI. Each is a CSV file whose hea
 | two_tone_transistors.csv | IIP3 of the macro against the model at three corners | | | not recorded yet | | |
 | wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 255.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 78.95 mV<br>release 100.05 ns | 4355c1f | 2026-12-23 23:52 UTC |
 
-Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. The transistor, two-tone and wake-up records simulate the macro's whole extraction through records/macro.toml (make layout first), and the model records the model bench of signoff/ronquad.toml on the extracted blocks.
+Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. make records_transistors, records_two_tone and records_wakeup simulate the macro's whole extraction through records/macro.toml (make layout first), and make records_model and records_two_tone the model bench of signoff/ronquad.toml on the extracted blocks. Each record's header names the netlist that made it.
 
 | Target | Commands | Run time |
 |---|---|---|
