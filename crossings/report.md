@@ -1,8 +1,8 @@
 # Ronquad at the crossed conditions
 
-This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-23 17:32 UTC from commit ad6cfac, with uncommitted changes to tracked files.
+This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-24 00:11 UTC from commit cb9e4d9, in 11.6 min with 3 ngspice processes at once.
 
-The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Every bench of signoff/ronquad.toml was run once at each of them with `signoff sim -j 1 crossings/crossings.toml`, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions. Logs are in build/crossings/logs/.
+The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Each bench of signoff/ronquad.toml was run at the five of them in one `signoff sim` call of crossings/crossings.toml with the corner list, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions in one call. The calls and signoff's logs are in build/crossings/.
 
 ## Conditions
 
@@ -17,24 +17,24 @@ The crossed conditions are the combinations of process, supply, temperature and 
 | ss_cold_lowres | ss | 1.62 | -40 | low | 18.7 | every bench and saturation |
 | ff_hot_highres | ff | 1.98 | 85 | high | 24.5 | every bench and saturation |
 
-benches/startup.sp and crossings/saturation.sp give no figure unless the reference current lies within 0.5 and 1.5 times its design current. At the CI corners the decks take it from their own table, and at a crossing from the parameter iref_design_ua of crossings/crossings.toml.
+Each condition is read from the deck that signoff sim wrote for its saturation run. benches/startup.sp and crossings/saturation.sp give no figure unless the reference current lies within 0.5 and 1.5 times its design current. At the CI corners the decks take it from their own table, and at a crossing from the parameter iref_design_ua of crossings/crossings.toml.
 
 ## Bench figures
 
-| Row | ss_hot_low | ff_cold_low | ff_hot_low | ss_cold_lowres | ff_hot_highres |
-|---|---|---|---|---|---|
-| conv_gain | 11.46 met | 10.92 met | 10.13 met | 11.58 met | 12.16 met |
-| conv_gain_typ | 11.46 met | 10.92 missed | 10.13 missed | 11.58 met | 12.16 met |
-| power | 4.013 met | 3.84 met | 5.481 met | 4.247 met | 6.21 missed |
-| wakeup | 168.9 met | 162.9 met | 118 met | 200.9 met | 115 met |
-| pd_current | 0.00229 met | 0.0002039 met | 0.1042 met | 0.0001567 met | 0.2021 met |
-| offset | 2.915 met | 3.304 met | 3.809 met | 2.56 met | 4.608 met |
-| cmfb_stability | 79.21 met | 78.94 met | 79.2 met | 78.45 met | 78.77 met |
-| ref_startup | 61.25 met | 155.5 met | 15.92 met | 241.7 met | 17.29 met |
-| startup_branch | 0.0176 met | 0.0007043 met | 0.03155 met | 0.0004034 met | 0.3727 met |
-| nf_dsb | 15.51 missed | 14.51 missed | 15.56 missed | 14.06 missed | 15.31 missed |
+| Row | ss_hot_low | ff_cold_low | ff_hot_low | ss_cold_lowres | ff_hot_highres | signoff sim |
+|---|---|---|---|---|---|---|
+| conv_gain | 11.47 | 10.92 | 10.14 | 11.59 | 12.16 | met |
+| conv_gain_typ | 11.47 | 10.92 | 10.14 | 11.59 | 12.16 | missed |
+| power | 4.012 | 3.839 | 5.48 | 4.245 | 6.208 | missed |
+| wakeup | 168.9 | 162.9 | 118 | 200.9 | 115 | met |
+| pd_current | 0.00229 | 0.0002039 | 0.1042 | 0.0001567 | 0.2021 | met |
+| offset | 2.915 | 3.304 | 3.809 | 2.56 | 4.608 | met |
+| cmfb_stability | 79.21 | 78.94 | 79.2 | 78.45 | 78.77 | met |
+| ref_startup | 61.25 | 155.5 | 15.92 | 241.7 | 17.29 | met |
+| startup_branch | 0.0176 | 0.0007043 | 0.03155 | 0.0004034 | 0.3727 | met |
+| nf_dsb | 12.43 | 9.725 | 11.63 | 9.508 | 11.67 | missed |
 
-Each cell is the figure and the verdict that signoff sim printed for the row at that condition, against the limits of signoff/ronquad.toml and the locked limits that it includes. signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. The noise row is a stretch row. A cell reads failed where no verdict was printed, and the run is listed under Findings.
+Each figure is the row's value at that condition from the spec/values.csv that signoff sim left, and the last column is the verdict that signoff sim printed for the row over the five conditions, against the limits of signoff/ronquad.toml and the locked limits that it includes. signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. nf_dsb is a stretch row. signoff sim leaves no values for a row where any of its runs failed, so such a row reads no figure at every condition and its runs are listed under Findings.
 
 ## Saturation margins and node voltages
 
@@ -64,30 +64,42 @@ Each cell is the figure and the verdict that signoff sim printed for the row at 
 
 Margins are |Vds| - |Vdsat| from the operating point of the reference, bias, core and CMFB with the LO frozen in one state, as benches/offset.sp builds them. A collapsed operating point (reference current outside 0.5 to 1.5 times its design value, or IF common mode outside 0.4 to 0.8 vdd) gives no figure.
 
+The smallest margin is 53 mV, xbias.xm_sink_rf at ss_hot_low.
+
 ## Findings
 
-Rows missed at a crossing:
+Rows that signoff sim judged missed over the crossings:
 
-- nf_dsb at ss_hot_low: 15.51 dB (at most 12), a stretch row
-- nf_dsb at ff_cold_low: 14.51 dB (at most 12), a stretch row
-- nf_dsb at ff_hot_low: 15.56 dB (at most 12), a stretch row
-- nf_dsb at ss_cold_lowres: 14.06 dB (at most 12), a stretch row
-- nf_dsb at ff_hot_highres: 15.31 dB (at most 12), a stretch row
+- nf_dsb, 12.4285 dB (at most 12) at ss_hot_low; 5 values from 9.5083 to 12.428, 1 outside, a stretch row
 
-Rows that the limits state at one corner alone, outside their limit at a crossing, for information:
+Rows that the limits state at one corner alone, missed at a crossing, for information:
 
-- conv_gain_typ at ff_cold_low: 10.92 dB (at least 11), a row stated at tt
-- conv_gain_typ at ff_hot_low: 10.13 dB (at least 11), a row stated at tt
-- power at ff_hot_highres: 6.21 mW (at most 6), a row stated at tt
+- conv_gain_typ, 10.1431 dB (at least 11) at ff_hot_low flo=2400000000.0; 5 values from 10.143 to 12.162, 2 outside, a row stated at tt
+- power, 6.20846 mW (at most 6) at ff_hot_highres flo=2400000000.0; 5 values from 3.8387 to 6.2085, 1 outside, a row stated at tt
+
+Rows that signoff sim did not measure:
+
+None.
 
 Current sources with a negative margin:
 
 None.
 
-Runs that failed or gave no figure:
+Calls and runs that failed or gave no figure:
 
 None.
 
-## Sources
+## Runs
 
-Every figure above is simulated. crossings/saturation.sp always runs with --schematic, since its device probes need the schematic's instance names. The bench runs use whatever netlist signoff sim chooses for the configuration. 35 runs simulated the extracted netlist of every block. 8 runs simulated the core's schematic as well: saturation.tt, saturation.ss_cold, saturation.ff_hot, saturation.ss_hot_low, saturation.ff_cold_low, saturation.ff_hot_low, saturation.ss_cold_lowres, saturation.ff_hot_highres.
+| Bench | Command | Netlist | Run time (min) |
+|---|---|---|---|
+| conv_gain | `signoff sim -j 3 crossings/crossings.toml conv_gain --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --at flo=2.4e9` | every block extracted | 3.1 |
+| wakeup | `signoff sim -j 3 crossings/crossings.toml wakeup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 5.5 |
+| pd_current | `signoff sim -j 3 crossings/crossings.toml pd_current --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.2 |
+| offset | `signoff sim -j 3 crossings/crossings.toml offset --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --samples 30` | every block extracted | 1.0 |
+| cmfb_loop | `signoff sim -j 3 crossings/crossings.toml cmfb_loop --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
+| startup | `signoff sim -j 3 crossings/crossings.toml startup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 1.5 |
+| noise | `signoff sim -j 3 crossings/crossings.toml noise --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
+| saturation | `signoff sim -j 3 crossings/crossings.toml saturation --corner tt,ss_cold,ff_hot,ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --schematic` | schematic of ronquad_ref, ronquad_bias, ronquad_core, ronquad_cmfb | 0.0 |
+
+Every figure above is simulated. The saturation deck runs with --schematic, because it reads Vdsat from device probes (@m...[vdsat]) that need the schematic's instance names, which extraction renames. Every bench call simulates what the configuration gives, which signoff sim reports as above.
