@@ -849,6 +849,6 @@ cb9e4d9). The two cold crossings read 9.5 and 9.7 dB and the three hot
 ones 11.6 to 12.4 dB, so the figure follows temperature first. At
 ss_hot_low the slow process and the hot channel also take the most
 transconductance from the pair, and the gain there is 11.47 dB against
-12.20 dB at tt. No change was made, because nf_dsb is a stretch row and
+12.22 dB at tt. No change was made, because nf_dsb is a stretch row and
 gates nothing. Raising the pair's current at heat would cost supply power,
 which already reads 6.21 mW at ff, 85 C, 1.98 V with high resistors.
