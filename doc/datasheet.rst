@@ -163,10 +163,20 @@ wiring, so the wiring between the blocks costs 0.013 dB.
 
 .. include:: characteristics.rst
 
-The noise figure, a stretch row, is not met. The folding sinks contribute
-more noise than the input pair, and their degeneration is bounded by the
-fold-node headroom at ss_cold. The estimate is taken at 10 MHz, where the
-sinks' 1/f noise dominates, and is an upper bound for the switching mixer.
+The noise figure is estimated from .noise with the quad frozen in each
+switching state, referred to the input at f_RF (2.41 GHz), because the
+switching quad moves the fold node's noise at the IF away from the IF and
+passes its noise near f_LO down. In a transient of the whole mixer, a
+test current of 10 uA at 10 MHz into a fold node leaves 2.5 uV at the IF,
+while the same current at f_LO + 10 MHz arrives with 2/pi of the frozen
+transfer (``make injection`` on commit 2a6600c at tt). The frozen .noise
+at 10 MHz gives 14.5 to 15.3 dB, an upper bound that counts the folding
+sinks' 1/f noise as if it reached the IF. The estimate leaves out the
+switches' own 1/f noise, the noise of the LO transitions, while both
+switches of a pair conduct, and the RF coupling network, which the noise
+bench replaces by a direct drive of the gate nets. At ss, 85 C and
+1.62 V with high resistors, a condition outside the CI corners, the
+estimate reads 12.43 dB (crossings/report.md).
 
 Supply current while converting is 2.84 mA at tt, 1.83 mA at ss_cold and
 4.38 mA at ff_hot, at the operating point of the model bench's frozen-quad

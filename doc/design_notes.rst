@@ -1289,10 +1289,10 @@ Once the noise bench referred the circuit noise to the input at f_RF,
 nf_dsb read 10.66 dB at tt, 10.45 dB at ss_cold and 11.03 dB at ff_hot
 (signoff sim of the noise bench, every block extracted), but 12.43 dB at ss, 85 C, 1.62 V with
 high resistors, against the stretch row's 12 dB (make crossings on
-cb9e4d9). The two cold crossings read 9.5 and 9.7 dB and the three hot
+66ecc87). The two cold crossings read 9.5 and 9.7 dB and the three hot
 ones 11.6 to 12.4 dB, so the figure follows temperature first. At
 ss_hot_low the slow process and the hot channel also take the most
-transconductance from the pair, and the gain there is 11.47 dB against
-12.22 dB at tt. No change was made, because nf_dsb is a stretch row and
+transconductance from the pair, and the gain there is 11.45 dB against
+12.19 dB at tt. No change was made, because nf_dsb is a stretch row and
 gates nothing. Raising the pair's current at heat would cost supply power,
 which already reads 6.21 mW at ff, 85 C, 1.98 V with high resistors.

@@ -185,9 +185,10 @@ came out of that reading, each with the runs that showed it.
      - The noise figure estimate misses its stretch row, because the
        folding sinks' noise is above the pair's.
      - low
-     - None. The sinks' degeneration is bounded by the fold-node headroom
-       at ss_cold, and the row stays a listed stretch row.
-     - nf_dsb, printed at every corner and listed in signoff/pending
+     - None for the circuit. The sinks' degeneration is bounded by the
+       fold-node headroom at ss_cold. The estimate itself was taken at the
+       IF, and row 18 moved it to f_RF, where the row is met.
+     - nf_dsb, printed at every corner
 
 Review of the drawn core, the model and the plan for the drawn blocks
 ----------------------------------------------------------------------
@@ -195,8 +196,8 @@ Review of the drawn core, the model and the plan for the drawn blocks
 The drawn core, the model and the datasheet were read and run again, and
 the plan for drawing the other five blocks was read against the built
 project and the sign-off command's manual. Rows 18 to 22 come from the
-first reading and rows 23 to 27 from the second. Rows 18 and 21 are not
-covered yet, because they belong to the characterisation of the macro.
+first reading and rows 23 to 27 from the second. Rows 18 and 21 were
+covered by the characterisation of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -214,12 +215,16 @@ covered yet, because they belong to the characterisation of the macro.
        Evaluated at 2.41 GHz, the same estimate reads about 10.7 dB
        against 14.7 dB printed.
      - medium
-     - Not built yet. The noise bench is to refer the circuit noise to the
-       input at f_RF, print the 10 MHz figure beside it as an upper bound,
-       and a transient with a test current at a fold node is to show the
-       reason.
-     - not yet covered, the characterisation of the macro; nf_dsb stays listed in
-       signoff/pending
+     - The noise bench refers the circuit noise to the input with the
+       frozen .noise at f_RF in both states (nf_dsb_db) and prints the
+       10 MHz figure beside it as an upper bound (nf_dsb_if_db). In a
+       transient of the whole mixer, 10 uA at 10 MHz into fold_p leaves
+       2.5 uV at the IF, 74.6 dB under the frozen transfer, while the same
+       current at f_LO + 10 MHz arrives 5.1 dB under it, as 2/pi and the
+       fold node's share predict. The datasheet states what the estimate
+       leaves out.
+     - nf_dsb at every corner (@CI@), and make injection, recorded in the
+       design notes (2a6600c)
    * - 19
      - xbias.xm_sink_rf kept 17 mV of Vds - Vdsat at ss, 85 C, 1.62 V, and
        xcmfb.xt2 25 mV at ff, 85 C, 1.62 V.
@@ -243,9 +248,10 @@ covered yet, because they belong to the characterisation of the macro.
      - The model's IIP3 has never been compared with a two-tone transistor
        run, which differs from it by up to 1.5 dB.
      - low
-     - Not built yet. A two-tone transistor record at the three corners is
-       to go into make records and the datasheet.
-     - not yet covered, the characterisation of the macro
+     - make records_two_tone runs a two-tone transistor run of the drawn
+       macro at the three corners beside the model's IIP3, and the
+       datasheet gives both with their difference and its cause.
+     - records/two_tone_transistors.csv (@TT@), datasheet
    * - 22
      - ref_startup at ss_cold had grown from 73 ns to 218 ns and set most of
        the 249 ns wake-up there.
@@ -397,13 +403,15 @@ after a pd release at ss_cold read node by node).
        bench ran its six decks one after another.
      - high
      - The model bench runs the whole mixer's deck beside its five block
-       decks. The RF transient decks cap the step at 40 ps instead of
-       10 ps, which moved the gain by +0.007 dB at tt and -0.0005 dB at
-       ss_cold. Their settling stays at 200 ns, because 100 ns read the
-       gain 1.74 dB low at ss_cold (design notes).
-     - .ci/run on a fresh clone of 1676b3d with the macro's configuration:
-       15 min 47 s and 67.6 CPU-minutes on 8 cores, against 1768 s and
-       115 CPU-minutes on 9b9a767 without it
+       decks. The wakeup deck caps the step at 40 ps, which left wake_ns
+       the same at every corner. The gain decks were first moved to 40 ps
+       on a DFT that read a 2.41 GHz pin tone 0.15 dB low. With the DFT
+       corrected, 40 ps reads the gain 0.12 dB low and 20 ps 0.03 dB low,
+       so they returned to 10 ps. Settling stays at 200 ns, because 100 ns
+       read the gain 1.74 dB low at ss_cold (design notes).
+     - .ci/run on a fresh clone of @CI@ with the macro's configuration:
+       @CITIME@ on 8 cores, against 1768 s and 115 CPU-minutes on 9b9a767
+       without it
    * - 34
      - The review table said that the generic and the width-specific
        res_high_po models agree at the generator widths, and several
@@ -427,16 +435,21 @@ after a pd release at ss_cold read node by node).
      - A two-tone transistor run differs from the model's IIP3 by about
        2 dB at ff_hot and 1.5 dB the other way at tt and ss_cold.
      - low
-     - Not built yet. The two-tone transistor record and the model's
-       error with its cause belong to the characterisation of the macro.
-     - not yet covered, listed in signoff/pending
+     - The two-tone transistor record of the macro at three corners,
+       with the model's error and its cause in the datasheet. Frozen and
+       switching two-tone runs place the cause outside the fit: the DC
+       sweep leaves out the fold node's capacitance and sees the IF swing
+       at the frozen gain. The fit was left as it is.
+     - records/two_tone_transistors.csv (@TT@), the design notes' cause
+       runs (9f779b7), datasheet
    * - 37
      - The datasheet's curves were recorded before the five support blocks
        were drawn and before the saturation repair.
      - medium
-     - Not built yet. Every record is to be made again on the drawn macro.
-     - not yet covered, listed in signoff/pending; the README and the
-       datasheet say which design the curves describe
+     - Every record was made again with make records on a commit that
+       holds the macro, the transistor records on the macro's whole
+       extraction, and make datasheet redrew every plot.
+     - records/README.md, make records on @REC@
    * - 38
      - ref_startup reads the drop across xr_deg, which rings until about
        160 ns at ss_cold while vbn has settled by 80 ns.
@@ -465,13 +478,13 @@ which a run showed to be wrong.
        were expected to fall short of a 20-minute CI, since a 20 ps cap
        was estimated to move the gain by about 0.028 dB.
      - high
-     - No intermediate 20-minute gate. Measured, 20 ps moved the gain by
-       0.006 dB or less and 40 ps by 0.007 dB or less, so the decks keep
-       40 ps. CI with the macro is to stay under 30 minutes and 130
-       CPU-minutes.
-     - .ci/run on a fresh clone of 1676b3d with the macro's configuration:
-       15 min 47 s and 67.6 CPU-minutes on 8 cores, against 1768 s and
-       115 CPU-minutes on 9b9a767 without it
+     - No intermediate 20-minute gate. The first measurement showed
+       20 ps and 40 ps within 0.007 dB of 10 ps, but its DFT read the
+       2.41 GHz pin tone low. Corrected, 20 ps reads the gain 0.03 dB low
+       and 40 ps 0.12 dB low, as the review expected, so the gain decks
+       keep 10 ps and the wakeup deck 40 ps. CI with the macro is to stay
+       under 30 minutes and 130 CPU-minutes.
+     - .ci/run on a fresh clone of @CI@: @CITIME@ on 8 cores
    * - 40
      - A planted slip aimed at the image rejection would rerun a two-mixer
        transient at three corners on one core.

@@ -1,6 +1,6 @@
 # Ronquad at the crossed conditions
 
-This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-24 00:11 UTC from commit cb9e4d9, in 11.6 min with 3 ngspice processes at once.
+This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-24 00:31 UTC from commit 66ecc87, in 13.3 min with 4 ngspice processes at once.
 
 The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Each bench of signoff/ronquad.toml was run at the five of them in one `signoff sim` call of crossings/crossings.toml with the corner list, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions in one call. The calls and signoff's logs are in build/crossings/.
 
@@ -23,9 +23,9 @@ Each condition is read from the deck that signoff sim wrote for its saturation r
 
 | Row | ss_hot_low | ff_cold_low | ff_hot_low | ss_cold_lowres | ff_hot_highres | signoff sim |
 |---|---|---|---|---|---|---|
-| conv_gain | 11.47 | 10.92 | 10.14 | 11.59 | 12.16 | met |
-| conv_gain_typ | 11.47 | 10.92 | 10.14 | 11.59 | 12.16 | missed |
-| power | 4.012 | 3.839 | 5.48 | 4.245 | 6.208 | missed |
+| conv_gain | 11.45 | 10.9 | 10.12 | 11.57 | 12.14 | met |
+| conv_gain_typ | 11.45 | 10.9 | 10.12 | 11.57 | 12.14 | missed |
+| power | 4.013 | 3.84 | 5.481 | 4.247 | 6.21 | missed |
 | wakeup | 168.9 | 162.9 | 118 | 200.9 | 115 | met |
 | pd_current | 0.00229 | 0.0002039 | 0.1042 | 0.0001567 | 0.2021 | met |
 | offset | 2.915 | 3.304 | 3.809 | 2.56 | 4.608 | met |
@@ -74,8 +74,8 @@ Rows that signoff sim judged missed over the crossings:
 
 Rows that the limits state at one corner alone, missed at a crossing, for information:
 
-- conv_gain_typ, 10.1431 dB (at least 11) at ff_hot_low flo=2400000000.0; 5 values from 10.143 to 12.162, 2 outside, a row stated at tt
-- power, 6.20846 mW (at most 6) at ff_hot_highres flo=2400000000.0; 5 values from 3.8387 to 6.2085, 1 outside, a row stated at tt
+- conv_gain_typ, 10.1191 dB (at least 11) at ff_hot_low flo=2400000000.0; 5 values from 10.119 to 12.141, 2 outside, a row stated at tt
+- power, 6.20987 mW (at most 6) at ff_hot_highres flo=2400000000.0; 5 values from 3.8402 to 6.2099, 1 outside, a row stated at tt
 
 Rows that signoff sim did not measure:
 
@@ -93,13 +93,13 @@ None.
 
 | Bench | Command | Netlist | Run time (min) |
 |---|---|---|---|
-| conv_gain | `signoff sim -j 3 crossings/crossings.toml conv_gain --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --at flo=2.4e9` | every block extracted | 3.1 |
-| wakeup | `signoff sim -j 3 crossings/crossings.toml wakeup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 5.5 |
-| pd_current | `signoff sim -j 3 crossings/crossings.toml pd_current --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.2 |
-| offset | `signoff sim -j 3 crossings/crossings.toml offset --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --samples 30` | every block extracted | 1.0 |
-| cmfb_loop | `signoff sim -j 3 crossings/crossings.toml cmfb_loop --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
-| startup | `signoff sim -j 3 crossings/crossings.toml startup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 1.5 |
-| noise | `signoff sim -j 3 crossings/crossings.toml noise --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
-| saturation | `signoff sim -j 3 crossings/crossings.toml saturation --corner tt,ss_cold,ff_hot,ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --schematic` | schematic of ronquad_ref, ronquad_bias, ronquad_core, ronquad_cmfb | 0.0 |
+| conv_gain | `signoff sim -j 4 crossings/crossings.toml conv_gain --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --at flo=2.4e9` | every block extracted | 5.5 |
+| wakeup | `signoff sim -j 4 crossings/crossings.toml wakeup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 5.0 |
+| pd_current | `signoff sim -j 4 crossings/crossings.toml pd_current --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.2 |
+| offset | `signoff sim -j 4 crossings/crossings.toml offset --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --samples 30` | every block extracted | 0.8 |
+| cmfb_loop | `signoff sim -j 4 crossings/crossings.toml cmfb_loop --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
+| startup | `signoff sim -j 4 crossings/crossings.toml startup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 1.5 |
+| noise | `signoff sim -j 4 crossings/crossings.toml noise --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
+| saturation | `signoff sim -j 4 crossings/crossings.toml saturation --corner tt,ss_cold,ff_hot,ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --schematic` | schematic of ronquad_ref, ronquad_bias, ronquad_core, ronquad_cmfb | 0.0 |
 
 Every figure above is simulated. The saturation deck runs with --schematic, because it reads Vdsat from device probes (@m...[vdsat]) that need the schematic's instance names, which extraction renames. Every bench call simulates what the configuration gives, which signoff sim reports as above.
