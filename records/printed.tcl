@@ -160,7 +160,9 @@ proc printed::commit {} {
     if {[catch {exec git rev-parse --short HEAD} commit]} {
         return "unknown"
     }
-    if {[catch {exec git diff --quiet HEAD}]} {
+    # the records and the report that a run rewrites do not count, so the
+    # later parts of make records name the same commit as the first
+    if {[catch {exec git diff --quiet HEAD -- . {:(exclude)records/*.csv} {:(exclude)records/README.md} {:(exclude)crossings/report.md}}]} {
         append commit ", with uncommitted changes to tracked files"
     }
     return $commit
