@@ -8,19 +8,19 @@ These records hold sweeps that run too long for CI. Each is a CSV file whose hea
 |---|---|---|---|---|---|---|
 | gain_frequency.csv | Conversion gain and power against RF frequency | tt | transistors | lowest gain 12.12 dB at f_LO = 2.5 GHz<br>highest gain 12.24 dB at f_LO = 2.3 GHz<br>supply power 5.112 mW to 5.112 mW | 66ecc87 | 2026-12-24 00:31 UTC |
 | gain_lo_amplitude.csv | Conversion gain and power against LO amplitude | tt | transistors | lowest gain 8.47 dB at lo_v = 0.2 V<br>highest gain 12.19 dB at lo_v = 0.5 V<br>supply power 5.112 mW to 5.115 mW | 66ecc87 | 2026-12-24 00:31 UTC |
-| compression.csv | Conversion gain against RF input level | tt | model | small-signal gain 12.20 dB at -40 dBm<br>input P1dB -5.45 dBm | 66ecc87 | 2026-12-24 00:39 UTC |
-| two_tone.csv | Two-tone fundamental and IM3 against RF input level | tt | model | IIP3 4.22 dBm, extrapolated from -40 dBm each<br>OIP3 16.41 dBm<br>IIP3 of the model bench 4.21 dBm | 66ecc87 | 2026-12-24 00:39 UTC |
-| iip3_lo_amplitude.csv | IIP3 against LO amplitude | tt | model, except gain_transistor_db | lowest IIP3 -0.09 dBm at lo_v = 0.3 V<br>highest IIP3 4.51 dBm at lo_v = 0.5 V | 66ecc87 | 2026-12-24 00:39 UTC |
-| two_tone_transistors.csv | IIP3 of the macro against the model at three corners | tt, ss_cold, ff_hot | transistors, except iip3_model_dbm | IIP3 at tt 3.47 dBm on transistors, 4.21 dBm from the model, +0.74 dB<br>IIP3 at ss_cold 1.90 dBm on transistors, 3.08 dBm from the model, +1.18 dB<br>IIP3 at ff_hot 1.40 dBm on transistors, -1.23 dBm from the model, -2.63 dB<br>largest difference -2.63 dB at ff_hot | 66ecc87 | 2026-12-24 00:47 UTC |
-| wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 255.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 78.95 mV<br>release 100.05 ns | 66ecc87 | 2026-12-24 00:55 UTC |
+| compression.csv | Conversion gain against RF input level | tt | model | small-signal gain 12.20 dB at -40 dBm<br>input P1dB -5.45 dBm | 045bf6b | 2026-12-24 01:14 UTC |
+| two_tone.csv | Two-tone fundamental and IM3 against RF input level | tt | model | IIP3 4.22 dBm, extrapolated from -40 dBm each<br>OIP3 16.41 dBm<br>IIP3 of the model bench 4.21 dBm | 045bf6b | 2026-12-24 01:14 UTC |
+| iip3_lo_amplitude.csv | IIP3 against LO amplitude | tt | model, except gain_transistor_db | lowest IIP3 -0.09 dBm at lo_v = 0.3 V<br>highest IIP3 4.51 dBm at lo_v = 0.5 V | 045bf6b | 2026-12-24 01:14 UTC |
+| two_tone_transistors.csv | IIP3 of the macro against the model at three corners | tt, ss_cold, ff_hot | transistors, except iip3_model_dbm | IIP3 at tt 3.47 dBm on transistors, 4.21 dBm from the model, +0.74 dB<br>IIP3 at ss_cold 1.90 dBm on transistors, 3.08 dBm from the model, +1.18 dB<br>IIP3 at ff_hot 1.40 dBm on transistors, -1.23 dBm from the model, -2.63 dB<br>largest difference -2.63 dB at ff_hot | 045bf6b | 2026-12-24 01:19 UTC |
+| wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 255.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 78.95 mV<br>release 100.05 ns | 045bf6b | 2026-12-24 01:25 UTC |
 
 Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. make records_transistors, records_two_tone and records_wakeup simulate the macro's whole extraction through records/macro.toml (make layout first), and make records_model and records_two_tone the model bench of signoff/ronquad.toml on the extracted blocks. Each record's header names the netlist that made it.
 
 | Target | Commands | Run time |
 |---|---|---|
 | make records_transistors | `signoff sim -j 4 records/macro.toml conv_gain --corner tt --at flo=2.3e9,2.35e9,2.4e9,2.45e9,2.5e9`<br>`signoff sim -j 4 records/macro.toml conv_gain --corner tt --at lo_v=0.2,0.3,0.4,0.5` | 8.6 min for make records_transistors, two signoff sim calls of 5 and 4 conv_gain runs, 4 ngspice processes at once |
-| make records_model | `signoff sim -j 2 signoff/ronquad.toml model --corner tt --at lo_v=0.3,0.4,0.5,0.6` | 7.8 min for make records_model, the model bench at four LO amplitudes in 5.9 min, 2 run at a time with two ngspice processes each, then the model alone in 1.9 min |
-| make records_two_tone | `signoff sim -j 4 records/macro.toml two_tone --corner tt,ss_cold,ff_hot`<br>`signoff sim -j 2 signoff/ronquad.toml model --corner tt,ss_cold,ff_hot` | 8.3 min for make records_two_tone, the two_tone bench at three corners with 4 ngspice processes at once, then the model bench at three corners, 2 run at a time with two ngspice processes each |
-| make records_wakeup | `signoff sim -j 1 records/macro.toml wakeup --corner ss_cold` | 2.8 min for make records_wakeup, one wakeup run |
+| make records_model | `signoff sim -j 4 signoff/ronquad.toml model --corner tt --at lo_v=0.3,0.4,0.5,0.6` | 5.0 min for make records_model, the model bench at four LO amplitudes in 3.1 min, 4 run at a time with two ngspice processes each, then the model alone in 1.9 min |
+| make records_two_tone | `signoff sim -j 8 records/macro.toml two_tone --corner tt,ss_cold,ff_hot`<br>`signoff sim -j 4 signoff/ronquad.toml model --corner tt,ss_cold,ff_hot` | 6.5 min for make records_two_tone, the two_tone bench at three corners with 8 ngspice processes at once, then the model bench at three corners, 4 run at a time with two ngspice processes each |
+| make records_wakeup | `signoff sim -j 1 records/macro.toml wakeup --corner ss_cold` | 3.0 min for make records_wakeup, one wakeup run |
 
 `make records` runs all four. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file.
