@@ -185,32 +185,32 @@ deck in the same run.
 Typical performance
 -------------------
 
-The curves below were made by ``make records`` at tt with the core
-extracted and the other blocks as schematics, before those blocks were
-drawn and before the saturation repair, and were not run again. The
-conversion gain at tt moved from 12.16 dB to 12.21 dB between the two.
-They are drawn by ``make datasheet``, and each plot names the record and
-commit that made it.
+The curves below were made by ``make records`` (records/README.md), the
+gain and power curves on commit 66ecc87 and the others on 045bf6b. The
+transistor curves come from the macro's whole extraction at tt, and the
+model's curves from the model fitted on the extracted blocks at tt. They
+are drawn by ``make datasheet``, and each plot names the record and commit
+that made it.
 
 .. figure:: plots/gain_frequency.png
 
    Conversion gain and supply power against RF frequency, transistors
-   (records/gain_frequency.csv). The gain falls from 12.22 dB at 2.31 GHz to
-   12.10 dB at 2.51 GHz.
+   (records/gain_frequency.csv). The gain falls from 12.24 dB at 2.31 GHz to
+   12.12 dB at 2.51 GHz, and the supply power stays at 5.11 mW.
 
 .. figure:: plots/gain_lo_amplitude.png
 
    Conversion gain against LO amplitude, transistors
-   (records/gain_lo_amplitude.csv). The gain is within 0.14 dB of its
-   value at 1.2 V peak-to-peak from 0.8 V up, and 8.40 dB at 0.4 V.
+   (records/gain_lo_amplitude.csv). The gain is within 0.1 dB of its value
+   at 1.2 V peak-to-peak from 0.8 V up, and 8.47 dB at 0.4 V.
 
 .. figure:: plots/iip3.png
 
    Two-tone fundamental and third-order products against input level, model
    fitted at tt (records/two_tone.csv), with the 1:1 and 3:1 lines meeting
-   at the intercept of 4.61 dBm.
+   at the intercept of 4.22 dBm.
 
-The model at tt compresses by 1 dB at an input of -5.02 dBm
+The model at tt compresses by 1 dB at an input of -5.45 dBm
 (records/compression.csv). Its IIP3 against LO amplitude
 (records/iip3_lo_amplitude.csv) is:
 
@@ -223,15 +223,57 @@ The model at tt compresses by 1 dB at an input of -5.02 dBm
      - 1.0
      - 1.2
    * - IIP3 (dBm), model
-     - 0.14
-     - 3.68
-     - 4.74
-     - 4.60
+     - -0.09
+     - 3.53
+     - 4.51
+     - 4.21
    * - Model against transistors, gain (dB)
-     - 0.19
-     - 0.062
-     - 0.024
-     - 0.008
+     - 0.17
+     - 0.050
+     - 0.014
+     - 0.001
+
+IIP3 of the model and the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A two-tone run of the whole extracted macro, two tones 1 MHz apart at
+-19.9 dBm each with levels referred to 100 ohm as for the model, gives
+the following (records/two_tone_transistors.csv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (dBm)
+     - Macro, transistors (dBm)
+     - Model less transistors (dB)
+   * - tt
+     - 4.21
+     - 3.47
+     - +0.74
+   * - ss_cold
+     - 3.08
+     - 1.90
+     - +1.18
+   * - ff_hot
+     - -1.23
+     - 1.40
+     - -2.63
+
+The model takes its cubic term from a DC sweep of the gate nets into the
+frozen quad and its loads, and a low-level two-tone run of that frozen
+circuit at 10 MHz agrees with the sweep within 0.15 dB, so the fit itself
+is not in error. The sweep leaves out two effects of the running mixer.
+At 2.41 GHz part of the RF current goes into the fold node's capacitance,
+and the share depends on the conducting switch's current. That costs
+1.3 dB of IIP3 at tt and 1.1 dB at ss_cold, so the model reads too
+linear there. The sweep also sees the IF swing at the frozen gain, 5 dB
+above the running mixer's, which overstates the distortion of the IF side.
+That term dominates at ff_hot, where the model reads 2.6 dB too low.
+Switching itself adds 0.2 to 0.6 dB. Frozen and switching two-tone runs of
+the extracted blocks separate the three terms, and their sum gives each
+corner's difference within 0.02 dB (design notes, commit 9f779b7). The
+iip3 row of at least -5 dBm holds at every corner on both.
 
 Power-down and wake-up
 ----------------------
@@ -248,8 +290,8 @@ over one IF cycle, stays within 1 dB of its settled value.
 .. figure:: plots/wakeup_ss_cold.png
 
    IF amplitude over one IF cycle after the release of pd at ss_cold,
-   transistors (records/wakeup_ss_cold.csv, before the other blocks were
-   drawn). The IF is within 1 dB of final 248.9 ns after release.
+   on the macro's whole extraction (records/wakeup_ss_cold.csv). The IF
+   is within 1 dB of final 255.9 ns after release.
 
 The wake-up time is 255 ns at ss_cold, 143 ns at tt and 107 ns at ff_hot,
 and the power-down current is 0.202 uA at ff_hot (.ci/run above, every

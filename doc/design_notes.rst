@@ -147,7 +147,10 @@ conductance and the fold capacitance (about 2.7 mS of susceptance at
 2.41 GHz), and at fixed current a denser switch has less gm/Id. The quad
 now runs at 12 um, twice the density of the first cut, for 0.21 dB below
 the best width. It remains 15 times below the peak-fT density, and that
-departure from the specification's sizing rule stands.
+departure from the specification's sizing rule stands. The table above
+comes from the design of its time. On cd2c264 (10 ps cap, corrected DFT)
+the same target gives 9.65, 12.12, 12.82, 12.97, 13.00 and 12.94 dB at
+the six widths, so 12 um now lies 0.19 dB below the best width.
 
 Reference current after the length change
 -----------------------------------------
@@ -575,7 +578,9 @@ that the rows at 2.3 and 2.5 GHz are not simulated as well. signoff then
 prints those rows with the 2.4 GHz figure, which is not a sign-off. On
 c39725f the target gave 12.238 dB with the support blocks as schematics
 and 12.209 dB with every block extracted, 0.029 dB apart, in 3 min 8 s.
-The run's netlist held the core's extraction and the five schematics.
+The run's netlist held the core's extraction and the five schematics. On
+cd2c264, with the corrected DFT and the 10 ps cap, it gave 12.223 against
+12.194 dB, again 0.029 dB apart, in 2 min 54 s.
 
 Macro pins two microns off the core's
 -------------------------------------

@@ -251,7 +251,7 @@ covered by the characterisation of the drawn macro.
      - make records_two_tone runs a two-tone transistor run of the drawn
        macro at the three corners beside the model's IIP3, and the
        datasheet gives both with their difference and its cause.
-     - records/two_tone_transistors.csv (@TT@), datasheet
+     - records/two_tone_transistors.csv (045bf6b), datasheet
    * - 22
      - ref_startup at ss_cold had grown from 73 ns to 218 ns and set most of
        the 249 ns wake-up there.
@@ -429,7 +429,7 @@ after a pd release at ss_cold read node by node).
      - low
      - The check now holds the five support blocks as schematics against
        every block extracted, within 0.3 dB.
-     - make support_gain, 12.234 against 12.216 dB at tt (fcda035), and
+     - make support_gain, 12.223 against 12.194 dB at tt (cd2c264), and
        the macro's typical gain beside the core's in the README
    * - 36
      - A two-tone transistor run differs from the model's IIP3 by about
@@ -440,7 +440,7 @@ after a pd release at ss_cold read node by node).
        switching two-tone runs place the cause outside the fit: the DC
        sweep leaves out the fold node's capacitance and sees the IF swing
        at the frozen gain. The fit was left as it is.
-     - records/two_tone_transistors.csv (@TT@), the design notes' cause
+     - records/two_tone_transistors.csv (045bf6b), the design notes' cause
        runs (9f779b7), datasheet
    * - 37
      - The datasheet's curves were recorded before the five support blocks
@@ -449,7 +449,7 @@ after a pd release at ss_cold read node by node).
      - Every record was made again with make records on a commit that
        holds the macro, the transistor records on the macro's whole
        extraction, and make datasheet redrew every plot.
-     - records/README.md, make records on @REC@
+     - records/README.md, make records on 66ecc87 and 045bf6b
    * - 38
      - ref_startup reads the drop across xr_deg, which rings until about
        160 ns at ss_cold while vbn has settled by 80 ns.

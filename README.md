@@ -158,11 +158,10 @@ dummies, its tails and mirror are ABBA, and its 3.2 pF is four MIM units
 of 19.93 um. The coupling networks draw p and n as mirror images. Every
 block has a substrate tap ring, and every n-well its own tap.
 
-The conversion gain at tt is 12.234 dB with the five support blocks as
-schematics and the core extracted, against 12.216 dB with every block
-extracted, 0.018 dB apart against the project's own limit of 0.3 dB
-(`make support_gain` on commit fcda035, 40 ps step cap; 12.238 against
-12.209 dB with the earlier 10 ps cap on commit c39725f). The check first
+The conversion gain at tt is 12.223 dB with the five support blocks as
+schematics and the core extracted, against 12.194 dB with every block
+extracted, 0.029 dB apart against the project's own limit of 0.3 dB
+(`make support_gain` on commit cd2c264, 10 ps step cap). The check first
 compared the whole schematic (12.82 dB) with the extraction, but the core's
 schematic has carried no wiring estimate since the core was drawn, so those
 0.61 dB were the core's own fold wiring, which ronquad_core.toml already
