@@ -185,16 +185,19 @@ write_pairs cubic_double.txt x $xs "0.002 + 0.05 * pow(\$x, 2) - 7.75 * \$x + 41
 write_pairs cubic_swapped.txt x $xs "0.002 + 0.05 * pow(\$x, 2) - 7.75 * \$x - 20.6 * pow(\$x, 3) - 900 * pow(\$x, 5) + $noise"
 write_pairs cubic_short.txt x [lmap k {0 30 60 90 120} {lindex $xs $k}] {-7.75 * $x + 20.6 * pow($x, 3)}
 write_pairs cubic_flat.txt x [lrepeat 20 0.01] {-7.75 * $x}
-set channel [open [file join $here cubic.txt] r]
-set lines [split [string trimright [read $channel] \n] \n]
-close $channel
-set channel [open [file join $here cubic_garbled.txt] w]
-set index 0
-foreach line $lines {
-    puts $channel [expr {$index == 60 ? "[lindex $line 0] 1.2.3" : $line}]
-    incr index
+# a copy of source with line index replaced by what script makes of it
+proc garble {source target index script} {
+    global here
+    set channel [open [file join $here $source] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set line [lindex $lines $index]
+    lset lines $index [eval $script]
+    set channel [open [file join $here $target] w]
+    puts $channel [join $lines \n]
+    close $channel
 }
-close $channel
+garble cubic.txt cubic_garbled.txt 60 {string cat [lindex $line 0] " 1.2.3"}
 
 # steps released at 100 ns, 1.6 us long: 1 - 0.9 exp(-t/100 ns) enters the
 # 1 dB band 211.34 ns after release, 1 + 0.5 exp(-t/100 ns) 141.05 ns after
@@ -277,16 +280,7 @@ set rf {0.04 * sin(2 * $pi * 30e6 * $t + 0.2) + 0.04 * sin(2 * $pi * 31e6 * $t +
 set if_common {1.1 + 0.16 * cos(2 * $pi * 10e6 * $t + 0.3) + 0.14 * sin(2 * $pi * 11e6 * $t) + 0.002 * sin(2 * $pi * 1e6 * $t) + 0.05 * sin(2 * $pi * 20e6 * $t) + 1e-4 * sin(2 * $pi * 13e6 * $t)}
 write_triple two_tone.txt $times $source $rf "$if_common + 1.0e-3 * sin(2 * \$pi * 9e6 * \$t + 1.0) + 0.4e-3 * sin(2 * \$pi * 12e6 * \$t - 0.7)"
 write_triple two_tone_swapped.txt $times $source $rf "$if_common + 0.4e-3 * sin(2 * \$pi * 9e6 * \$t + 1.0) + 1.0e-3 * sin(2 * \$pi * 12e6 * \$t - 0.7)"
-set channel [open [file join $here two_tone.txt] r]
-set lines [split [string trimright [read $channel] \n] \n]
-close $channel
-set channel [open [file join $here two_tone_garbled.txt] w]
-set index 0
-foreach line $lines {
-    puts $channel [expr {$index == 1200 ? [lreplace $line 3 3 0.04x] : $line}]
-    incr index
-}
-close $channel
+garble two_tone.txt two_tone_garbled.txt 1200 {lreplace $line 3 3 0.04x}
 
 # an rf tone with about ten uneven points a period, as a 2.41 GHz tone gets
 # from steps of up to 40 ps, scaled down to 240 MHz; gain 10 dB

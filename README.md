@@ -176,11 +176,15 @@ a 100 ns ramp and a pd release after the supply is up.
 The crossed conditions (ss at 85 C and ff at -40 C and 85 C at 1.62 V,
 ss cold with low resistors, ff hot at 1.98 V with high resistors) are run
 by `make crossings` outside CI, on the extracted netlist of every block.
-Its report, crossings/report.md (commit ad6cfac), gives the figures of
+Its report, crossings/report.md (commit 66ecc87), gives the figures of
 every transistor bench, the Vds - Vdsat margin of every current source
-and the operating point at each condition. Every current source keeps
+and the operating point at each condition. The margins are read from the
+devices of the schematic, since Vdsat has no net to read it from, and
+every other figure from the extracted blocks. Every current source keeps
 53 mV or more of Vds - Vdsat at every corner and crossing, and every
 binding row that the specification states at every corner holds there.
+The stretch row nf_dsb reads 12.43 dB at ss, 85 C, 1.62 V with high
+resistors, over its 12 dB, and stands in signoff/pending.
 The report is the as-built operating point. It differs from the plan's
 table where the saturation repair moved it, for example vcm_rf at 0.27 V
 and a tail source-drain voltage of 0.43 V at tt.
@@ -301,16 +305,43 @@ the fold nets of the core as wired differently (.ci/run above).
 ## Records and datasheet
 
 doc/datasheet.rst is the reference manual for an integrator. `make records`
-runs, outside CI, the sweeps that are too long for it and writes the
-records in records/ with the command, commit and netlist that made them:
-conversion gain and power against RF frequency and LO amplitude on
-transistors, compression, two-tone output and IIP3 against LO amplitude
-from the model, and the wake-up waveform at ss_cold. The committed records
-were made before the other blocks were drawn and before the saturation
-repair, with the core extracted and the other blocks as schematics, and
-were not run again. `make datasheet` draws doc/plots/ from the records and
-a picture of each drawn block and of the macro (`make datasheet
-PLOTS=macro_layout` draws that one alone).
+runs, outside CI, the sweeps that are too long for it. Each sweep is one
+`signoff sim` call with its corner list and its `--at` values, and
+records/run.tcl writes the records in records/ from the figures that
+signoff sim prints, with the command, commit, netlist and run time that
+made them. The transistor records (gain and power against RF frequency and
+LO amplitude, the two-tone run at three corners and the wake-up waveform
+at ss_cold) simulate the macro's whole extraction through
+records/macro.toml. The model records (compression, two-tone output and
+IIP3 against LO amplitude) come from the model bench on the extracted
+blocks. `make datasheet` draws doc/plots/ from the records and a picture
+of each drawn block and of the macro (`make datasheet PLOTS=macro_layout`
+draws that one alone).
+
+The run times below were measured on this 8-core machine with the JOBS
+given (ngspice processes at once, a model bench run counting two). make
+records_transistors and make crossings ran side by side, and the targets
+timed on cd2c264 ran as three streams at once (make quad_density, make
+support_gain, and the others one after another), within the 8 cores.
+
+| Target | Writes | Run time |
+|---|---|---|
+| make records_transistors | records/gain_frequency.csv, gain_lo_amplitude.csv | 8.6 min with JOBS=4 (66ecc87) |
+| make records_model | records/compression.csv, two_tone.csv, iip3_lo_amplitude.csv | 5.2 min with JOBS=8 (045bf6b) |
+| make records_two_tone | records/two_tone_transistors.csv | 5.1 min with JOBS=8 (045bf6b) |
+| make records_wakeup | records/wakeup_ss_cold.csv | 2.5 min (045bf6b) |
+| make crossings | crossings/report.md | 13.3 min with JOBS=4 (66ecc87) |
+| make injection | the injection figures of the design notes, one corner (CORNER=tt) | 2.1 min (cd2c264) |
+| make noise_split | the frozen noise by device group, one corner | 3 s (cd2c264) |
+| make quad_density | the gain against switch width, printed | 1.5 min (cd2c264) |
+| make support_gain | the gain check with the support blocks as schematics, printed | 2.9 min (cd2c264) |
+| make sweeps | the device current-density sweeps, printed | 11 s (cd2c264) |
+| make passives | every resistor and MIM unit on both libraries, printed | 21 s (cd2c264) |
+| make parasitics | the critical nets' capacitance of every block and the macro, printed | 7 s after make layout (cd2c264) |
+| make layout | build/layout/, every block and the macro | 12 s (cd2c264) |
+| make datasheet | doc/plots/ | 3 s (cd2c264) |
+| make test | the tcltest cases | 32 s (cd2c264) |
+| make check | every configuration's signoff run | @CHECK@ |
 
 ## Logic
 
@@ -349,9 +380,12 @@ between every two of its RF, LO and IF nets. `make passives` prints the
 value of every resistor and MIM unit of cells/ at tt on both of the kit's
 model libraries, and `make support_gain` compares the gain at tt with the
 five support blocks as schematics against every block extracted. `make
-sweeps` runs the device current-density sweeps behind the sizing, `make quad_density` the gain against switch width,
-`make crossings` the crossed conditions (about 40 minutes on three cores
-with every block extracted), and `make records` the long records.
+sweeps` runs the device current-density sweeps behind the sizing, `make
+quad_density` the gain against switch width, `make crossings` the crossed
+conditions with every block extracted, `make records` the long records,
+`make injection` the fold-node test currents and `make noise_split` the
+frozen noise by device group (CORNER=ss_cold or ff_hot for other
+corners). Their run times are in the table above.
 `make characteristics RUN=DIR LABEL=TEXT` writes the datasheet's table and
 this README's table from a finished `make check` in DIR. CI runs
 `.ci/run`, which installs its packages and calls `make check`.
