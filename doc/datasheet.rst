@@ -154,12 +154,12 @@ The noise figure is an estimate from .noise with the quad frozen, because
 ngspice has no periodic noise analysis.
 
 The figures come from the signoff runs of .ci/run on a fresh clone of
-commit 1676b3d on 2026-12-23, and the table is generated from them by
+commit d4cbc99 on 2026-12-24, and the table is generated from them by
 doc/characteristics.tcl. The project's README holds the same table with
 the configuration of each row. The rows of the block configurations
 repeat the mixer's own, on the same benches. The macro's conversion gain
-at tt is 12.20 dB against 12.22 dB for the blocks without top-level
-wiring, so the wiring between the blocks costs 0.013 dB.
+at tt is 12.18 dB against 12.19 dB for the blocks without top-level
+wiring, so the wiring between the blocks costs 0.018 dB.
 
 .. include:: characteristics.rst
 
@@ -334,22 +334,22 @@ power-down run. The values of the run above are:
      - idd_on (mA)
      - idd_pd (nA)
    * - tt
-     - 6.412
-     - -16.19
+     - 6.403
+     - -16.16
      - 283.8
      - 101.7
      - 2.840
      - 0.94
    * - ss_cold
-     - 6.443
-     - -21.08
+     - 6.437
+     - -21.06
      - 223.7
      - 211.0
      - 1.834
      - 0.16
    * - ff_hot
-     - 5.373
-     - -47.18
+     - 5.362
+     - -47.08
      - 393.8
      - 68.7
      - 4.376

@@ -425,8 +425,10 @@ values (max_step and settle in benches/conv_gain.sp, max_step in
 benches/wakeup.sp and model/commutation.sp), so that signoff sim can sweep
 them with --at. Every figure below was taken on the extracted blocks and
 compared with the previous 10 ps cap and 200 ns settling on the same
-machine. The cap is now 40 ps in all three decks, and the conv_gain deck
-keeps 200 ns. model/wake.sp keeps its 1 ns cap, since it has no LO and
+machine. The cap was then set to 40 ps in all three decks, and the
+conv_gain deck keeps 200 ns. The gain figures in this section were read by
+a DFT that lost part of the 2.41 GHz pin tone, and the gain decks are back
+at 10 ps (see "Gain read high at a coarse step" below). model/wake.sp keeps its 1 ns cap, since it has no LO and
 runs in about 7 s.
 
 A 100 ns settling read the gain 1.74 dB low at ss_cold, although it moved

@@ -50,11 +50,11 @@ The GDS, LEF and extracted netlist are generated and never committed.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit 1676b3d on 2026-12-23, with ../shared
+`.ci/run` on a fresh clone of commit d4cbc99 on 2026-12-24, with ../shared
 beside it, an empty environment and no other work on the machine. The run
-ended with exit 0 in 15 min 47 s on 8 cores and 67.6 CPU-minutes (4007 s
-user, 51 s system), and each of the eight configurations ended in SIGNOFF
-PASS. Every transistor bench simulates the extracted netlist (capacitance
+ended with exit 0 in 25 min 8 s on 8 cores and 99.2 CPU-minutes (5895 s
+user, 55 s system), and each of the eight configurations ended in SIGNOFF
+PASS. The 110 tcltest cases passed and every planted fault was caught. Every transistor bench simulates the extracted netlist (capacitance
 only) of every block, the rows of ronquad_macro simulate the macro's whole
 extraction with its top-level wiring, and the model rows come from the
 real-number model fitted at each corner. Corners are tt (1.8 V, 27 C),
@@ -66,28 +66,28 @@ same run.
 
 | Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| ronquad | conv_gain_typ | at least 11 | 12.22 | 12.22 | 12.22 | dB | extracted blocks | met |
-| ronquad | conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
+| ronquad | conv_gain_typ | at least 11 | 12.19 | 12.19 | 12.19 | dB | extracted blocks | met |
+| ronquad | conv_gain | at least 8 | 10.72 | 12.19 | 12.22 | dB | extracted blocks | met |
 | ronquad | wakeup | at most 500 | 107 | 143 | 255 | ns | extracted blocks | met |
 | ronquad | pd_current | at most 1 | 0.202 |  | 0.202 | uA | extracted blocks | met |
 | ronquad | power | at most 6 | 5.11 | 5.11 | 5.11 | mW | extracted blocks | met |
 | ronquad | offset | at most 10 | 3.28 | 3.28 | 3.28 | mV | extracted blocks | met |
 | ronquad | iip3 | at least -5 | -1.23 | 4.21 | 4.21 | dBm | model | met |
-| ronquad | model_gain | at most 1 | 0.005 | 0.010 | 0.096 | dB | model against extracted blocks | met |
+| ronquad | model_gain | at most 1 | 0.001 | 0.001 | 0.086 | dB | model against extracted blocks | met |
 | ronquad | cmfb_stability | at least 45 | 78.93 | 79.05 | 79.05 | deg | extracted blocks | met |
 | ronquad | ref_startup | at most 1000 | 13.87 | 77.07 | 237 | ns | extracted blocks | met |
-| ronquad | nf_dsb | at most 12 | 14.47 | 14.65 | 15.28 | dB | extracted blocks | missed, stretch |
-| ronquad | conv_gain_2g3 | at least 8 | 12.27 | 12.27 | 12.27 | dB | extracted blocks | met, stretch |
-| ronquad | conv_gain_2g5 | at least 8 | 12.16 | 12.16 | 12.16 | dB | extracted blocks | met, stretch |
+| ronquad | nf_dsb | at most 12 | 10.45 | 10.66 | 11.03 | dB | extracted blocks | met, stretch |
+| ronquad | conv_gain_2g3 | at least 8 | 12.25 | 12.25 | 12.25 | dB | extracted blocks | met, stretch |
+| ronquad | conv_gain_2g5 | at least 8 | 12.13 | 12.13 | 12.13 | dB | extracted blocks | met, stretch |
 | ronquad | startup_branch | at most 1 | 0.001 | 0.062 | 0.320 | uA | extracted blocks | met |
-| ronquad_core | core_conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
+| ronquad_core | core_conv_gain | at least 8 | 10.72 | 12.19 | 12.22 | dB | extracted blocks | met |
 | ronquad_ref | ref_startup | at most 1000 | 13.87 | 77.07 | 237 | ns | extracted blocks | met |
 | ronquad_bias | wakeup | at most 500 | 107 | 143 | 255 | ns | extracted blocks | met |
 | ronquad_cmfb | cmfb_stability | at least 45 | 78.93 | 79.05 | 79.05 | deg | extracted blocks | met |
-| ronquad_rfin | rfin_conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
-| ronquad_loin | loin_conv_gain | at least 8 | 10.75 | 12.22 | 12.24 | dB | extracted blocks | met |
-| ronquad_macro | macro_conv_gain | at least 8 | 10.74 | 12.20 | 12.23 | dB | extracted macro | met |
-| ronquad_macro | macro_conv_gain_typ | at least 11 | 12.20 | 12.20 | 12.20 | dB | extracted macro | met |
+| ronquad_rfin | rfin_conv_gain | at least 8 | 10.72 | 12.19 | 12.22 | dB | extracted blocks | met |
+| ronquad_loin | loin_conv_gain | at least 8 | 10.72 | 12.19 | 12.22 | dB | extracted blocks | met |
+| ronquad_macro | macro_conv_gain | at least 8 | 10.71 | 12.18 | 12.21 | dB | extracted macro | met |
+| ronquad_macro | macro_conv_gain_typ | at least 11 | 12.18 | 12.18 | 12.18 | dB | extracted macro | met |
 
 The block configurations hold one locked row each, on the same benches,
 so their figures repeat those of signoff/ronquad.toml. startup_branch is a
@@ -103,30 +103,33 @@ make check starts the configurations longest first and never runs more
 ngspice processes than `nproc` gives. On 8 cores signoff/ronquad.toml
 takes three jobs, counted as six processes because each model corner runs
 two decks side by side, and every other configuration one. The table
-compares the fresh-clone run of commit 9b9a767, before the model bench
-ran its decks side by side and before the 40 ps step cap, with the run of
-1676b3d above. Wall times are those of each configuration's `signoff run`.
-A block configuration runs one simulation at a time, so its CPU time is
-about its wall time, and the mixer's own is the rest of the run's total.
+gives the fresh-clone runs of commit 9b9a767, before the model bench ran
+its decks side by side, of 1676b3d, with the gain decks at a 40 ps step
+cap, and of d4cbc99 above, where they are back at 10 ps because the
+corrected DFT showed 40 ps to read the gain 0.12 dB low (design notes,
+"Gain read high at a coarse step"). Wall times are those of each
+configuration's `signoff run`. A block configuration runs one simulation
+at a time, so its CPU time is about its wall time, and the mixer's own is
+the rest of the run's total.
 
-| Configuration | Wall before (s) | Wall after (s) | CPU after (min) |
-|---|---|---|---|
-| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | about 38 |
-| ronquad_macro | (none) | 295 | 4.9 |
-| ronquad_bias | 1024 | 503 | 8.4 |
-| ronquad_core | 583 to 596 | 269 | 4.5 |
-| ronquad_rfin | 583 to 596 | 256 | 4.3 |
-| ronquad_loin | 583 to 596 | 259 | 4.3 |
-| ronquad_ref | 173 | 143 | 2.4 |
-| ronquad_cmfb | 25 | 18 | 0.3 |
-| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | |
+| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | d4cbc99 wall (s) | d4cbc99 CPU (min) |
+|---|---|---|---|---|
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1237 (740 of rows, 497 of faults) | about 54 |
+| ronquad_macro | (none) | 295 | 540 | 9.0 |
+| ronquad_bias | 1024 | 503 | 472 | 7.9 |
+| ronquad_core | 583 to 596 | 269 | 530 | 8.8 |
+| ronquad_rfin | 583 to 596 | 256 | 511 | 8.5 |
+| ronquad_loin | 583 to 596 | 259 | 473 | 7.9 |
+| ronquad_ref | 173 | 143 | 117 | 2.0 |
+| ronquad_cmfb | 25 | 18 | 17 | 0.3 |
+| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1508 s, 99.2 CPU-minutes | |
 
-Only ronquad_macro, ronquad_bias and ronquad.toml started at once. Each
-later block configuration started when one of them ended, and the run
-ended with ronquad_ref, 124 s after signoff/ronquad.toml. A machine of 2
-cores was not tried. There the scheduler gives signoff/ronquad.toml one
-job of two processes and runs the block configurations after it, about
-50 minutes by the CPU times above.
+In the run of d4cbc99 only ronquad_macro, ronquad_bias and ronquad.toml
+started at once. Each later block configuration started when one of them
+ended, and the run ended with ronquad_loin, about 240 s after
+signoff/ronquad.toml. A machine of 2 cores was not tried. There the
+scheduler gives signoff/ronquad.toml one job of two processes and runs the
+block configurations after it, about 50 minutes by the CPU times above.
 
 ## Drawn blocks
 
@@ -168,9 +171,14 @@ schematic has carried no wiring estimate since the core was drawn, so those
 judges. The design notes keep both comparisons.
 
 The noise figure is an estimate, because ngspice has no periodic noise
-analysis. It is taken from .noise with the quad frozen in each state, with
-the circuit noise referred to the input through the double-sideband
-conversion gain. The reference row holds the worst of a 10 us supply ramp,
+analysis. It is taken from .noise with the quad frozen in each state at
+f_RF, where the switching quad takes the fold node's noise from, with the
+circuit noise referred to the input through the double-sideband
+conversion gain. The same estimate at 10 MHz (nf_dsb_if_db, 14.5 to
+15.3 dB) is printed beside it as an upper bound, since it counts the
+folding sinks' 1/f noise, which the quad moves away from the IF. `make
+injection` shows this with test currents into a fold node, and the
+datasheet says what the estimate leaves out. The reference row holds the worst of a 10 us supply ramp,
 a 100 ns ramp and a pd release after the supply is up.
 
 The crossed conditions (ss at 85 C and ff at -40 C and 85 C at 1.62 V,
@@ -228,7 +236,7 @@ pins. ronquad_ref's vdd_start is tied to vdd at its pin.
 
 The macro is clean in the kit's KLayout deck and in Magic's full rules, it
 matches cells/ronquad.spice with every block in LVS, and its LEF agrees
-with the GDS (.ci/run on 1676b3d). `make parasitics` gives the lines
+with the GDS (.ci/run on d4cbc99). `make parasitics` gives the lines
 below from the macro's extraction, on the layout of commit 733eaed, which
 the later commits leave unchanged. No capacitor
 is extracted between an RF, an LO and an IF net of different pairs.
@@ -242,10 +250,10 @@ is extracted between an RF, an LO and an IF net of different pairs.
 | lg_p, lg_n | 57.4, 57.0 | 7.6, 7.1 | 53.9, 53.5 | 3.00, of it 1.92 in the blocks |
 
 The conversion gain of the whole extraction, top-level wiring included, is
-12.203 dB at tt, 12.228 dB at ss_cold and 10.745 dB at ff_hot in
-ronquad_macro.toml, against 12.216, 12.238 and 10.752 dB in
+12.176 dB at tt, 12.208 dB at ss_cold and 10.712 dB at ff_hot in
+ronquad_macro.toml, against 12.194, 12.223 and 10.724 dB in
 ronquad_core.toml, whose netlists are the blocks' own extractions with no
-top-level wiring (.ci/run on 1676b3d). The top-level wiring costs 0.013 dB
+top-level wiring (.ci/run on d4cbc99). The top-level wiring costs 0.018 dB
 at tt. Supply power at tt is 5.11 mW in both.
 
 ## Model
@@ -272,13 +280,13 @@ transistors:
 
 The whole mixer's deck runs beside the five block decks, two ngspice
 processes at a time, and a failed deck stops the bench. The figures below
-come from the model bench in the CI run of 1676b3d.
+come from the model bench in the CI run of d4cbc99.
 
 | Corner | a1 | a3 (1/V2) | f_pole (MHz) | Commutation | t_wake (ns) | IIP3 (dBm) | Model gain (dB) | Transistor gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.412 | -16.19 | 283.8 | 0.6368 | 101.7 | 4.21 | 12.205 | 12.216 |
-| ss_cold | 6.443 | -21.08 | 223.7 | 0.6360 | 211.0 | 3.08 | 12.243 | 12.238 |
-| ff_hot | 5.373 | -47.18 | 393.8 | 0.6409 | 68.7 | -1.23 | 10.656 | 10.752 |
+| tt | 6.403 | -16.16 | 283.8 | 0.6360 | 101.7 | 4.21 | 12.194 | 12.194 |
+| ss_cold | 6.437 | -21.06 | 223.7 | 0.6354 | 211.0 | 3.08 | 12.234 | 12.223 |
+| ff_hot | 5.362 | -47.08 | 393.8 | 0.6400 | 68.7 | -1.23 | 10.639 | 10.724 |
 
 The model bench's t_wake is shorter than the wakeup row's figure because
 its deck has no coupling networks and holds the quad frozen.
@@ -341,7 +349,7 @@ support_gain, and the others one after another), within the 8 cores.
 | make layout | build/layout/, every block and the macro | 12 s (cd2c264) |
 | make datasheet | doc/plots/ | 3 s (cd2c264) |
 | make test | the tcltest cases | 32 s (cd2c264) |
-| make check | every configuration's signoff run | @CHECK@ |
+| make check | every configuration's signoff run | 25.1 min and 99.2 CPU-minutes in .ci/run on a fresh clone (d4cbc99) |
 
 ## Logic
 
@@ -409,13 +417,10 @@ this README's table from a finished `make check` in DIR. CI runs
 
 These stand in `signoff/pending`, each with its reason:
 
-- nf_dsb, a stretch row, is printed and unmet at 14.47 to 15.28 dB against
-  12 dB. The frozen-quad estimate at 10 MHz counts the folding sinks' 1/f
-  noise, which the switching quad moves away from the IF. Referring the
-  estimate at f_RF belongs to the characterisation of the macro.
-- The two-tone transistor record of the macro, with the model's IIP3 error
-  beside it, is not built yet.
-- The records and the datasheet's curves predate the drawn support blocks
-  and the saturation repair, and are to be made again on the macro.
+- nf_dsb, a stretch row, is met at the three CI corners (10.45 to 11.03 dB)
+  but reads 12.43 dB against 12 dB at ss, 85 C, 1.62 V with high
+  resistors (crossings/report.md). Raising the pair's current there would
+  cost supply power, which already reads 6.21 mW at ff, 85 C, 1.98 V with
+  high resistors.
 - The quadrature mode (ronquad_iq, ronquad_lopp and ronquad_lobuf, its
   rows and its planted slip) is not built yet.
