@@ -128,6 +128,8 @@ alter rfreeze_n r = 1e12
 alter vfreeze_p dc = 0
 alter vfreeze_n dc = 0
 tran $&max_step_s $&stop_s 0 $&max_step_s
+* a failed meas keeps the old value, which then reads as in range
+let if_cm = 0
 meas tran if_cm avg v(if_p) from=$&settle_s to=$&stop_s
 if if_cm < cm_low | if_cm > cm_high
   echo "if common mode out of range with the 10 MHz test current"
@@ -142,6 +144,7 @@ echo "-frf $&fif_hz -fif $&fif_hz -cycles $&cycles_n" > fold_if.tones
 alter @itest_fold[sin] = [ 0 $&test_current_a $&frf_hz ]
 alter @itest_if[sin] = [ 0 $&test_current_a $&ftest_hz ]
 tran $&max_step_s $&stop_s 0 $&max_step_s
+let if_cm = 0
 meas tran if_cm avg v(if_p) from=$&settle_s to=$&stop_s
 if if_cm < cm_low | if_cm > cm_high
   echo "if common mode out of range with the f_lo + f_if test current"

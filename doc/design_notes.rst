@@ -1033,7 +1033,14 @@ over the frozen one. Runs on commit 2a6600c, about 1 min 52 s a corner:
      - -4.56
 
 The current at f_LO + 10 MHz arrives with 0.537 to 0.567 of the frozen
-transfer, within 0.07 dB of the expected ratio at every corner. The 10 MHz
+transfer, within 0.07 dB of the expected ratio at every corner. These
+figures were read before the DFT was corrected (see "Gain read high at a
+coarse step"), which had read the 2.41 GHz reference column 0.15 dB low.
+With the corrected DFT, ``make injection CORNER=tt`` on 8e3a4dd reads
+-5.27 dB against -5.07 dB expected. Of the 0.2 dB, about 0.12 dB is the
+deck's 40 ps step cap, which reads the IF low as in the conv_gain deck,
+and the deck keeps 40 ps because the figure only shows the order of the
+effect. The 10 MHz
 current leaves 2 to 3 uV on the extraction, which is the response to the
 current and not a settling floor, because a run with the current's sign
 turned (``--at test_current=-10u`` at tt) reads the same 2.51 uV with its
