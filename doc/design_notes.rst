@@ -1036,7 +1036,7 @@ The current at f_LO + 10 MHz arrives with 0.537 to 0.567 of the frozen
 transfer, within 0.07 dB of the expected ratio at every corner. These
 figures were read before the DFT was corrected (see "Gain read high at a
 coarse step"), which had read the 2.41 GHz reference column 0.15 dB low.
-With the corrected DFT, ``make injection CORNER=tt`` on 8e3a4dd reads
+With the corrected DFT, ``make injection CORNER=tt`` on the deck of 6111a9d reads
 -5.27 dB against -5.07 dB expected. Of the 0.2 dB, about 0.12 dB is the
 deck's 40 ps step cap, which reads the IF low as in the conv_gain deck,
 and the deck keeps 40 ps because the figure only shows the order of the
