@@ -87,8 +87,13 @@ set high [amplitude $times $if_wave $im3_high $start $stop]
 proc dbm {amplitude} {
     expr {10.0 * log10($amplitude * $amplitude / (2.0 * 100.0) / 1e-3)}
 }
+# a dead mixer leaves products as large as its fundamentals, and a driven
+# one near compression no longer rises 3:1, so both give no figure
 if {[catch {
     set im3 [ronquad_model::worst_im3 $low $high]
+    if {20.0 * log10($fund / $im3) < 20.0} {
+        error "IM3 lies only [format %.1f [expr {20.0 * log10($fund / $im3)}]] dB under the fundamentals"
+    }
     set iip3 [ronquad_model::iip3_dbm $tone $fund $im3]
 } message]} {
     dft::fail $message

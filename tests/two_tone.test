@@ -40,4 +40,8 @@ test two_tone-6 {a missing emf fails} -body {
     lindex [measure two_tone.tcl {*}[lrange $tones 0 end-2] [file join $cases two_tone.txt]] 0
 } -result 1
 
+test two_tone-dead {a dead mixer, products as large as the fundamentals, fails} -body {
+    lindex [measure two_tone.tcl {*}$tones [file join $cases two_tone_dead.txt]] 0
+} -result 1
+
 cleanupTests

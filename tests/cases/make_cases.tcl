@@ -286,3 +286,8 @@ garble two_tone.txt two_tone_garbled.txt 1200 {lreplace $line 3 3 0.04x}
 # from steps of up to 40 ps, scaled down to 240 MHz; gain 10 dB
 set times [time_axis 520e-9 0.4e-9]
 write_case coarse.txt $times {0.010 * sin(2 * $pi * 240e6 * $t + 0.3)} {0.031623 * cos(2 * $pi * 10e6 * $t + $pi / 6) + 0.9}
+
+# a two-tone record of a dead mixer: the pin tones arrive, the IF holds only
+# a residue of equal size at the fundamentals and the products
+set times [time_axis 1200e-9 0.5e-9]
+write_triple two_tone_dead.txt $times $source $rf "1.1 + 1e-6 * (sin(2 * \$pi * 10e6 * \$t) + sin(2 * \$pi * 11e6 * \$t) + sin(2 * \$pi * 9e6 * \$t) + sin(2 * \$pi * 12e6 * \$t))"
