@@ -1310,3 +1310,27 @@ transconductance from the pair, and the gain there is 11.45 dB against
 12.19 dB at tt. No change was made, because nf_dsb is a stretch row and
 gates nothing. Raising the pair's current at heat would cost supply power,
 which already reads 6.21 mW at ff, 85 C, 1.98 V with high resistors.
+
+Records and crossings runners
+-----------------------------
+
+The first make records_transistors on the signoff sim runner read no
+figures, because its reader expected signoff sim's last line to say
+"Configured netlists" and a run with extracted blocks says "Extracted
+netlists". The reader now takes both words, and the logs of that run were
+read again through it before the records were made. The first make
+crossings counted offset as failed at every crossing, because a bench run
+with samples alone prints only its mismatch summary. The crossings script
+now reads that summary as the run's figure.
+
+The second make records marked the model, two-tone and wake-up records
+"with uncommitted changes", because the parts that ran first had already
+rewritten their own records. The commit check now leaves out the records
+and the crossings report that a run rewrites, and those three records were
+made again on 045bf6b.
+
+meas/two_tone.tcl gave an IIP3 for any record whose products lay under
+its fundamentals, so a dead mixer whose IF holds only a residue could
+print a figure near its input level. It now gives none unless the
+products lie 20 dB or more under the fundamentals (43 to 47 dB in the
+records), and a tcltest case of a dead mixer must fail.
