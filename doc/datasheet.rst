@@ -154,7 +154,7 @@ The noise figure is an estimate from .noise with the quad frozen, because
 ngspice has no periodic noise analysis.
 
 The figures come from the signoff runs of .ci/run on a fresh clone of
-commit d4cbc99 on 2026-12-24, and the table is generated from them by
+commit 1b47fbf on 2026-12-24, and the table is generated from them by
 doc/characteristics.tcl. The project's README holds the same table with
 the configuration of each row. The rows of the block configurations
 repeat the mixer's own, on the same benches. The macro's conversion gain

@@ -223,7 +223,7 @@ covered by the characterisation of the drawn macro.
        current at f_LO + 10 MHz arrives 5.1 dB under it, as 2/pi and the
        fold node's share predict. The datasheet states what the estimate
        leaves out.
-     - nf_dsb at every corner (d4cbc99), and make injection, recorded in the
+     - nf_dsb at every corner (1b47fbf), and make injection, recorded in the
        design notes (2a6600c)
    * - 19
      - xbias.xm_sink_rf kept 17 mV of Vds - Vdsat at ss, 85 C, 1.62 V, and
@@ -409,8 +409,8 @@ after a pd release at ss_cold read node by node).
        corrected, 40 ps reads the gain 0.12 dB low and 20 ps 0.03 dB low,
        so they returned to 10 ps. Settling stays at 200 ns, because 100 ns
        read the gain 1.74 dB low at ss_cold (design notes).
-     - .ci/run on a fresh clone of d4cbc99 with the macro's configuration:
-       25 min 8 s and 99.2 CPU-minutes on 8 cores, against 1768 s and
+     - .ci/run on a fresh clone of 1b47fbf with the macro's configuration:
+       24 min 58 s and 97.0 CPU-minutes on 8 cores, against 1768 s and
        115 CPU-minutes on 9b9a767 without it
    * - 34
      - The review table said that the generic and the width-specific
@@ -484,7 +484,7 @@ which a run showed to be wrong.
        and 40 ps 0.12 dB low, as the review expected, so the gain decks
        keep 10 ps and the wakeup deck 40 ps. CI with the macro is to stay
        under 30 minutes and 130 CPU-minutes.
-     - .ci/run on a fresh clone of d4cbc99: 25 min 8 s and 99.2
+     - .ci/run on a fresh clone of 1b47fbf: 24 min 58 s and 97.0
        CPU-minutes on 8 cores
    * - 40
      - A planted slip aimed at the image rejection would rerun a two-mixer

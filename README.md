@@ -50,11 +50,11 @@ The GDS, LEF and extracted netlist are generated and never committed.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit d4cbc99 on 2026-12-24, with ../shared
+`.ci/run` on a fresh clone of commit 1b47fbf on 2026-12-24, with ../shared
 beside it, an empty environment and no other work on the machine. The run
-ended with exit 0 in 25 min 8 s on 8 cores and 99.2 CPU-minutes (5895 s
-user, 55 s system), and each of the eight configurations ended in SIGNOFF
-PASS. The 110 tcltest cases passed and every planted fault was caught. Every transistor bench simulates the extracted netlist (capacitance
+ended with exit 0 in 24 min 58 s on 8 cores and 97.0 CPU-minutes (5769 s
+user, 53 s system), and each of the eight configurations ended in SIGNOFF
+PASS. The 111 tcltest cases passed and every planted fault was caught. Every transistor bench simulates the extracted netlist (capacitance
 only) of every block, the rows of ronquad_macro simulate the macro's whole
 extraction with its top-level wiring, and the model rows come from the
 real-number model fitted at each corner. Corners are tt (1.8 V, 27 C),
@@ -105,28 +105,28 @@ takes three jobs, counted as six processes because each model corner runs
 two decks side by side, and every other configuration one. The table
 gives the fresh-clone runs of commit 9b9a767, before the model bench ran
 its decks side by side, of 1676b3d, with the gain decks at a 40 ps step
-cap, and of d4cbc99 above, where they are back at 10 ps because the
+cap, and of 1b47fbf above, where they are back at 10 ps because the
 corrected DFT showed 40 ps to read the gain 0.12 dB low (design notes,
 "Gain read high at a coarse step"). Wall times are those of each
 configuration's `signoff run`. A block configuration runs one simulation
 at a time, so its CPU time is about its wall time, and the mixer's own is
 the rest of the run's total.
 
-| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | d4cbc99 wall (s) | d4cbc99 CPU (min) |
+| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | 1b47fbf CPU (min) |
 |---|---|---|---|---|
-| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1237 (740 of rows, 497 of faults) | about 54 |
-| ronquad_macro | (none) | 295 | 540 | 9.0 |
-| ronquad_bias | 1024 | 503 | 472 | 7.9 |
-| ronquad_core | 583 to 596 | 269 | 530 | 8.8 |
-| ronquad_rfin | 583 to 596 | 256 | 511 | 8.5 |
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | about 53 |
+| ronquad_macro | (none) | 295 | 521 | 8.7 |
+| ronquad_bias | 1024 | 503 | 477 | 8.0 |
+| ronquad_core | 583 to 596 | 269 | 517 | 8.6 |
+| ronquad_rfin | 583 to 596 | 256 | 500 | 8.3 |
 | ronquad_loin | 583 to 596 | 259 | 473 | 7.9 |
 | ronquad_ref | 173 | 143 | 117 | 2.0 |
-| ronquad_cmfb | 25 | 18 | 17 | 0.3 |
-| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1508 s, 99.2 CPU-minutes | |
+| ronquad_cmfb | 25 | 18 | 15 | 0.3 |
+| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | |
 
-In the run of d4cbc99 only ronquad_macro, ronquad_bias and ronquad.toml
+In the run of 1b47fbf only ronquad_macro, ronquad_bias and ronquad.toml
 started at once. Each later block configuration started when one of them
-ended, and the run ended with ronquad_loin, about 240 s after
+ended, and the run ended with ronquad_loin, about 250 s after
 signoff/ronquad.toml. A machine of 2 cores was not tried. There the
 scheduler gives signoff/ronquad.toml one job of two processes and runs the
 block configurations after it, about 50 minutes by the CPU times above.
@@ -236,7 +236,7 @@ pins. ronquad_ref's vdd_start is tied to vdd at its pin.
 
 The macro is clean in the kit's KLayout deck and in Magic's full rules, it
 matches cells/ronquad.spice with every block in LVS, and its LEF agrees
-with the GDS (.ci/run on d4cbc99). `make parasitics` gives the lines
+with the GDS (.ci/run on 1b47fbf). `make parasitics` gives the lines
 below from the macro's extraction, on the layout of commit 733eaed, which
 the later commits leave unchanged. No capacitor
 is extracted between an RF, an LO and an IF net of different pairs.
@@ -253,7 +253,7 @@ The conversion gain of the whole extraction, top-level wiring included, is
 12.176 dB at tt, 12.208 dB at ss_cold and 10.712 dB at ff_hot in
 ronquad_macro.toml, against 12.194, 12.223 and 10.724 dB in
 ronquad_core.toml, whose netlists are the blocks' own extractions with no
-top-level wiring (.ci/run on d4cbc99). The top-level wiring costs 0.018 dB
+top-level wiring (.ci/run on 1b47fbf). The top-level wiring costs 0.018 dB
 at tt. Supply power at tt is 5.11 mW in both.
 
 ## Model
@@ -280,7 +280,7 @@ transistors:
 
 The whole mixer's deck runs beside the five block decks, two ngspice
 processes at a time, and a failed deck stops the bench. The figures below
-come from the model bench in the CI run of d4cbc99.
+come from the model bench in the CI run of 1b47fbf.
 
 | Corner | a1 | a3 (1/V2) | f_pole (MHz) | Commutation | t_wake (ns) | IIP3 (dBm) | Model gain (dB) | Transistor gain (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -349,7 +349,7 @@ support_gain, and the others one after another), within the 8 cores.
 | make layout | build/layout/, every block and the macro | 12 s (cd2c264) |
 | make datasheet | doc/plots/ | 3 s (cd2c264) |
 | make test | the tcltest cases | 32 s (cd2c264) |
-| make check | every configuration's signoff run | 25.1 min and 99.2 CPU-minutes in .ci/run on a fresh clone (d4cbc99) |
+| make check | every configuration's signoff run | 25.0 min and 97.0 CPU-minutes in .ci/run on a fresh clone (1b47fbf) |
 
 ## Logic
 
