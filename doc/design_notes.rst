@@ -1334,3 +1334,64 @@ its fundamentals, so a dead mixer whose IF holds only a residue could
 print a figure near its input level. It now gives none unless the
 products lie 20 dB or more under the fundamentals (43 to 47 dB in the
 records), and a tcltest case of a dead mixer must fail.
+
+Two shaping poles left the quadrature to the RC corner
+------------------------------------------------------
+
+A Fourier-series calculation of the LO path (the bench LO, ronquad_loin,
+a two-section RC ladder of 1 kohm and 66 fF and the polyphase network,
+each zero crossing taken as a comparator would) gave I/Q crossings 2.1
+degrees from quadrature at the nominal RC, but 6.7 and -7.0 degrees with
+every R and C at 0.78 and 1.28 times nominal. Loaded sections spread
+their poles apart, so the ladder took the third harmonic down by only
+about 5 times, and the network turns that harmonic by 90 degrees where a
+quarter-period delay needs 270. Two more ladder sections still left 6
+degrees at the corners and cut the fundamental to 9 mV.
+
+Poles that follow the network do not move the fundamental's quadrature
+if they are alike in I and Q, so the limiting buffers carry them. Each
+path starts with three AC-coupled, resistor-loaded pairs with a pole near
+1.3 GHz. The same calculation with three isolated poles of 0.4 to 1 GHz
+after the ladder gave under 1 degree over the RC corners and a 0.6 to 1.6
+times spread of those poles. The ladder now rises in impedance (500 ohm
+with 100 fF, then 1 kohm with 51 fF, then the network at 2 kohm and
+32.8 fF), which gives 60 mV peak at each network output at tt against
+38 mV for equal sections. Figures from scratch scripts outside the
+project.
+
+Self-biased inverters have no gain at ss_cold
+---------------------------------------------
+
+The first buffers were chains of inverters, each AC-coupled and held at
+its own threshold by an 80 kohm feedback resistor. At tt an inverter of
+0.42 and 1.0 um passed 12 uA at its threshold with a gain of 3.3 at
+2.4 GHz. At ss_cold, at 1.62 V and -40 C, both devices sit under
+threshold at the switching point: an inverter of 1 and 2.4 um passed
+0.87 uA there, with a gain of 0.71 at 2.4 GHz, and the gates of the LO
+bench saw no LO at all (build/lo.toml, a configuration of this work,
+`signoff sim build/lo.toml lo_path --corner ss_cold`). The feedback
+resistor's own capacitance, about 5 fF at each end, also loaded the
+small inverters at every corner.
+
+The small-signal gain now comes from the resistor-loaded pairs, whose
+gates sit at vcm_lo and whose tails are resistors, so they run at the
+quad's density from the quad replica. This is not yet a fix at ss_cold.
+The pairs' current follows the reference and halves there, and their
+outputs swing 0.24 V peak-to-peak a side, while the two output inverters
+need about 1 V peak-to-peak at their input to switch at 2.4 GHz at
+ss_cold (a sine of 0.5 V peak gave them 1.06 V of their 1.62 V). The
+gates still see no LO at ss_cold (commit f763023, `signoff sim
+build/lo.toml lo_path --corner ss_cold --samples 0`), and the item stands
+open.
+
+LO path bench settling
+----------------------
+
+The bench first ran 12 LO cycles. The gates then still drifted by tens
+of millivolts from cycle to cycle, because each output coupling settles
+through its 40 kohm tie (3 ns) after the first LO edges kick the pairs'
+couplings. At 30 cycles the phase moves by 0.015 degrees and the ratio by
+0.006 dB against 40 cycles, and a 5 ps step cap moves the phase by
+0.011 degrees against 2 ps (commit f763023, tt). A run at 30 cycles and
+5 ps takes about 20 s of CPU on the whole ronquad_iq, over the 15 s aimed
+at.
