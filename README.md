@@ -406,7 +406,7 @@ this README's table from a finished `make check` in DIR. CI runs
 | layout/ | one Magic script for each drawn block, the macro's script, and draw.tcl with the few helpers that they share |
 | benches/ | ngspice decks, one for each figure, the two device sweeps and the switch-width sweep |
 | model/ | the real-number model, its tone and self-checking testbenches, and the fit with its block decks |
-| meas/ | the DFT, wake-up, settling, polynomial-fit and net-capacitance measurements |
+| meas/ | the DFT, image-rejection, LO quadrature, wake-up, settling, polynomial-fit and net-capacitance measurements |
 | tests/ | tcltest cases, synthetic inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the pending list and check.tcl, which runs the configurations side by side |
 | crossings/ | the crossed-conditions configuration, its saturation deck, driver and generated report |
