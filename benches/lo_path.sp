@@ -2,9 +2,9 @@ ronquad_iq lo path, quadrature and swing at the quad gates
 .param flo=2.4e9
 .param lo_v=0.6
 .param edge=40p
-.param cycles=30
+.param cycles=40
 .param window=4
-.param max_step=5p
+.param max_step=10p
 .csparam flo_hz={flo}
 .csparam cycles_n={cycles}
 .csparam window_n={window}
@@ -45,7 +45,6 @@ echo "power_mw = $&power"
 
 let lo_i = v(xdut.lgi_p) - v(xdut.lgi_n)
 let lo_q = v(xdut.lgq_p) - v(xdut.lgq_n)
-set wr_singlescale
 wrdata lo.txt lo_i lo_q
 echo "-flo $&flo_hz" > flo.txt
 .endc
