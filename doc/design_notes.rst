@@ -1373,25 +1373,74 @@ bench saw no LO at all (build/lo.toml, a configuration of this work,
 resistor's own capacitance, about 5 fF at each end, also loaded the
 small inverters at every corner.
 
-The small-signal gain now comes from the resistor-loaded pairs, whose
-gates sit at vcm_lo and whose tails are resistors, so they run at the
-quad's density from the quad replica. This is not yet a fix at ss_cold.
-The pairs' current follows the reference and halves there, and their
-outputs swing 0.24 V peak-to-peak a side, while the two output inverters
-need about 1 V peak-to-peak at their input to switch at 2.4 GHz at
-ss_cold (a sine of 0.5 V peak gave them 1.06 V of their 1.62 V). The
-gates still see no LO at ss_cold (commit f763023, `signoff sim
-build/lo.toml lo_path --corner ss_cold --samples 0`), and the item stands
-open.
+Each output is now driven by biased inverters, whose current is set at
+every corner (section "Resistor-loaded pairs lack gain at ss_cold").
+
+Resistor-loaded pairs lack gain at ss_cold
+------------------------------------------
+
+The second buffers kept the AC-coupled pairs, with their gates at vcm_lo
+and resistor tails, so their current follows the reference and falls at
+ss_cold. Each pair gave a gain of only 1.3 to 1.8 at 2.4 GHz there, since
+its own poles lie near 1.3 GHz. A third pair with a mirrored tail of about
+300 uA and a 2.7 kohm load, meant to swing 1.1 V a side into one
+self-biased output inverter, swung only 0.42 V at ss_cold because its
+input did not switch it, and the gates saw 0.03 to 0.07 V. Driving the
+gates straight from a pair needs about 0.5 mA for each path into the
+quads' 50 fF, so that form was not simulated.
+
+Each output now has one pair followed by three inverters of a biased
+kind. The nfet gate is AC-coupled and tied through 40 kohm to a bias
+node, a diode fed from vdd through a resistor, so its current follows vdd
+less one threshold and holds up at ss_cold. The pfet gate is coupled
+apart and self-biased from the output through 80 kohm, so it passes the
+nfet's current. Unlike a self-biased inverter, the stage keeps its gain
+where both thresholds add up to the supply. The gates then see 0.96 V
+peak-to-peak at ss_cold, and the LO path takes 1.73 mW at tt (scratch
+variants of this work, on the LO bench with the buffers on a supply of
+their own).
+
+A bias for each path spread the phase
+-------------------------------------
+
+The first biased inverters took their bias from one diode in each path.
+Over 30 fixed-seed samples at tt the phase error then had a sigma of 11.7
+degrees and reached 31 degrees, its crossings 39 ps from quadrature with
+no duty-cycle error. The delay of a chain of three slewing inverters
+follows their current, and the 0.5 um diode of each path set it for every
+inverter of that path. One bias branch now serves I and Q, so its
+mismatch moves both alike, and 30 samples give a sigma of 1.63 degrees
+and a worst case of 3.36 degrees (commit 4616e98, `signoff sim -j 4
+build/lo.toml lo_path --corner tt --samples 30`), against the 1.2 degrees
+aimed at. Twelve samples each with the first two inverters at twice the
+width, the pair and its loads at twice the area, or the output stage at
+twice the width gave 1.71, 1.93 and 1.90 degrees against 1.90, and with
+fixed 50 fF loads in place of the two cores 1.96 degrees (scratch
+variants of this work), so neither the quads nor any one of these groups
+dominates what remains, which is still open.
 
 LO path bench settling
 ----------------------
 
-The bench first ran 12 LO cycles. The gates then still drifted by tens
-of millivolts from cycle to cycle, because each output coupling settles
+The bench first ran 12 LO cycles. The gates then still drifted by tens of
+millivolts from cycle to cycle, because each output coupling settles
 through its 40 kohm tie (3 ns) after the first LO edges kick the pairs'
-couplings. At 30 cycles the phase moves by 0.015 degrees and the ratio by
-0.006 dB against 40 cycles, and a 5 ps step cap moves the phase by
-0.011 degrees against 2 ps (commit f763023, tt). A run at 30 cycles and
-5 ps takes about 20 s of CPU on the whole ronquad_iq, over the 15 s aimed
-at.
+couplings. The biased inverters settle more slowly, since each pfet gate
+follows its output through 80 kohm and 50 fF. At ss_cold the phase read
+-0.23, -0.73, -0.89 and -0.88 degrees at 24, 30, 40 and 48 cycles, and
+the ratio 0.386, 0.422, 0.399 and 0.389 dB, while a 5 ps step cap moved
+the phase by 0.01 degrees against 10 ps (commit 4616e98, `signoff sim
+build/lo.toml lo_path --corner ss_cold --samples 0 --at cycles=N`). The
+bench therefore runs 40 cycles at a 10 ps step, about 20 s of CPU on the
+whole ronquad_iq, over the 15 s aimed at. Gate ties of 20 kohm and pfet
+feedback of 40 kohm settled within 0.03 degrees by 30 cycles but cut the
+ss_cold swing to 0.83 V and left a ratio of 0.78 dB, so they were not
+kept.
+
+LO record with a time column for each signal
+--------------------------------------------
+
+The bench wrote its record with wr_singlescale, one time column for both
+signals, and meas/lo_quad.tcl refused it for its column count. The bench
+now writes the plain wrdata record, a time column before each signal.
+
