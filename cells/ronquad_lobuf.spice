@@ -22,19 +22,19 @@ xcn1_i_p gn1_i_p o1_in sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ nfet and pfet 
 xtn1_i_p gn1_i_p nb vss sky130_fd_pr__res_high_po_0p35 l=40 $ nfet gate at the shared bias, so the inverter carries a set current at every corner
 xcp1_i_p gp1_i_p o1_in sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf1_i_p gp1_i_p d1_i_p vss sky130_fd_pr__res_high_po_0p35 l=80 $ pfet gate self-biased from the output, so the pfet matches the nfet current
-xn1_i_p d1_i_p gn1_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage
+xn1_i_p d1_i_p gn1_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain stage, twice the diode width for less current mismatch
 xp1_i_p d1_i_p gp1_i_p vdd_i_p vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xcn2_i_p gn2_i_p d1_i_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn2_i_p gn2_i_p nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp2_i_p gp2_i_p d1_i_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf2_i_p gp2_i_p d2_i_p vss sky130_fd_pr__res_high_po_0p35 l=80
-xn2_i_p d2_i_p gn2_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ second gain stage, wider to drive the output stage
+xn2_i_p d2_i_p gn2_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ second gain stage, wider to drive the output stage
 xp2_i_p d2_i_p gp2_i_p vdd_i_p vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xcn3_i_p gn3_i_p d2_i_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn3_i_p gn3_i_p nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp3_i_p gp3_i_p d2_i_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf3_i_p gp3_i_p d3_i_p vss sky130_fd_pr__res_high_po_0p35 l=80
-xn3_i_p d3_i_p gn3_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output stage, rail to rail into about 13 ff
+xn3_i_p d3_i_p gn3_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output stage, rail to rail into about 13 ff
 xp3_i_p d3_i_p gp3_i_p vdd_i_p vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_i_p lgi_p d3_i_p sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 17 ff against about 50 ff of quad gates, a quarter of the rail
 xrt_i_p lgi_p vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm ties the gate to vcm_lo
@@ -47,19 +47,19 @@ xcn1_i_n gn1_i_n o1_ip sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn1_i_n gn1_i_n nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp1_i_n gp1_i_n o1_ip sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf1_i_n gp1_i_n d1_i_n vss sky130_fd_pr__res_high_po_0p35 l=80
-xn1_i_n d1_i_n gn1_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_i_n d1_i_n gn1_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1_i_n d1_i_n gp1_i_n vdd_i_n vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xcn2_i_n gn2_i_n d1_i_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn2_i_n gn2_i_n nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp2_i_n gp2_i_n d1_i_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf2_i_n gp2_i_n d2_i_n vss sky130_fd_pr__res_high_po_0p35 l=80
-xn2_i_n d2_i_n gn2_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xn2_i_n d2_i_n gn2_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xp2_i_n d2_i_n gp2_i_n vdd_i_n vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xcn3_i_n gn3_i_n d2_i_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn3_i_n gn3_i_n nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp3_i_n gp3_i_n d2_i_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf3_i_n gp3_i_n d3_i_n vss sky130_fd_pr__res_high_po_0p35 l=80
-xn3_i_n d3_i_n gn3_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_i_n d3_i_n gn3_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xp3_i_n d3_i_n gp3_i_n vdd_i_n vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_i_n lgi_n d3_i_n sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 xrt_i_n lgi_n vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -85,19 +85,19 @@ xcn1_q_p gn1_q_p o1_qn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn1_q_p gn1_q_p nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp1_q_p gp1_q_p o1_qn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf1_q_p gp1_q_p d1_q_p vss sky130_fd_pr__res_high_po_0p35 l=80
-xn1_q_p d1_q_p gn1_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_q_p d1_q_p gn1_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1_q_p d1_q_p gp1_q_p vdd_q_p vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xcn2_q_p gn2_q_p d1_q_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn2_q_p gn2_q_p nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp2_q_p gp2_q_p d1_q_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf2_q_p gp2_q_p d2_q_p vss sky130_fd_pr__res_high_po_0p35 l=80
-xn2_q_p d2_q_p gn2_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xn2_q_p d2_q_p gn2_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xp2_q_p d2_q_p gp2_q_p vdd_q_p vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xcn3_q_p gn3_q_p d2_q_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn3_q_p gn3_q_p nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp3_q_p gp3_q_p d2_q_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf3_q_p gp3_q_p d3_q_p vss sky130_fd_pr__res_high_po_0p35 l=80
-xn3_q_p d3_q_p gn3_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_q_p d3_q_p gn3_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xp3_q_p d3_q_p gp3_q_p vdd_q_p vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_q_p lgq_p d3_q_p sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 xrt_q_p lgq_p vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -110,19 +110,19 @@ xcn1_q_n gn1_q_n o1_qp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn1_q_n gn1_q_n nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp1_q_n gp1_q_n o1_qp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf1_q_n gp1_q_n d1_q_n vss sky130_fd_pr__res_high_po_0p35 l=80
-xn1_q_n d1_q_n gn1_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_q_n d1_q_n gn1_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1_q_n d1_q_n gp1_q_n vdd_q_n vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xcn2_q_n gn2_q_n d1_q_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn2_q_n gn2_q_n nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp2_q_n gp2_q_n d1_q_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf2_q_n gp2_q_n d2_q_n vss sky130_fd_pr__res_high_po_0p35 l=80
-xn2_q_n d2_q_n gn2_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xn2_q_n d2_q_n gn2_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xp2_q_n d2_q_n gp2_q_n vdd_q_n vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xcn3_q_n gn3_q_n d2_q_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xtn3_q_n gn3_q_n nb vss sky130_fd_pr__res_high_po_0p35 l=40
 xcp3_q_n gp3_q_n d2_q_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xrf3_q_n gp3_q_n d3_q_n vss sky130_fd_pr__res_high_po_0p35 l=80
-xn3_q_n d3_q_n gn3_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_q_n d3_q_n gn3_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xp3_q_n d3_q_n gp3_q_n vdd_q_n vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_q_n lgq_n d3_q_n sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 xrt_q_n lgq_n vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -131,6 +131,6 @@ xrt_q_n lgq_n vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
 xhead_b vdd_b pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter bias, shared by i and q so its mismatch moves both chains alike
 xfoot_b vss_b en_i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb vdd_b nb vss sky130_fd_pr__res_high_po_0p35 l=15 $ bias current follows vdd less one vgs, so it holds up at ss_cold
-xmb nb nb vss_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ diode for the inverter nfets
+xmb nb nb vss_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ diode for the inverter nfets
 
 .ends ronquad_lobuf
