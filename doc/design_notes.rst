@@ -1395,10 +1395,10 @@ node, a diode fed from vdd through a resistor, so its current follows vdd
 less one threshold and holds up at ss_cold. The pfet gate is coupled
 apart and self-biased from the output through 80 kohm, so it passes the
 nfet's current. Unlike a self-biased inverter, the stage keeps its gain
-where both thresholds add up to the supply. The gates then see 0.96 V
-peak-to-peak at ss_cold, and the LO path takes 1.73 mW at tt (scratch
-variants of this work, on the LO bench with the buffers on a supply of
-their own).
+where both thresholds add up to the supply. The gates then see 0.94 V
+peak-to-peak at ss_cold, and the LO path takes 1.93 mW at tt (commit
+3c85985, on a scratch variant of the LO bench with the buffers on a
+supply of their own).
 
 A bias for each path spread the phase
 -------------------------------------
@@ -1409,15 +1409,20 @@ degrees and reached 31 degrees, its crossings 39 ps from quadrature with
 no duty-cycle error. The delay of a chain of three slewing inverters
 follows their current, and the 0.5 um diode of each path set it for every
 inverter of that path. One bias branch now serves I and Q, so its
-mismatch moves both alike, and 30 samples give a sigma of 1.63 degrees
-and a worst case of 3.36 degrees (commit 4616e98, `signoff sim -j 4
-build/lo.toml lo_path --corner tt --samples 30`), against the 1.2 degrees
-aimed at. Twelve samples each with the first two inverters at twice the
-width, the pair and its loads at twice the area, or the output stage at
-twice the width gave 1.71, 1.93 and 1.90 degrees against 1.90, and with
-fixed 50 fF loads in place of the two cores 1.96 degrees (scratch
-variants of this work), so neither the quads nor any one of these groups
-dominates what remains, which is still open.
+mismatch moves both alike. The 30 samples then gave a sigma of 1.63
+degrees and a worst case of 3.36 degrees (commit 4616e98, `signoff sim -j
+4 build/lo.toml lo_path --corner tt --samples 30`).
+
+What remained came from the current mismatch of the inverters' nfets,
+whose gates sit at the bias while each pfet follows its own nfet. In
+twelve samples of a lighter bench, with 50 fF in place of each core's
+gates, doubling the nfets and the diode took the sigma from 1.96 to 1.29
+degrees, doubling the pfets as well gave 1.77, the same nfets at a quarter
+less bias current 1.58, and a pair and loads of twice the area or a wider
+output stage alone left it unchanged (scratch variants of this work). The
+nfets and the diode are now twice as wide, at 0.2 mW more, and the 30
+samples give a sigma of 1.09 degrees and a worst case of 2.53 degrees
+(commit 3c85985, same command).
 
 LO path bench settling
 ----------------------
