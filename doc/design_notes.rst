@@ -1334,3 +1334,118 @@ its fundamentals, so a dead mixer whose IF holds only a residue could
 print a figure near its input level. It now gives none unless the
 products lie 20 dB or more under the fundamentals (43 to 47 dB in the
 records), and a tcltest case of a dead mixer must fail.
+
+Two shaping poles left the quadrature to the RC corner
+------------------------------------------------------
+
+A Fourier-series calculation of the LO path (the bench LO, ronquad_loin,
+a two-section RC ladder of 1 kohm and 66 fF and the polyphase network,
+each zero crossing taken as a comparator would) gave I/Q crossings 2.1
+degrees from quadrature at the nominal RC, but 6.7 and -7.0 degrees with
+every R and C at 0.78 and 1.28 times nominal. Loaded sections spread
+their poles apart, so the ladder took the third harmonic down by only
+about 5 times, and the network turns that harmonic by 90 degrees where a
+quarter-period delay needs 270. Two more ladder sections still left 6
+degrees at the corners and cut the fundamental to 9 mV.
+
+Poles that follow the network do not move the fundamental's quadrature
+if they are alike in I and Q, so the limiting buffers carry them. Each
+path starts with three AC-coupled, resistor-loaded pairs with a pole near
+1.3 GHz. The same calculation with three isolated poles of 0.4 to 1 GHz
+after the ladder gave under 1 degree over the RC corners and a 0.6 to 1.6
+times spread of those poles. The ladder now rises in impedance (500 ohm
+with 100 fF, then 1 kohm with 51 fF, then the network at 2 kohm and
+32.8 fF), which gives 60 mV peak at each network output at tt against
+38 mV for equal sections. Figures from scratch scripts outside the
+project.
+
+Self-biased inverters have no gain at ss_cold
+---------------------------------------------
+
+The first buffers were chains of inverters, each AC-coupled and held at
+its own threshold by an 80 kohm feedback resistor. At tt an inverter of
+0.42 and 1.0 um passed 12 uA at its threshold with a gain of 3.3 at
+2.4 GHz. At ss_cold, at 1.62 V and -40 C, both devices sit under
+threshold at the switching point: an inverter of 1 and 2.4 um passed
+0.87 uA there, with a gain of 0.71 at 2.4 GHz, and the gates of the LO
+bench saw no LO at all (build/lo.toml, a configuration of this work,
+`signoff sim build/lo.toml lo_path --corner ss_cold`). The feedback
+resistor's own capacitance, about 5 fF at each end, also loaded the
+small inverters at every corner.
+
+Each output is now driven by biased inverters, whose current is set at
+every corner (section "Resistor-loaded pairs lack gain at ss_cold").
+
+Resistor-loaded pairs lack gain at ss_cold
+------------------------------------------
+
+The second buffers kept the AC-coupled pairs, with their gates at vcm_lo
+and resistor tails, so their current follows the reference and falls at
+ss_cold. Each pair gave a gain of only 1.3 to 1.8 at 2.4 GHz there, since
+its own poles lie near 1.3 GHz. A third pair with a mirrored tail of about
+300 uA and a 2.7 kohm load, meant to swing 1.1 V a side into one
+self-biased output inverter, swung only 0.42 V at ss_cold because its
+input did not switch it, and the gates saw 0.03 to 0.07 V. Driving the
+gates straight from a pair needs about 0.5 mA for each path into the
+quads' 50 fF, so that form was not simulated.
+
+Each output now has one pair followed by three inverters of a biased
+kind. The nfet gate is AC-coupled and tied through 40 kohm to a bias
+node, a diode fed from vdd through a resistor, so its current follows vdd
+less one threshold and holds up at ss_cold. The pfet gate is coupled
+apart and self-biased from the output through 80 kohm, so it passes the
+nfet's current. Unlike a self-biased inverter, the stage keeps its gain
+where both thresholds add up to the supply. The gates then see 0.94 V
+peak-to-peak at ss_cold, and the LO path takes 1.93 mW at tt (commit
+3c85985, on a scratch variant of the LO bench with the buffers on a
+supply of their own).
+
+A bias for each path spread the phase
+-------------------------------------
+
+The first biased inverters took their bias from one diode in each path.
+Over 30 fixed-seed samples at tt the phase error then had a sigma of 11.7
+degrees and reached 31 degrees, its crossings 39 ps from quadrature with
+no duty-cycle error. The delay of a chain of three slewing inverters
+follows their current, and the 0.5 um diode of each path set it for every
+inverter of that path. One bias branch now serves I and Q, so its
+mismatch moves both alike. The 30 samples then gave a sigma of 1.63
+degrees and a worst case of 3.36 degrees (commit 4616e98, `signoff sim -j
+4 build/lo.toml lo_path --corner tt --samples 30`).
+
+What remained came from the current mismatch of the inverters' nfets,
+whose gates sit at the bias while each pfet follows its own nfet. In
+twelve samples of a lighter bench, with 50 fF in place of each core's
+gates, doubling the nfets and the diode took the sigma from 1.96 to 1.29
+degrees, doubling the pfets as well gave 1.77, the same nfets at a quarter
+less bias current 1.58, and a pair and loads of twice the area or a wider
+output stage alone left it unchanged (scratch variants of this work). The
+nfets and the diode are now twice as wide, at 0.2 mW more, and the 30
+samples give a sigma of 1.09 degrees and a worst case of 2.53 degrees
+(commit 3c85985, same command).
+
+LO path bench settling
+----------------------
+
+The bench first ran 12 LO cycles. The gates then still drifted by tens of
+millivolts from cycle to cycle, because each output coupling settles
+through its 40 kohm tie (3 ns) after the first LO edges kick the pairs'
+couplings. The biased inverters settle more slowly, since each pfet gate
+follows its output through 80 kohm and 50 fF. At ss_cold the phase read
+-0.23, -0.73, -0.89 and -0.88 degrees at 24, 30, 40 and 48 cycles, and
+the ratio 0.386, 0.422, 0.399 and 0.389 dB, while a 5 ps step cap moved
+the phase by 0.01 degrees against 10 ps (commit 4616e98, `signoff sim
+build/lo.toml lo_path --corner ss_cold --samples 0 --at cycles=N`). The
+bench therefore runs 40 cycles at a 10 ps step, about 20 s of CPU on the
+whole ronquad_iq, over the 15 s aimed at. Gate ties of 20 kohm and pfet
+feedback of 40 kohm settled within 0.03 degrees by 30 cycles but cut the
+ss_cold swing to 0.83 V and left a ratio of 0.78 dB, so they were not
+kept.
+
+LO record with a time column for each signal
+--------------------------------------------
+
+The bench wrote its record with wr_singlescale, one time column for both
+signals, and meas/lo_quad.tcl refused it for its column count. The bench
+now writes the plain wrdata record, a time column before each signal.
+
