@@ -93,9 +93,9 @@ support_gain: $(LAYOUTS)
 	tclsh meas/gain_match.tcl 0.3 build/support_gain/schematic.log build/support_gain/extracted.log
 
 # signoff run on each configuration in signoff/, longest first: the mixer's own,
-# any configuration not named here, then the blocks by their time in CI;
+# any configuration not named here, then the others by their time in CI;
 # signoff/check.tcl keeps to nproc ngspice processes
-CHECK_ORDER := ronquad ronquad_macro ronquad_bias ronquad_core ronquad_rfin ronquad_loin ronquad_ref ronquad_cmfb
+CHECK_ORDER := ronquad ronquad_iq ronquad_macro ronquad_bias ronquad_core ronquad_rfin ronquad_loin ronquad_ref ronquad_cmfb
 CHECK_KNOWN := $(foreach name,$(CHECK_ORDER),$(filter signoff/$(name).toml,$(CONFIGS)))
 CHECK_CONFIGS := $(filter signoff/ronquad.toml,$(CHECK_KNOWN)) $(filter-out $(CHECK_KNOWN),$(CONFIGS)) $(filter-out signoff/ronquad.toml,$(CHECK_KNOWN))
 

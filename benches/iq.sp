@@ -4,6 +4,9 @@ ronquad_iq gains, image rejection and supply power
 .param flo=2.4e9
 .param fif=10e6
 .param lo_v=0.6
+* a 15 ps cap reads the irr 0.9 dB and a 20 ps one 4.2 dB over a 10 ps one
+* at tt. 100 ns of settling reads the mixer's gain 1.7 dB low at ss_cold.
+* one if cycle is coherent (240 lo and 241 rf cycles) and reads as two
 .param max_step=10p
 .param settle=200n
 .param cycles=1
