@@ -1334,3 +1334,78 @@ its fundamentals, so a dead mixer whose IF holds only a residue could
 print a figure near its input level. It now gives none unless the
 products lie 20 dB or more under the fundamentals (43 to 47 dB in the
 records), and a tcltest case of a dead mixer must fail.
+
+Step cap and window of the quadrature deck
+------------------------------------------
+
+benches/iq.sp keeps the mixer deck's 200 ns of settling and reads one IF
+cycle after it, which holds 240 LO and 241 RF cycles and is therefore
+coherent. A run of two cycles read the same gains within 0.001 dB and the
+same image rejection within 0.001 dB from its last cycle, and from both.
+
+The image rejection moves with the step cap far more than the gains do,
+because a change of a tenth of a degree in the I/Q phase moves a 40 dB
+figure by about a decibel. The table gives the figures at tt from
+``signoff sim -j 2 -D lo_cells=FOLDER signoff/ronquad_iq.toml iq --corner tt --at max_step=CAP``
+with the six drawn blocks extracted and ronquad_lopp and ronquad_lobuf of
+commit f763023 as schematics from FOLDER (benches/iq.sp of commit
+b180840, comments aside). The time of the 10 ps run is the user and system time of a run of
+its own. The others are wall times of run folders with two or three runs
+at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cap (ps)
+     - gain_i_db
+     - gain_q_db
+     - irr_db
+     - iq_phase_error_deg
+     - Time (s)
+   * - 5
+     - 11.414
+     - 11.419
+     - 40.165
+     - -1.124
+     - 299
+   * - 10
+     - 11.410
+     - 11.417
+     - 40.796
+     - -1.045
+     - 154
+   * - 15
+     - 11.404
+     - 11.415
+     - 41.651
+     - -0.945
+     - 159
+   * - 20
+     - 11.387
+     - 11.414
+     - 45.002
+     - -0.618
+     - 112
+   * - 40
+     - 11.273
+     - 11.437
+     - 36.156
+     - 1.419
+     - 91
+
+Against 10 ps, 15 ps keeps the gains within 0.006 dB but moves the image
+rejection by 0.86 dB, over the 0.2 dB allowed, so the deck keeps 10 ps.
+Note that 5 ps reads the image rejection 0.63 dB under 10 ps, so a tt
+figure near the 40 dB stretch row is uncertain by about that much. Supply
+power read 11.56 mW at every cap.
+
+LO path record in one time column
+---------------------------------
+
+The first LO path bench (commit f763023) wrote its gate record with
+wr_singlescale, one time column for both vectors, while meas/lo_quad.tcl
+reads ngspice's default layout of a time column before each vector. Its
+post failed at every corner and in all 30 samples (``signoff sim -j 1
+-D lo_cells=FOLDER signoff/ronquad_iq.toml lo_path --corner tt``, 19 s a
+run), so iq_lo_phase and iq_lo_ratio had no figure. The bench of commit
+4616e98 writes the default layout, which the measure reads.
