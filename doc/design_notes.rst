@@ -1409,3 +1409,19 @@ post failed at every corner and in all 30 samples (``signoff sim -j 1
 -D lo_cells=FOLDER signoff/ronquad_iq.toml lo_path --corner tt``, 19 s a
 run), so iq_lo_phase and iq_lo_ratio had no figure. The bench of commit
 4616e98 writes the default layout, which the measure reads.
+
+Quadrature configuration over its CPU budget
+--------------------------------------------
+
+The configuration may cost 25 CPU-minutes. Its first whole run
+(``signoff run -j 3 -D lo_cells=FOLDER signoff/ronquad_iq.toml``, decks of
+commit 0cf56ba, LO cells and LO path bench of commit 4616e98) ended in
+SIGNOFF PASS after 23 min 38 s and took 64.5 CPU-minutes. The reference
+start-up bench took 1007, 714 and 896 s at tt, ss_cold and ff_hot, against
+107 s at tt with the LO cells of commit f763023. The iq bench took 210 to
+233 s a corner and the LO path bench 13 to 22 s a run. The cause of the
+slower start-up runs was not found. The start-up deck holds the LO
+static, so the biased inverter chains of the newer buffers are the first
+suspect, and a run that saves their outputs is the next step. The item
+stands open, and the configuration's run time must come down before
+make check can hold it within 30 minutes.
