@@ -1449,3 +1449,94 @@ The bench wrote its record with wr_singlescale, one time column for both
 signals, and meas/lo_quad.tcl refused it for its column count. The bench
 now writes the plain wrdata record, a time column before each signal.
 
+
+Step cap and window of the quadrature deck
+------------------------------------------
+
+benches/iq.sp keeps the mixer deck's 200 ns of settling and reads one IF
+cycle after it, which holds 240 LO and 241 RF cycles and is therefore
+coherent. A run of two cycles read the same gains within 0.001 dB and the
+same image rejection within 0.001 dB from its last cycle, and from both.
+
+The image rejection moves with the step cap far more than the gains do,
+because a change of a tenth of a degree in the I/Q phase moves a 40 dB
+figure by about a decibel. The table gives the figures at tt from
+``signoff sim -j 2 -D lo_cells=FOLDER signoff/ronquad_iq.toml iq --corner tt --at max_step=CAP``
+with the six drawn blocks extracted and ronquad_lopp and ronquad_lobuf of
+commit f763023 as schematics from FOLDER (benches/iq.sp of commit
+b180840, comments aside). The time of the 10 ps run is the user and system time of a run of
+its own. The others are wall times of run folders with two or three runs
+at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cap (ps)
+     - gain_i_db
+     - gain_q_db
+     - irr_db
+     - iq_phase_error_deg
+     - Time (s)
+   * - 5
+     - 11.414
+     - 11.419
+     - 40.165
+     - -1.124
+     - 299
+   * - 10
+     - 11.410
+     - 11.417
+     - 40.796
+     - -1.045
+     - 154
+   * - 15
+     - 11.404
+     - 11.415
+     - 41.651
+     - -0.945
+     - 159
+   * - 20
+     - 11.387
+     - 11.414
+     - 45.002
+     - -0.618
+     - 112
+   * - 40
+     - 11.273
+     - 11.437
+     - 36.156
+     - 1.419
+     - 91
+
+Against 10 ps, 15 ps keeps the gains within 0.006 dB but moves the image
+rejection by 0.86 dB, over the 0.2 dB allowed, so the deck keeps 10 ps.
+Note that 5 ps reads the image rejection 0.63 dB under 10 ps, so a tt
+figure near the 40 dB stretch row is uncertain by about that much. Supply
+power read 11.56 mW at every cap.
+
+LO path record in one time column
+---------------------------------
+
+The first LO path bench (commit f763023) wrote its gate record with
+wr_singlescale, one time column for both vectors, while meas/lo_quad.tcl
+reads ngspice's default layout of a time column before each vector. Its
+post failed at every corner and in all 30 samples (``signoff sim -j 1
+-D lo_cells=FOLDER signoff/ronquad_iq.toml lo_path --corner tt``, 19 s a
+run), so iq_lo_phase and iq_lo_ratio had no figure. The bench of commit
+4616e98 writes the default layout, which the measure reads.
+
+Quadrature configuration over its CPU budget
+--------------------------------------------
+
+The configuration may cost 25 CPU-minutes. Its first whole run
+(``signoff run -j 3 -D lo_cells=FOLDER signoff/ronquad_iq.toml``, decks of
+commit 0cf56ba, LO cells and LO path bench of commit 4616e98) ended in
+SIGNOFF PASS after 23 min 38 s and took 64.5 CPU-minutes. The reference
+start-up bench took 1007, 714 and 896 s at tt, ss_cold and ff_hot, against
+107 s at tt with the LO cells of commit f763023. The iq bench took 210 to
+233 s a corner and the LO path bench 13 to 22 s a run. The cause of the
+slower start-up runs was not found. The start-up deck holds the LO
+static, so the biased inverter chains of the newer buffers are the first
+suspect, and a run that saves their outputs is the next step. The item
+stands open, and the configuration's run time must come down before
+make check can hold it within 30 minutes.
