@@ -5,11 +5,11 @@
 xhead_i vdd_i pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ pd_i header of the pair
 xfoot_i vss_i en_i vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ en_i footer, the second off device of every stack
 xcin1_ip a1_ip ppi_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 ff, 2 ns with the 40 kohm tie
-xtie1_ip a1_ip vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40 $ gates sit at vcm_lo like the quad
+xtie1_ip a1_ip vcm_in vss sky130_fd_pr__res_high_po_0p35 l=40 $ gates sit at vcm_lo like the quad
 xm1_ip o1_in a1_ip t1_i vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 50 ua a side at tt, the quad density
 xrl1_ip vdd_i o1_ip vss sky130_fd_pr__res_high_po_0p69 l=18 $ a narrow load for less capacitance at the inverter gates
 xcin1_in a1_in ppi_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xtie1_in a1_in vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
+xtie1_in a1_in vcm_in vss sky130_fd_pr__res_high_po_0p35 l=40
 xm1_in o1_ip a1_in t1_i vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrl1_in vdd_i o1_in vss sky130_fd_pr__res_high_po_0p69 l=18
 xrt1_i t1_i vss_i vss sky130_fd_pr__res_high_po_1p41 l=20.5 $ tail from the 0.5 v that vcm_lo leaves at the sources
@@ -37,7 +37,7 @@ xrf3_i_p gp3_i_p d3_i_p vss sky130_fd_pr__res_high_po_0p35 l=80
 xn3_i_p d3_i_p gn3_i_p vss_i_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output stage, rail to rail into about 13 ff
 xp3_i_p d3_i_p gp3_i_p vdd_i_p vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_i_p lgi_p d3_i_p sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 17 ff against about 50 ff of quad gates, a quarter of the rail
-xrt_i_p lgi_p vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm ties the gate to vcm_lo
+xrt_i_p lgi_p vcm_out vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm ties the gate to vcm_lo
 
 * i n driver
 xhead_i_n vdd_i_n pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -62,17 +62,17 @@ xrf3_i_n gp3_i_n d3_i_n vss sky130_fd_pr__res_high_po_0p35 l=80
 xn3_i_n d3_i_n gn3_i_n vss_i_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xp3_i_n d3_i_n gp3_i_n vdd_i_n vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_i_n lgi_n d3_i_n sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
-xrt_i_n lgi_n vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
+xrt_i_n lgi_n vcm_out vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * q limiting amplifier
 xhead_q vdd_q pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xfoot_q vss_q en_i vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcin1_qp a1_qp ppq_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xtie1_qp a1_qp vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
+xtie1_qp a1_qp vcm_in vss sky130_fd_pr__res_high_po_0p35 l=40
 xm1_qp o1_qn a1_qp t1_q vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrl1_qp vdd_q o1_qp vss sky130_fd_pr__res_high_po_0p69 l=18
 xcin1_qn a1_qn ppq_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xtie1_qn a1_qn vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
+xtie1_qn a1_qn vcm_in vss sky130_fd_pr__res_high_po_0p35 l=40
 xm1_qn o1_qp a1_qn t1_q vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrl1_qn vdd_q o1_qn vss sky130_fd_pr__res_high_po_0p69 l=18
 xrt1_q t1_q vss_q vss sky130_fd_pr__res_high_po_1p41 l=20.5
@@ -100,7 +100,7 @@ xrf3_q_p gp3_q_p d3_q_p vss sky130_fd_pr__res_high_po_0p35 l=80
 xn3_q_p d3_q_p gn3_q_p vss_q_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xp3_q_p d3_q_p gp3_q_p vdd_q_p vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_q_p lgq_p d3_q_p sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
-xrt_q_p lgq_p vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
+xrt_q_p lgq_p vcm_out vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * q n driver
 xhead_q_n vdd_q_n pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -125,12 +125,22 @@ xrf3_q_n gp3_q_n d3_q_n vss sky130_fd_pr__res_high_po_0p35 l=80
 xn3_q_n d3_q_n gn3_q_n vss_q_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xp3_q_n d3_q_n gp3_q_n vdd_q_n vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xcc_q_n lgq_n d3_q_n sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
-xrt_q_n lgq_n vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=40
+xrt_q_n lgq_n vcm_out vss sky130_fd_pr__res_high_po_0p35 l=40
+
+* quiet copies of vcm_lo
+* the four outputs move together through the gate ties, and through vcm_lo the pair inputs
+* followed them, which kept the buffers oscillating near 200 mhz with the lo static.
+* each side now ties to its own rc copy, so no common-mode loop closes through vcm_lo
+xrv_in vcm_lo vcm_in vss sky130_fd_pr__res_high_po_0p35 l=10 $ no dc current, gates only
+xcv_in vcm_in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, 16 ns
+xrv_out vcm_lo vcm_out vss sky130_fd_pr__res_high_po_0p35 l=10
+xcv_out vcm_out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * inverter bias
 xhead_b vdd_b pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter bias, shared by i and q so its mismatch moves both chains alike
 xfoot_b vss_b en_i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb vdd_b nb vss sky130_fd_pr__res_high_po_0p35 l=15 $ bias current follows vdd less one vgs, so it holds up at ss_cold
 xmb nb nb vss_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ diode for the inverter nfets
+xcb nb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ nb quiet, so no chain hears another through the shared ties
 
 .ends ronquad_lobuf
