@@ -1,4 +1,6 @@
 ronquad_iq lo path, quadrature and swing at the quad gates
+* klu runs the extracted cores about 1.5 times faster
+.option klu
 .param flo=2.4e9
 .param lo_v=0.6
 .param edge=40p
