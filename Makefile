@@ -11,7 +11,7 @@ JOBS ?= 3
 BLOCKS := core ref bias cmfb rfin loin
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/ronquad_$(block).gds)
 
-.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings injection noise_split records records_transistors records_model records_two_tone records_wakeup datasheet characteristics cases clean
+.PHONY: all test layout parasitics passives support_gain check sweeps quad_density crossings injection noise_split records records_transistors records_model records_two_tone records_wakeup records_iq datasheet characteristics cases clean
 
 all: $(LAYOUTS)
 	signoff sim $(CONFIG) conv_gain --corner $(CORNER)
@@ -127,7 +127,7 @@ noise_split:
 
 # outside CI, each sweep one signoff sim call; with JOBS=3, records_transistors took 5.6 min and
 # records_wakeup 2.6 min (records/README.md gives each target's time from its records)
-records: records_transistors records_model records_two_tone records_wakeup
+records: records_transistors records_model records_two_tone records_wakeup records_iq
 
 records_transistors: build/layout/ronquad.gds
 	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) transistors
@@ -140,6 +140,10 @@ records_two_tone: build/layout/ronquad.gds
 
 records_wakeup: build/layout/ronquad.gds
 	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) wakeup
+
+# the quadrature mode at tt against RF frequency and over 30 mismatch samples
+records_iq: $(LAYOUTS)
+	tclsh records/run.tcl -jobs $(JOBS) -out $(RECORDS_OUT) iq
 
 datasheet: $(LAYOUTS) build/layout/ronquad.gds
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # writes doc/plots/gain_frequency.png, gain_lo_amplitude.png, iip3.png,
-# wakeup_ss_cold.png, BLOCK_layout.png for each drawn block and
+# wakeup_ss_cold.png, irr_frequency.png, BLOCK_layout.png for each drawn block and
 # macro_layout.png with gnuplot, from the records in records/ and the GDS
 # files of make layout; the gnuplot scripts are left in build/plots/
 package require Tcl 8.6
@@ -120,6 +120,26 @@ plot $data using 1:2 with linespoints pt 7 lw 2 lc rgb "#1f5fa8" title "conversi
 }] \n]
 }
 
+# quadrature mode, image rejection and path gains against RF frequency
+
+proc irr_frequency {} {
+    global common
+    lassign [columns irr_frequency.csv {f_rf_ghz irr_db gain_i_db gain_q_db}] header rows left
+    gnuplot irr_frequency [join [list $common [note irr_frequency.csv $header $left] [data_block data $rows] {
+set xlabel "RF frequency (GHz), f_RF = f_LO + 10 MHz"
+set ylabel "Image rejection (dB)"
+set y2label "Path gain (dB)"
+set ytics nomirror
+set y2tics
+set xrange [2.28:2.53]
+set yrange [20:60]
+set y2range [0:16]
+plot $data using 1:2 with linespoints pt 7 lw 2 lc rgb "#1f5fa8" title "image rejection", \
+     $data using 1:3 axes x1y2 with linespoints pt 5 lw 1 dt 2 lc rgb "#b04020" title "I path gain", \
+     $data using 1:4 axes x1y2 with linespoints pt 4 lw 1 dt 3 lc rgb "#2a8a3a" title "Q path gain"
+}] \n]
+}
+
 # conversion gain and power against LO amplitude
 
 proc gain_lo_amplitude {} {
@@ -224,7 +244,7 @@ unset key} \
 }
 
 # every plot, or those named on the command line
-set names {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold
+set names {gain_frequency gain_lo_amplitude iip3 wakeup_ss_cold irr_frequency
     core_layout ref_layout bias_layout cmfb_layout rfin_layout loin_layout macro_layout}
 if {$argc > 0} {
     foreach name $argv {

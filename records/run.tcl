@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: run.tcl ?-out DIR? ?-jobs N? transistors|model|two_tone|wakeup|readme ...
+# usage: run.tcl ?-out DIR? ?-jobs N? transistors|model|two_tone|wakeup|iq|readme ...
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,6 +10,7 @@ source records/record.tcl
 
 set macro records/macro.toml
 set mixer signoff/ronquad.toml
+set quadrature signoff/ronquad_iq.toml
 set out build/records
 set jobs 3
 
@@ -18,6 +19,7 @@ set targets {
     model records_model
     two_tone records_two_tone
     wakeup records_wakeup
+    iq records_iq
 }
 set corner_words {
     tt "tt (tt process, 1.8 V, 27 C, typical resistors and capacitors)"
@@ -79,6 +81,9 @@ proc netlist_words {call config} {
         }
         signoff/ronquad.toml {
             return "the extracted netlist of every block, capacitance only (signoff sim, signoff/ronquad.toml)"
+        }
+        signoff/ronquad_iq.toml {
+            return "the extracted netlists of the six drawn blocks, capacitance only, with ronquad_lopp and ronquad_lobuf as schematics (signoff sim, signoff/ronquad_iq.toml)"
         }
     }
     return "as $config gives it (signoff sim)"
@@ -606,6 +611,151 @@ proc wake_rows {folder} {
     return $rows
 }
 
+# quadrature mode at tt: image rejection and path gains against RF frequency,
+# and the whole circuit over 30 fixed-seed mismatch samples
+
+set iq_figures {gain_i_db gain_q_db irr_db iq_gain_error_db iq_phase_error_deg power_mw}
+
+proc iq_values {found} {
+    global iq_figures
+    set values {}
+    set status ok
+    foreach name $iq_figures {
+        if {[dict exists $found $name]} {
+            lappend values [format %.3f [dict get $found $name]]
+        } else {
+            lappend values ""
+            if {$status eq "ok"} {
+                set status "failed (no $name printed)"
+            }
+        }
+    }
+    return [list $values $status]
+}
+
+# figures that a sample's run printed, from its own folder, since signoff sim
+# prints only the spread of the samples
+proc sample_figures {folder} {
+    set found {}
+    foreach log {run.log post.log} {
+        if {![file readable $folder/$log]} {
+            continue
+        }
+        set channel [open $folder/$log r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+                dict set found $name $value
+            }
+        }
+        close $channel
+    }
+    return $found
+}
+
+proc post_reason {folder} {
+    if {![file readable $folder/post.log]} {
+        return "no post.log"
+    }
+    set channel [open $folder/post.log r]
+    set text [string trim [read $channel]]
+    close $channel
+    return [lindex [split $text \n] end]
+}
+
+proc iq_results {rows index what unit} {
+    set pairs {}
+    foreach row $rows {
+        if {[lindex $row end] in {ok "below 25 dB"} && [lindex $row $index] ne ""} {
+            lappend pairs [list [lindex $row $index] [lindex $row 0]]
+        }
+    }
+    if {[llength $pairs] == 0} {
+        return [list "result image rejection" "none, every run failed"]
+    }
+    set sorted [lsort -real -index 0 $pairs]
+    lassign [lindex $sorted 0] low low_at
+    lassign [lindex $sorted end] high high_at
+    return [list "result lowest image rejection" [format "%.2f dB at %s %s%s" $low $what $low_at $unit] \
+        "result highest image rejection" [format "%.2f dB at %s %s%s" $high $what $high_at $unit]]
+}
+
+proc iq {} {
+    global quadrature jobs out corner_words iq_figures
+    set frequencies {2.3e9 2.35e9 2.4e9 2.45e9 2.5e9}
+    set by_frequency [call irr_frequency [list -j $jobs $quadrature iq --corner tt --at flo=[join $frequencies ,]]]
+    set by_sample [call irr_mismatch [list -j $jobs $quadrature iq --corner tt --samples 30]]
+    set words "benches/iq.sp through signoff sim, with meas/irr.tcl on the I and Q IF of one run"
+    set failed 0
+
+    set rows {}
+    foreach flo $frequencies {
+        set run [printed::find [dict get $by_frequency runs] tt [list flo $flo]]
+        if {[dict get $by_frequency failure] ne ""} {
+            set values [lrepeat [llength $iq_figures] ""]
+            set status "failed ([dict get $by_frequency failure])"
+        } elseif {$run eq ""} {
+            set values [lrepeat [llength $iq_figures] ""]
+            set status "failed (signoff sim printed no line for this run)"
+        } elseif {[dict get $run reason] ne ""} {
+            set values [lrepeat [llength $iq_figures] ""]
+            set status "failed ([dict get $run reason])"
+        } else {
+            lassign [iq_values [dict get $run figures]] values status
+        }
+        lappend rows [list [format %.2f [expr {($flo + 10e6) / 1e9}]] [format %.2f [expr {$flo / 1e9}]] {*}$values $status]
+    }
+    write_record irr_frequency.csv "Ronquad quadrature mode, image rejection and path gains against RF frequency" iq \
+        [list \
+            corner [dict get $corner_words tt] \
+            figures transistors \
+            source $words \
+            netlist [netlist_words $by_frequency $quadrature] \
+            command [dict get $by_frequency command] \
+            note "The RF is the wanted tone at f_LO + 10 MHz, 20 mV peak differential from 100 ohm, and the LO is the bench LO at f_LO, 1.2 V peak-to-peak differential from 2 x 50 ohm. irr_db is |X(+f_IF)|^2 / |X(-f_IF)|^2 in dB with X = DFT(I) + j DFT(Q) over one IF cycle after 200 ns of settling. iq_gain_error_db is the Q path's gain less the I path's, and iq_phase_error_deg the Q IF's phase from its ideal 90 degree lag behind the I IF." \
+            {*}[iq_results $rows 4 "f_RF =" " GHz"] \
+            time "[minutes [dict get $by_frequency seconds]] for the five runs, $jobs ngspice processes at once"] \
+        {f_rf_ghz f_lo_ghz gain_i_db gain_q_db irr_db iq_gain_error_db iq_phase_error_deg power_mw status} $rows
+    incr failed [failed_rows $rows]
+
+    set rows {}
+    set folders [glob -nocomplain -directory $out/irr_mismatch/spec/iq -type d tt_sample_*]
+    set below 0
+    for {set sample 1} {$sample <= 30} {incr sample} {
+        set folder $out/irr_mismatch/spec/iq/tt_sample_$sample
+        if {[dict get $by_sample failure] ne ""} {
+            set values [lrepeat [llength $iq_figures] ""]
+            set status "failed ([dict get $by_sample failure])"
+        } elseif {$folder ni $folders} {
+            set values [lrepeat [llength $iq_figures] ""]
+            set status "failed (no run folder)"
+        } else {
+            lassign [iq_values [sample_figures $folder]] values status
+            if {$status ne "ok"} {
+                set status "failed ([post_reason $folder])"
+            } elseif {[lindex $values 2] < 25} {
+                set status "below 25 dB"
+                incr below
+            }
+        }
+        lappend rows [list $sample {*}$values $status]
+    }
+    set results [iq_results $rows 3 "sample" ""]
+    lappend results "result samples under 25 dB" "$below of 30"
+    write_record irr_mismatch.csv "Ronquad quadrature mode, image rejection over 30 fixed-seed mismatch samples at tt" iq \
+        [list \
+            corner [dict get $corner_words tt] \
+            figures transistors \
+            source $words \
+            netlist [netlist_words $by_sample $quadrature] \
+            command [dict get $by_sample command] \
+            note "Each sample is one run of the whole circuit with its own fixed mismatch seed, the RF at f_LO + 10 MHz and f_LO at 2.4 GHz. The figures are those that the run's log and meas/irr.tcl printed in its folder, since signoff sim prints only the spread. The record's bar is 25 dB in every sample, and a sample under it stays in with the status below 25 dB." \
+            {*}$results \
+            time "[minutes [dict get $by_sample seconds]] for the 30 runs, $jobs ngspice processes at once"] \
+        {sample gain_i_db gain_q_db irr_db iq_gain_error_db iq_phase_error_deg power_mw status} $rows
+    incr failed [llength [lsearch -all -not -exact [lmap row $rows {lindex $row end}] ok]]
+    return $failed
+}
+
 # records/README.md, from the records' own header lines
 
 proc readme {} {
@@ -618,6 +768,8 @@ proc readme {} {
         iip3_lo_amplitude.csv     model       "IIP3 against LO amplitude"
         two_tone_transistors.csv  two_tone    "IIP3 of the macro against the model at three corners"
         wakeup_ss_cold.csv        wakeup      "Wake-up waveform at ss_cold"
+        irr_frequency.csv         iq          "Quadrature mode, image rejection and path gains against RF frequency"
+        irr_mismatch.csv          iq          "Quadrature mode, image rejection over 30 mismatch samples"
     }
     set table {}
     lappend table "| Record | Figure | Corner | From | Results | Commit | Date |"
@@ -684,7 +836,7 @@ proc readme {} {
     lappend lines ""
     lappend lines {*}$runs
     lappend lines ""
-    lappend lines "`make records` runs all four. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file."
+    lappend lines "`make records` runs all five. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file."
     if {[llength $absent] > 0} {
         lappend lines ""
         lappend lines "Not recorded yet: [join $absent {, }]."
@@ -697,7 +849,7 @@ proc readme {} {
 
 proc main {arguments} {
     global out jobs commit date
-    set usage "usage: run.tcl ?-out DIR? ?-jobs N? transistors|model|two_tone|wakeup|readme ..."
+    set usage "usage: run.tcl ?-out DIR? ?-jobs N? transistors|model|two_tone|wakeup|iq|readme ..."
     set parts {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -709,7 +861,7 @@ proc main {arguments} {
                 puts stderr $usage
                 exit 2
             }
-        } elseif {$word in {transistors model two_tone wakeup readme}} {
+        } elseif {$word in {transistors model two_tone wakeup iq readme}} {
             lappend parts $word
         } else {
             puts stderr $usage
