@@ -31,13 +31,18 @@ set benches {
     cmfb_loop  {cmfb_stability}
     startup    {ref_startup startup_branch}
     noise      {nf_dsb}
+    iq         {iq_gain_i iq_gain_q iq_irr iq_irr_stretch}
+}
+# the quadrature mode's bench runs under its own configuration
+set bench_configs {
+    iq crossings/crossings_iq.toml
 }
 set options {
     conv_gain {--at flo=2.4e9}
     offset {--samples 30}
 }
 set stated_at {conv_gain_typ tt power tt pd_current ff_hot}
-set stretch {nf_dsb}
+set stretch {nf_dsb iq_irr_stretch}
 
 set margins {
     tail_p_margin_v      "xcore.xgm.xtail_p"
@@ -76,7 +81,8 @@ foreach bench [concat [dict keys $benches] saturation] {
         # the deck reads Vdsat from device probes, which need the schematic's instance names
         set arguments [list -j $jobs $config saturation --corner [join [concat $ci_corners $crossed] ,] --schematic]
     } else {
-        set arguments [list -j $jobs $config $bench --corner [join $crossed ,]]
+        set bench_config [expr {[dict exists $bench_configs $bench] ? [dict get $bench_configs $bench] : $config}]
+        set arguments [list -j $jobs $bench_config $bench --corner [join $crossed ,]]
         if {[dict exists $options $bench]} {
             lappend arguments {*}[dict get $options $bench]
         }
@@ -313,7 +319,7 @@ lappend lines "## Bench figures"
 lappend lines ""
 lappend lines {*}$bench_table
 lappend lines ""
-lappend lines "Each figure is the row's value at that condition from the spec/values.csv that signoff sim left, and the last column is the verdict that signoff sim printed for the row over the five conditions, against the limits of signoff/ronquad.toml and the locked limits that it includes. signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. nf_dsb is a stretch row. signoff sim leaves no values for a row where any of its runs failed, so such a row reads no figure at every condition and its runs are listed under Findings."
+lappend lines "Each figure is the row's value at that condition from the spec/values.csv that signoff sim left, and the last column is the verdict that signoff sim printed for the row over the five conditions, against the limits of signoff/ronquad.toml and the locked limits that it includes, or for the quadrature mode's iq bench against signoff/ronquad_iq.toml and its own limits (crossings/crossings_iq.toml). signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. nf_dsb and iq_irr_stretch are stretch rows. signoff sim leaves no values for a row where any of its runs failed, so such a row reads no figure at every condition and its runs are listed under Findings."
 lappend lines ""
 lappend lines "## Saturation margins and node voltages"
 lappend lines ""
