@@ -5,10 +5,11 @@ ronquad_iq gains, image rejection and supply power
 .param fif=10e6
 .param lo_v=0.6
 * a 15 ps cap reads the irr 0.9 dB and a 20 ps one 4.2 dB over a 10 ps one
-* at tt. 100 ns of settling reads the mixer's gain 1.7 dB low at ss_cold.
+* at tt. the lo starts from its mean, so the coupling networks start settled,
+* and 100 ns of settling reads as 200 ns within 0.01 dB at tt and ss_cold.
 * one if cycle is coherent (240 lo and 241 rf cycles) and reads as two
 .param max_step=10p
-.param settle=200n
+.param settle=100n
 .param cycles=1
 .csparam flo_hz={flo}
 .csparam max_step_s={max_step}
@@ -29,8 +30,9 @@ vrfn rf_src_n 0 sin(0 -10m {flo+fif})
 rrfp rf_src_p rf_p 50
 rrfn rf_src_n rf_n 50
 
-vlop lo_src_p 0 pulse(0 {lo_v} 0 40p 40p {0.5/flo-40p} {1/flo})
-vlon lo_src_n 0 pulse({lo_v} 0 0 40p 40p {0.5/flo-40p} {1/flo})
+* lo, 2 lo_v peak-to-peak differential, 40 ps edges, 2 x 50 ohm, from the middle of an edge
+vlop lo_src_p 0 pwl(0 {lo_v/2} 20p {lo_v} {0.5/flo-20p} {lo_v} {0.5/flo+20p} 0 {1/flo-20p} 0 {1/flo} {lo_v/2}) r=0
+vlon lo_src_n 0 pwl(0 {lo_v/2} 20p 0 {0.5/flo-20p} 0 {0.5/flo+20p} {lo_v} {1/flo-20p} {lo_v} {1/flo} {lo_v/2}) r=0
 rlop lo_src_p lo_p 50
 rlon lo_src_n lo_n 50
 
