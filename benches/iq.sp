@@ -6,10 +6,10 @@ ronquad_iq gains, image rejection and supply power
 .param lo_v=0.6
 * a 15 ps cap reads the irr 0.9 dB and a 20 ps one 4.2 dB over a 10 ps one
 * at tt. the lo starts from its mean, so the coupling networks start settled,
-* and 100 ns of settling reads as 200 ns within 0.01 dB at tt and ss_cold.
+* and 50 ns of settling reads the gains as 200 ns within 0.002 dB at every corner.
 * one if cycle is coherent (240 lo and 241 rf cycles) and reads as two
 .param max_step=10p
-.param settle=100n
+.param settle=50n
 .param cycles=1
 .csparam flo_hz={flo}
 .csparam max_step_s={max_step}

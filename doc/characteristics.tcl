@@ -146,10 +146,14 @@ proc source_of {row name} {
         iip3 { return "model" }
         model_gain { return "model against extracted blocks" }
     }
-    return [expr {$name eq "ronquad_macro" ? "extracted macro" : "extracted blocks"}]
+    switch -- $name {
+        ronquad_macro { return "extracted macro" }
+        ronquad_iq { return "extracted blocks, LO cells as schematics" }
+    }
+    return "extracted blocks"
 }
 
-set configurations {ronquad ronquad_core ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_macro}
+set configurations {ronquad ronquad_core ronquad_ref ronquad_bias ronquad_cmfb ronquad_rfin ronquad_loin ronquad_macro ronquad_iq}
 cd $root
 
 set table {}
@@ -169,7 +173,8 @@ foreach name $configurations {
             lassign $pair where value
             lappend numbers $value
             lappend wheres [lindex [split $where " ,"] 0]
-            if {$typical eq "" && [string match tt* $where]} {
+            # a mismatch sample is no typical figure
+            if {$typical eq "" && [string match tt* $where] && ![string match "*sample*" $where]} {
                 set typical $value
             }
         }

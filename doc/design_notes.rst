@@ -1525,18 +1525,70 @@ post failed at every corner and in all 30 samples (``signoff sim -j 1
 run), so iq_lo_phase and iq_lo_ratio had no figure. The bench of commit
 4616e98 writes the default layout, which the measure reads.
 
-Quadrature configuration over its CPU budget
+LO buffers oscillating with the LO static
+-----------------------------------------
+
+The first whole run of signoff/ronquad_iq.toml (``signoff run -j 3``,
+decks of commit 0cf56ba, LO cells of commit 4616e98) ended in SIGNOFF PASS
+but took 64.5 CPU-minutes against the configuration's 25, because the
+reference start-up bench took 1007, 714 and 896 s at tt, ss_cold and
+ff_hot, against 107 s with the LO cells of commit f763023. That deck holds
+the LO static. A supply ramp of the whole circuit with the LO static
+(scratch deck, schematic, tt) showed each buffer's output stage swinging
+1.9 V peak-to-peak at about 200 MHz after the ramp, and the quad gates
+1.0 V, while a start from the operating point stayed quiet. Stiffer chain
+supplies and a capacitor on the inverter bias did not stop it.
+
+All four outputs moved together. Their gate ties to vcm_lo carried that
+common mode into vcm_lo, which is a replica node of about 2 kohm, and the
+pair inputs, tied to the same node, followed it. The pair's common-mode
+gain and the three inverting stages close a loop with no net inversion,
+so the buffers relaxed between the rails. The pair inputs and the quad
+gates now tie to two RC copies of vcm_lo (10 kohm and 1.8 pF each,
+16 ns), so no common-mode loop closes through vcm_lo. The gate ties carry
+no DC current, so the copies sit at vcm_lo. The same ramp then left the
+gates quiet to under a nanovolt at tt, ss_cold and ff_hot. The inverter
+bias node keeps its 1.8 pF, so no chain hears another through the shared
+ties. The LO figures with the LO running did not move (0.216, -0.572 and
+-0.660 degrees at tt, ss_cold and ff_hot), and the start-up bench took
+141 s at tt.
+
+Quadrature configuration's CPU time
+-----------------------------------
+
+With the buffers mended, a whole run (``signoff run -j 3
+signoff/ronquad_iq.toml`` on commit fa7b141, beside a make records_iq on
+five more cores) ended in SIGNOFF PASS, and its runs took 523 s for the iq
+bench at three corners, 534 s for the LO path bench at three corners and
+in 30 samples, 442 s for the start-up bench and 10 s for the loop bench,
+about 26 CPU-minutes with the fault's three LO path runs. That is over the
+configuration's 25. Three changes were measured and kept:
+
+- The LO path bench runs on klu, which reads the same figures and takes
+  17.5 s a run in place of 21 s.
+- The iq deck starts the LO from its mean, as the LO path bench does, so
+  the coupling networks start settled. Its settling went from 200 ns to
+  100 ns and then to 50 ns. 50 ns reads the gains within 0.002 dB of
+  100 ns at every corner, and the image rejection within 0.02 dB at tt and
+  ss_cold and within 0.6 dB at ff_hot, where it reads 78 dB. 100 ns read
+  as 200 ns with a pulse LO within 0.01 dB at tt and ss_cold.
+- A 5 ns step cap in the start-up deck took the bench from 442 s to 199 s
+  but moved the reference's restart at ss_cold from 78.5 ns to 218.9 ns,
+  so the deck keeps 2 ns, the mixer's own start-up deck's cap.
+
+A 20 ps cap on the LO path bench moved the tt phase by 0.45 degrees and
+30 LO cycles moved the ss_cold ratio by 0.07 dB, so the bench keeps 10 ps
+and 40 cycles.
+
+Planted slip's effect on the image rejection
 --------------------------------------------
 
-The configuration may cost 25 CPU-minutes. Its first whole run
-(``signoff run -j 3 -D lo_cells=FOLDER signoff/ronquad_iq.toml``, decks of
-commit 0cf56ba, LO cells and LO path bench of commit 4616e98) ended in
-SIGNOFF PASS after 23 min 38 s and took 64.5 CPU-minutes. The reference
-start-up bench took 1007, 714 and 896 s at tt, ss_cold and ff_hot, against
-107 s at tt with the LO cells of commit f763023. The iq bench took 210 to
-233 s a corner and the LO path bench 13 to 22 s a run. The cause of the
-slower start-up runs was not found. The start-up deck holds the LO
-static, so the biased inverter chains of the newer buffers are the first
-suspect, and a run that saves their outputs is the next step. The item
-stands open, and the configuration's run time must come down before
-make check can hold it within 30 minutes.
+The planted slip in ronquad_lopp exchanges the resistor and the capacitor
+of the Q p arm of the polyphase network. iq_lo_phase reads 41.2 degrees at
+tt with it, against 0.22 degrees without. Its effect on the image
+rejection was run once outside CI, as the configuration's fault reruns the
+LO path bench alone: the iq bench at tt on a copy of commit 5bfb486 with
+the patch applied (``signoff sim -j 1 signoff/ronquad_iq.toml iq --corner
+tt``, 200 ns of settling and the pulse LO) gave 8.63 dB of image
+rejection, with gains of 11.63 and 11.50 dB and a Q phase error of
+40.6 degrees, against 48.40 dB without the slip.

@@ -711,7 +711,7 @@ proc iq {} {
             source $words \
             netlist [netlist_words $by_frequency $quadrature] \
             command [dict get $by_frequency command] \
-            note "The RF is the wanted tone at f_LO + 10 MHz, 20 mV peak differential from 100 ohm, and the LO is the bench LO at f_LO, 1.2 V peak-to-peak differential from 2 x 50 ohm. irr_db is |X(+f_IF)|^2 / |X(-f_IF)|^2 in dB with X = DFT(I) + j DFT(Q) over one IF cycle after 100 ns of settling, with the LO started from its mean. iq_gain_error_db is the Q path's gain less the I path's, and iq_phase_error_deg the Q IF's phase from its ideal 90 degree lag behind the I IF." \
+            note "The RF is the wanted tone at f_LO + 10 MHz, 20 mV peak differential from 100 ohm, and the LO is the bench LO at f_LO, 1.2 V peak-to-peak differential from 2 x 50 ohm. irr_db is |X(+f_IF)|^2 / |X(-f_IF)|^2 in dB with X = DFT(I) + j DFT(Q) over one IF cycle after the deck's settling (the header's commit sets it), with the LO started from its mean. iq_gain_error_db is the Q path's gain less the I path's, and iq_phase_error_deg the Q IF's phase from its ideal 90 degree lag behind the I IF." \
             {*}[iq_results $rows 4 "f_RF =" " GHz"] \
             time "[minutes [dict get $by_frequency seconds]] for the five runs, $jobs ngspice processes at once"] \
         {f_rf_ghz f_lo_ghz gain_i_db gain_q_db irr_db iq_gain_error_db iq_phase_error_deg power_mw status} $rows
