@@ -13,6 +13,8 @@ These records hold sweeps that run too long for CI. Each is a CSV file whose hea
 | iip3_lo_amplitude.csv | IIP3 against LO amplitude | tt | model, except gain_transistor_db | lowest IIP3 -0.09 dBm at lo_v = 0.3 V<br>highest IIP3 4.51 dBm at lo_v = 0.5 V | 045bf6b | 2026-12-24 01:14 UTC |
 | two_tone_transistors.csv | IIP3 of the macro against the model at three corners | tt, ss_cold, ff_hot | transistors, except iip3_model_dbm | IIP3 at tt 3.47 dBm on transistors, 4.21 dBm from the model, +0.74 dB<br>IIP3 at ss_cold 1.90 dBm on transistors, 3.08 dBm from the model, +1.18 dB<br>IIP3 at ff_hot 1.40 dBm on transistors, -1.23 dBm from the model, -2.63 dB<br>largest difference -2.63 dB at ff_hot | 045bf6b | 2026-12-24 01:19 UTC |
 | wakeup_ss_cold.csv | Wake-up waveform at ss_cold | ss_cold | transistors | wake-up 255.9 ns from the release of pd to an IF amplitude within 1 dB of final<br>final IF amplitude 78.95 mV<br>release 100.05 ns | 045bf6b | 2026-12-24 01:25 UTC |
+| irr_frequency.csv | Quadrature mode, image rejection and path gains against RF frequency | tt | transistors | lowest image rejection 42.84 dB at f_RF = 2.31 GHz<br>highest image rejection 63.52 dB at f_RF = 2.51 GHz | fa7b141 | 2026-12-24 05:17 UTC |
+| irr_mismatch.csv | Quadrature mode, image rejection over 30 mismatch samples | tt | transistors | lowest image rejection 29.34 dB at sample 7<br>highest image rejection 60.24 dB at sample 17<br>samples under 25 dB 0 of 30 | fa7b141 | 2026-12-24 05:17 UTC |
 
 Each target runs its sweeps as signoff sim calls, one call a sweep with its corner list and its --at values, and records/run.tcl turns the figures that signoff sim prints into the records. make records_transistors, records_two_tone and records_wakeup simulate the macro's whole extraction through records/macro.toml (make layout first), and make records_model and records_two_tone the model bench of signoff/ronquad.toml on the extracted blocks. Each record's header names the netlist that made it.
 
@@ -22,5 +24,6 @@ Each target runs its sweeps as signoff sim calls, one call a sweep with its corn
 | make records_model | `signoff sim -j 4 signoff/ronquad.toml model --corner tt --at lo_v=0.3,0.4,0.5,0.6` | 5.0 min for make records_model, the model bench at four LO amplitudes in 3.1 min, 4 run at a time with two ngspice processes each, then the model alone in 1.9 min |
 | make records_two_tone | `signoff sim -j 8 records/macro.toml two_tone --corner tt,ss_cold,ff_hot`<br>`signoff sim -j 4 signoff/ronquad.toml model --corner tt,ss_cold,ff_hot` | 6.5 min for make records_two_tone, the two_tone bench at three corners with 8 ngspice processes at once, then the model bench at three corners, 4 run at a time with two ngspice processes each |
 | make records_wakeup | `signoff sim -j 1 records/macro.toml wakeup --corner ss_cold` | 3.0 min for make records_wakeup, one wakeup run |
+| make records_iq | `signoff sim -j 5 signoff/ronquad_iq.toml iq --corner tt --at flo=2.3e9,2.35e9,2.4e9,2.45e9,2.5e9`<br>`signoff sim -j 5 signoff/ronquad_iq.toml iq --corner tt --samples 30` | 3.2 min for the five runs, 5 ngspice processes at once |
 
-`make records` runs all four. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file.
+`make records` runs all five. JOBS (3 by default) is the number of ngspice processes at once, and a model bench run counts as two, since it runs two decks side by side. Each target writes its simulations and signoff's logs under build/records/ (RECORDS_OUT=DIR moves them) and rewrites this file.
