@@ -679,12 +679,26 @@ proc iq_results {rows index what unit} {
         "result highest image rejection" [format "%.2f dB at %s %s%s" $high $what $high_at $unit]]
 }
 
+proc iq_record {name title call time note results columns rows} {
+    global quadrature corner_words
+    write_record $name $title iq \
+        [list \
+            corner [dict get $corner_words tt] \
+            figures transistors \
+            source "benches/iq.sp through signoff sim, with meas/irr.tcl on the I and Q IF of one run" \
+            netlist [netlist_words $call $quadrature] \
+            command [dict get $call command] \
+            note $note \
+            {*}$results \
+            time $time] \
+        $columns $rows
+}
+
 proc iq {} {
     global quadrature jobs out corner_words iq_figures
     set frequencies {2.3e9 2.35e9 2.4e9 2.45e9 2.5e9}
     set by_frequency [call irr_frequency [list -j $jobs $quadrature iq --corner tt --at flo=[join $frequencies ,]]]
     set by_sample [call irr_mismatch [list -j $jobs $quadrature iq --corner tt --samples 30]]
-    set words "benches/iq.sp through signoff sim, with meas/irr.tcl on the I and Q IF of one run"
     set seconds [expr {[dict get $by_frequency seconds] + [dict get $by_sample seconds]}]
     set time "[minutes $seconds] for make records_iq, five frequency runs in [minutes [dict get $by_frequency seconds]] and 30 samples in [minutes [dict get $by_sample seconds]], $jobs ngspice processes at once"
     set failed 0
@@ -706,16 +720,9 @@ proc iq {} {
         }
         lappend rows [list [format %.2f [expr {($flo + 10e6) / 1e9}]] [format %.2f [expr {$flo / 1e9}]] {*}$values $status]
     }
-    write_record irr_frequency.csv "Ronquad quadrature mode, image rejection and path gains against RF frequency" iq \
-        [list \
-            corner [dict get $corner_words tt] \
-            figures transistors \
-            source $words \
-            netlist [netlist_words $by_frequency $quadrature] \
-            command [dict get $by_frequency command] \
-            note "The RF is the wanted tone at f_LO + 10 MHz, 20 mV peak differential from 100 ohm, and the LO is the bench LO at f_LO, 1.2 V peak-to-peak differential from 2 x 50 ohm. irr_db is |X(+f_IF)|^2 / |X(-f_IF)|^2 in dB with X = DFT(I) + j DFT(Q) over one IF cycle after the deck's settling (the header's commit sets it), with the LO started from its mean. iq_gain_error_db is the Q path's gain less the I path's, and iq_phase_error_deg the Q IF's phase from its ideal 90 degree lag behind the I IF." \
-            {*}[iq_results $rows 4 "f_RF =" " GHz"] \
-            time $time] \
+    iq_record irr_frequency.csv "Ronquad quadrature mode, image rejection and path gains against RF frequency" \
+        $by_frequency $time "The RF is the wanted tone at f_LO + 10 MHz, 20 mV peak differential from 100 ohm, and the LO is the bench LO at f_LO, 1.2 V peak-to-peak differential from 2 x 50 ohm. irr_db is |X(+f_IF)|^2 / |X(-f_IF)|^2 in dB with X = DFT(I) + j DFT(Q) over one IF cycle after the deck's settling (the header's commit sets it), with the LO started from its mean. iq_gain_error_db is the Q path's gain less the I path's, and iq_phase_error_deg the Q IF's phase from its ideal 90 degree lag behind the I IF." \
+        [iq_results $rows 4 "f_RF =" " GHz"] \
         {f_rf_ghz f_lo_ghz gain_i_db gain_q_db irr_db iq_gain_error_db iq_phase_error_deg power_mw status} $rows
     incr failed [failed_rows $rows]
 
@@ -743,16 +750,9 @@ proc iq {} {
     }
     set results [iq_results $rows 3 "sample" ""]
     lappend results "result samples under 25 dB" "$below of 30"
-    write_record irr_mismatch.csv "Ronquad quadrature mode, image rejection over 30 fixed-seed mismatch samples at tt" iq \
-        [list \
-            corner [dict get $corner_words tt] \
-            figures transistors \
-            source $words \
-            netlist [netlist_words $by_sample $quadrature] \
-            command [dict get $by_sample command] \
-            note "Each sample is one run of the whole circuit with its own fixed mismatch seed, the RF at f_LO + 10 MHz and f_LO at 2.4 GHz. The figures are those that the run's log and meas/irr.tcl printed in its folder, since signoff sim prints only the spread. The record's bar is 25 dB in every sample, and a sample under it stays in with the status below 25 dB." \
-            {*}$results \
-            time $time] \
+    iq_record irr_mismatch.csv "Ronquad quadrature mode, image rejection over 30 fixed-seed mismatch samples at tt" \
+        $by_sample $time "Each sample is one run of the whole circuit with its own fixed mismatch seed, the RF at f_LO + 10 MHz and f_LO at 2.4 GHz. The figures are those that the run's log and meas/irr.tcl printed in its folder, since signoff sim prints only the spread. The record's bar is 25 dB in every sample, and a sample under it stays in with the status below 25 dB." \
+        $results \
         {sample gain_i_db gain_q_db irr_db iq_gain_error_db iq_phase_error_deg power_mw status} $rows
     incr failed [llength [lsearch -all -not -exact [lmap row $rows {lindex $row end}] ok]]
     return $failed

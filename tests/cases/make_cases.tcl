@@ -296,14 +296,6 @@ write_triple two_tone_dead.txt $times $source $rf "1.1 + 1e-6 * (sin(2 * \$pi * 
 # an IF of 10 MHz: 10 mV at the pins, IF paths of 10 dB and 11 dB with Q 5
 # degrees either side of its 90 degree lag, a settling tail in the first
 # 100 ns, and LO and sum-frequency residue in both paths
-proc write_iq {name times rf_script i_script q_script} {
-    global here pi
-    set channel [open [file join $here $name] w]
-    foreach t $times {
-        puts $channel [format " %.9e %.9e %.9e %.9e %.9e %.9e" $t [expr $rf_script] $t [expr $i_script] $t [expr $q_script]]
-    }
-    close $channel
-}
 proc iq_path {amplitude degrees lo_phase} {
     string cat "$amplitude * cos(2 * \$pi * 10e6 * \$t + 0.4 + $degrees * \$pi / 180)" \
         " + 0.02 * sin(2 * \$pi * 90e6 * \$t + $lo_phase) + 0.004 * cos(2 * \$pi * 190e6 * \$t - $lo_phase)" \
@@ -313,22 +305,22 @@ set times [time_axis 400e-9 0.4e-9]
 set rf {0.010 * sin(2 * $pi * 100e6 * $t + 0.3) + 0.002 * sin(2 * $pi * 90e6 * $t)}
 set low 0.031623
 set high [expr {0.031623 * pow(10.0, 0.05)}]
-write_iq iq_q_high_lead.txt $times $rf [iq_path $low 0 0] [iq_path $high -85 {$pi / 2}]
-write_iq iq_q_high_lag.txt $times $rf [iq_path $low 0 0] [iq_path $high -95 {$pi / 2}]
-write_iq iq_i_high_lead.txt $times $rf [iq_path $high 0 0] [iq_path $low -85 {$pi / 2}]
-write_iq iq_i_high_lag.txt $times $rf [iq_path $high 0 0] [iq_path $low -95 {$pi / 2}]
-write_iq iq_ideal.txt $times $rf [iq_path $low 0 0] [iq_path $low -90 {$pi / 2}]
-write_iq iq_double.txt $times $rf [iq_path $low 0 0] [iq_path [expr {2.0 * $low}] -90 {$pi / 2}]
-write_iq iq_swapped.txt $times $rf [iq_path $high -85 {$pi / 2}] [iq_path $low 0 0]
-write_iq iq_inverted.txt $times $rf [iq_path $low 0 0] [iq_path $high 95 {$pi / 2}]
+write_triple iq_q_high_lead.txt $times $rf [iq_path $low 0 0] [iq_path $high -85 {$pi / 2}]
+write_triple iq_q_high_lag.txt $times $rf [iq_path $low 0 0] [iq_path $high -95 {$pi / 2}]
+write_triple iq_i_high_lead.txt $times $rf [iq_path $high 0 0] [iq_path $low -85 {$pi / 2}]
+write_triple iq_i_high_lag.txt $times $rf [iq_path $high 0 0] [iq_path $low -95 {$pi / 2}]
+write_triple iq_ideal.txt $times $rf [iq_path $low 0 0] [iq_path $low -90 {$pi / 2}]
+write_triple iq_double.txt $times $rf [iq_path $low 0 0] [iq_path [expr {2.0 * $low}] -90 {$pi / 2}]
+write_triple iq_swapped.txt $times $rf [iq_path $high -85 {$pi / 2}] [iq_path $low 0 0]
+write_triple iq_inverted.txt $times $rf [iq_path $low 0 0] [iq_path $high 95 {$pi / 2}]
 garble iq_q_high_lead.txt iq_garbled.txt 500 {lreplace $line 5 5 0.0x3}
 
 # a Q path that does not convert: 30 dB under the RF tone, in its residue
-write_iq iq_dead.txt $times $rf [iq_path $low 0 0] [iq_path 0.0003 -90 {$pi / 2}]
+write_triple iq_dead.txt $times $rf [iq_path $low 0 0] [iq_path 0.0003 -90 {$pi / 2}]
 
 # half an IF cycle after the settling tail
 set short [lmap t $times {if {$t > 150e-9} break; set t}]
-write_iq iq_short.txt $short $rf [iq_path $low 0 0] [iq_path $high -85 {$pi / 2}]
+write_triple iq_short.txt $short $rf [iq_path $low 0 0] [iq_path $high -85 {$pi / 2}]
 
 # quad gate records for lo_quad.tcl, scaled down to an LO of 100 MHz over ten
 # cycles: limited sines of 1.2 V peak-to-peak with Q leading I by 90 degrees
