@@ -72,7 +72,7 @@ passives:
 		echo ".lib $(PDK_ROOT)/sky130A/libs.tech/$$library/sky130.lib.spice tt" > $$folder/kit.spice; \
 		(cd $$folder && ngspice -b ../../../benches/passives.sp > run.log 2>&1) || { tail -n 20 $$folder/run.log; exit 1; }; \
 		grep -E '^(resistor \w+( [-+0-9.eE]+){3}|capacitor \w+ [-+0-9.eE]+)$$' $$folder/run.log > $$folder/table.txt; \
-		test $$(wc -l < $$folder/table.txt) -eq 14 || { echo "$$library: a row is missing"; tail -n 20 $$folder/run.log; exit 1; }; \
+		test $$(wc -l < $$folder/table.txt) -eq 29 || { echo "$$library: a row is missing"; tail -n 20 $$folder/run.log; exit 1; }; \
 		echo "$$library (ohm or pF, width-specific, generic, difference in %):"; cat $$folder/table.txt; \
 	done
 
