@@ -9,14 +9,16 @@ file mkdir $folder
 # signoff may run every corner of the model bench at once, and each of those
 # runs two decks side by side, so a job of a configuration that holds the
 # bench counts twice. The first configuration, the longest chain, takes up to
-# three quarters of the cores, and every other one runs a single job.
+# half the cores, and every other one runs a single job. Its faults rerun
+# one row at a time on one core for about eight minutes, while the cores
+# that it holds stay idle, so a larger share only delays the others.
 proc plan {config first} {
     global slots
     set channel [open $config r]
     set text [read $channel]
     close $channel
     set width [expr {[string match {*model/fit.tcl*} $text] ? 2 : 1}]
-    set jobs [expr {$first ? max(1, $slots * 3 / 4 / $width) : 1}]
+    set jobs [expr {$first ? max(1, $slots / 2 / $width) : 1}]
     list $jobs [expr {min($slots, $jobs * $width)}]
 }
 
