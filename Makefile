@@ -112,7 +112,7 @@ sweeps:
 quad_density: $(LAYOUTS)
 	tclsh benches/quad_density.tcl
 
-# outside CI, each bench at the five crossed conditions as one signoff sim call, about 11 minutes with JOBS=3
+# outside CI, each bench at the five crossed conditions as one signoff sim call, about 22 minutes with JOBS=3
 crossings: $(LAYOUTS)
 	tclsh crossings/run.tcl -jobs $(JOBS)
 

@@ -1,6 +1,6 @@
 # Ronquad at the crossed conditions
 
-This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-24 00:31 UTC from commit 66ecc87, in 13.3 min with 4 ngspice processes at once.
+This file is generated. `make crossings` (crossings/run.tcl) wrote it on 2026-12-24 05:34 UTC from commit 703c0d9, in 21.6 min with 3 ngspice processes at once.
 
 The crossed conditions are the combinations of process, supply, temperature and resistor corner that the specification allows and that the CI corners of signoff/ronquad.toml do not cover. Each bench of signoff/ronquad.toml was run at the five of them in one `signoff sim` call of crossings/crossings.toml with the corner list, conv_gain at the default LO of 2.4 GHz alone and offset with 30 fixed-seed samples. crossings/saturation.sp was run at all eight conditions in one call. The calls and signoff's logs are in build/crossings/.
 
@@ -33,8 +33,12 @@ Each condition is read from the deck that signoff sim wrote for its saturation r
 | ref_startup | 61.25 | 155.5 | 15.92 | 241.7 | 17.29 | met |
 | startup_branch | 0.0176 | 0.0007043 | 0.03155 | 0.0004034 | 0.3727 | met |
 | nf_dsb | 12.43 | 9.725 | 11.63 | 9.508 | 11.67 | missed |
+| iq_gain_i | 10.84 | 10.16 | 9.64 | 10.36 | 11.42 | met on the schematic |
+| iq_gain_q | 10.9 | 10.1 | 9.578 | 10.24 | 11.36 | met on the schematic |
+| iq_irr | 37.03 | 39.82 | 48.39 | 42.9 | 39.6 | met on the schematic |
+| iq_irr_stretch | 37.03 | 39.82 | 48.39 | 42.9 | 39.6 | missed on the schematic |
 
-Each figure is the row's value at that condition from the spec/values.csv that signoff sim left, and the last column is the verdict that signoff sim printed for the row over the five conditions, against the limits of signoff/ronquad.toml and the locked limits that it includes. signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. nf_dsb is a stretch row. signoff sim leaves no values for a row where any of its runs failed, so such a row reads no figure at every condition and its runs are listed under Findings.
+Each figure is the row's value at that condition from the spec/values.csv that signoff sim left, and the last column is the verdict that signoff sim printed for the row over the five conditions, against the limits of signoff/ronquad.toml and the locked limits that it includes, or for the quadrature mode's iq bench against signoff/ronquad_iq.toml and its own limits (crossings/crossings_iq.toml). signoff sim judges every row at every condition it is given, so the rows that the limits state at one corner (conv_gain_typ and power at tt, pd_current at ff_hot) are judged here too and are reported for information. The offset row is the sigma of 30 fixed-seed samples. nf_dsb and iq_irr_stretch are stretch rows. signoff sim leaves no values for a row where any of its runs failed, so such a row reads no figure at every condition and its runs are listed under Findings.
 
 ## Saturation margins and node voltages
 
@@ -71,6 +75,7 @@ The smallest margin is 53 mV, xbias.xm_sink_rf at ss_hot_low.
 Rows that signoff sim judged missed over the crossings:
 
 - nf_dsb, 12.4285 dB (at most 12) at ss_hot_low; 5 values from 9.5083 to 12.428, 1 outside, a stretch row
+- iq_irr_stretch, 37.0304 dB (at least 40) at ss_hot_low; 5 values from 37.03 to 48.387, 3 outside, a stretch row
 
 Rows that the limits state at one corner alone, missed at a crossing, for information:
 
@@ -93,13 +98,14 @@ None.
 
 | Bench | Command | Netlist | Run time (min) |
 |---|---|---|---|
-| conv_gain | `signoff sim -j 4 crossings/crossings.toml conv_gain --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --at flo=2.4e9` | every block extracted | 5.5 |
-| wakeup | `signoff sim -j 4 crossings/crossings.toml wakeup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 5.0 |
-| pd_current | `signoff sim -j 4 crossings/crossings.toml pd_current --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.2 |
-| offset | `signoff sim -j 4 crossings/crossings.toml offset --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --samples 30` | every block extracted | 0.8 |
-| cmfb_loop | `signoff sim -j 4 crossings/crossings.toml cmfb_loop --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
-| startup | `signoff sim -j 4 crossings/crossings.toml startup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 1.5 |
-| noise | `signoff sim -j 4 crossings/crossings.toml noise --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
-| saturation | `signoff sim -j 4 crossings/crossings.toml saturation --corner tt,ss_cold,ff_hot,ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --schematic` | schematic of ronquad_ref, ronquad_bias, ronquad_core, ronquad_cmfb | 0.0 |
+| conv_gain | `signoff sim -j 3 crossings/crossings.toml conv_gain --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --at flo=2.4e9` | every block extracted | 7.0 |
+| wakeup | `signoff sim -j 3 crossings/crossings.toml wakeup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 6.8 |
+| pd_current | `signoff sim -j 3 crossings/crossings.toml pd_current --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.3 |
+| offset | `signoff sim -j 3 crossings/crossings.toml offset --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --samples 30` | every block extracted | 1.3 |
+| cmfb_loop | `signoff sim -j 3 crossings/crossings.toml cmfb_loop --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
+| startup | `signoff sim -j 3 crossings/crossings.toml startup --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 2.1 |
+| noise | `signoff sim -j 3 crossings/crossings.toml noise --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | every block extracted | 0.1 |
+| iq | `signoff sim -j 3 crossings/crossings_iq.toml iq --corner ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres` | schematic of ronquad_lopp, ronquad_lobuf | 3.7 |
+| saturation | `signoff sim -j 3 crossings/crossings.toml saturation --corner tt,ss_cold,ff_hot,ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_lowres,ff_hot_highres --schematic` | schematic of ronquad_ref, ronquad_bias, ronquad_core, ronquad_cmfb | 0.0 |
 
 Every figure above is simulated. The saturation deck runs with --schematic, because it reads Vdsat from device probes (@m...[vdsat]) that need the schematic's instance names, which extraction renames. Every bench call simulates what the configuration gives, which signoff sim reports as above.
