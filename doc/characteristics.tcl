@@ -174,7 +174,7 @@ foreach name $configurations {
             lappend numbers $value
             lappend wheres [lindex [split $where " ,"] 0]
             # a mismatch sample is no typical figure
-            if {$typical eq "" && [string match tt* $where] && ![string match "*sample*" $where]} {
+            if {$typical eq "" && [string match tt* $where] && ![regexp {sample [0-9]+$} $where]} {
                 set typical $value
             }
         }

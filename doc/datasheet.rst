@@ -149,12 +149,13 @@ ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 85 C, low resistors and capacitors). "Extracted blocks" means
 that every block was simulated from its extracted netlist (capacitance
 only), and "extracted macro" that the whole macro was, with its top-level
-wiring. "Model" means the real-number model fitted at that corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+wiring. The rows of ronquad_iq simulate the six drawn blocks extracted and
+the two LO cells, which are not drawn yet, as schematics. "Model" means the real-number model fitted at that corner. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
 The noise figure is an estimate from .noise with the quad frozen, because
 ngspice has no periodic noise analysis.
 
 The figures come from the signoff runs of .ci/run on a fresh clone of
-commit 1b47fbf on 2026-12-24, and the table is generated from them by
+commit c201b9d on 2026-12-24, and the table is generated from them by
 doc/characteristics.tcl. The project's README holds the same table with
 the configuration of each row. The rows of the block configurations
 repeat the mixer's own, on the same benches. The macro's conversion gain
@@ -359,6 +360,64 @@ The model's t_wake comes from a deck without the coupling networks and
 with the quad frozen, so it is shorter than the transistors' wake-up time.
 The model is meant for gain, linearity and power-down behaviour in system
 simulation. It has no noise, no offset and no LO feedthrough.
+
+Quadrature mode
+---------------
+
+ronquad_iq is an image-reject I/Q pair built from the same blocks: one
+reference, one bias and one RF coupling network, two cores with their
+CMFB amplifiers, and an LO path of ronquad_loin, ronquad_lopp (two RC
+shaping sections and a one-stage RC polyphase network) and ronquad_lobuf
+(limiting buffers, AC-coupled at both ends, with the quad gates tied to
+vcm_lo). With the RF at f_LO + f_IF the Q IF lags the I IF by 90 degrees,
+so I + jQ holds the wanted tone at +f_IF and the image at -f_IF. The two
+LO cells are not drawn yet, and their figures come from their schematics
+with the six drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss, pd
+     - supply, ground, input
+     - as for ronquad
+   * - rf_p, rf_n
+     - input
+     - RF, shared by both mixers
+   * - lo_p, lo_n
+     - input
+     - LO, 1.2 V peak-to-peak differential at most
+   * - ifi_p, ifi_n
+     - output
+     - I IF, DC-coupled, each pair loaded like ronquad's IF
+   * - ifq_p, ifq_n
+     - output
+     - Q IF, DC-coupled
+
+Its rows are those of ronquad_iq in the electrical characteristics above
+(.ci/run on a fresh clone of c201b9d). The image rejection is taken from one
+run with the wanted tone, as the ratio of the +f_IF and -f_IF bins of
+DFT(I) + j DFT(Q) over one IF cycle. The I/Q phase error and amplitude
+ratio are read at the quad gates with the RF at rest. Supply power at tt
+is 11.71 mW, of which the LO path takes about 1.9 mW (a variant of the
+LO path bench with the buffers on a supply of their own, on the LO cells
+of commit 3c85985).
+
+.. figure:: plots/irr_frequency.png
+
+   Image rejection and both path gains against RF frequency, transistors
+   at tt (records/irr_frequency.csv, make records_iq on commit fa7b141).
+   The image rejection rises from 42.8 dB at 2.31 GHz to 63.5 dB at
+   2.51 GHz as the I/Q phase error at the IF falls from 0.82 to 0.02
+   degrees, and the path gains fall from 11.72 to 11.57 dB.
+
+Over 30 fixed-seed mismatch samples of the whole circuit at tt
+(records/irr_mismatch.csv, make records_iq on commit fa7b141), the image
+rejection lies between 29.3 dB and 60.2 dB, and no sample falls under
+25 dB. The worst sample has an I/Q phase error of 3.9 degrees at the IF,
+to which the mismatch of the two cores adds beside the LO path's.
 
 Logic
 -----

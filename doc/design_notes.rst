@@ -1580,6 +1580,13 @@ A 20 ps cap on the LO path bench moved the tt phase by 0.45 degrees and
 30 LO cycles moved the ss_cold ratio by 0.07 dB, so the bench keeps 10 ps
 and 40 cycles.
 
+In .ci/run on a fresh clone of c201b9d, ronquad_iq took 1185 s on one job,
+19.8 CPU-minutes. make check first gave it one slot beside ronquad.toml's
+six, and the times above put the run near 31 minutes (an estimate),
+because ronquad.toml's faults run on one core for about nine minutes while
+it holds six. ronquad.toml now takes half the cores, and the run ended in
+28 min 23 s and 132.1 CPU-minutes.
+
 Planted slip's effect on the image rejection
 --------------------------------------------
 

@@ -325,8 +325,9 @@ Review of the plan for the quadrature mode
 The plan for ronquad_iq was read against the built project, and the linear
 LO path was worked through by a Fourier series of the bench LO, the LO
 coupling network, a 500 ohm and 133 fF polyphase network and 45 fF of
-quad gates a side. None of these rows is built yet, because the quadrature
-mode follows the macro and its characterisation.
+quad gates a side. The rows below were built into ronquad_iq, whose two
+new cells, ronquad_lopp and ronquad_lobuf, are simulated as schematics
+with the six drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -343,32 +344,40 @@ mode follows the macro and its characterisation.
        the third. The I and Q zero crossings come out about 58 degrees
        apart and the image rejection 13 to 21 dB against 30 dB.
      - high
-     - Two RC low-pass poles near 2.4 GHz shape the LO toward a sine
-       before the network, and limiting buffers restore the swing.
-     - not built yet, iq_irr at every corner is planned
+     - Two RC low-pass poles (500 ohm with 100 fF, then 1 kohm with
+       51 fF) shape the LO toward a sine before a one-stage network of
+       2 kohm and 32.8 fF, and limiting buffers restore the swing. A
+       Fourier estimate showed the loaded ladder leaving about 7 degrees
+       at the RC corners, so each buffer path adds an AC-coupled pair and
+       three inverters that are alike in I and Q.
+     - iq_lo_phase at every corner and in 30 samples, and iq_irr at every
+       corner (.ci/run, README results)
    * - 29
      - omega RC spreads from about 0.76 at ff_hot to 1.28 at ss_cold, so
        the network's outputs differ by up to 2.4 dB and the two paths by
        0.6 to 2.2 dB of gain.
      - high
-     - Limiting buffers are the baseline, and each path's gate amplitude
-       is printed at every corner.
-     - not built yet, iq_irr and iq_gain at every corner are planned
+     - Limiting buffers are the baseline, and the LO path bench prints
+       each path's gate amplitude at every corner.
+     - iq_lo_ratio at every corner and in 30 samples, iq_gain_i,
+       iq_gain_q and iq_irr at every corner (.ci/run, README results)
    * - 30
      - Without buffers the network loads lg down to 0.72 V peak-to-peak at
        ff_hot, and the Q path's gain falls to about 7.4 dB.
      - high
-     - Buffers at the baseline, both paths judged at every corner, and
-       optionally 4 pF of RF coupling a side with 3.75 kohm ties.
-     - not built yet, iq_gain at every corner is planned
+     - Buffers at the baseline and both paths judged at every corner. The
+       drawn RF coupling network drives both pairs unchanged, since the
+       lowest path gain keeps over 2 dB of margin without the larger
+       coupling.
+     - iq_gain_i and iq_gain_q at every corner (.ci/run, README results)
    * - 31
      - Two cores, two CMFB amplifiers and the shared bias take about
        9.5 mW at tt, and four buffer outputs add about 1.6 mW, over a
        10 mW row.
      - medium
      - iq_power at most 12 mW, with the buffers AC-coupled and tied to
-       vcm_lo.
-     - not built yet, iq_power is planned
+       vcm_lo. The LO path takes about 1.9 mW at tt (design notes).
+     - iq_power (.ci/run, README results)
    * - 32
      - Two runs for each image-rejection figure, over three corners and 30
        samples, cost 240 to 300 CPU-minutes.
@@ -376,8 +385,10 @@ mode follows the macro and its characterisation.
      - One run with the wanted tone, and the image rejection from the
        positive and negative IF bins of DFT(I) + j DFT(Q). The script's
        tests use synthetic I and Q with a known 1 dB and 5 degree error in
-       both sign orders.
-     - not built yet
+       both sign orders. The deck starts the LO from its mean and reads
+       one IF cycle after 50 ns of settling.
+     - tests/irr.test and tests/lo_quad.test in make test, and the
+       configuration's CPU time in the README
 
 Review of every block drawn
 ---------------------------
@@ -491,8 +502,11 @@ which a run showed to be wrong.
        transient at three corners on one core.
      - high
      - A row on a bench of the LO path alone, at which the slip in
-       ronquad_lopp is aimed.
-     - not built yet
+       ronquad_lopp is aimed. Its effect on the image rejection was run
+       once outside CI (design notes, "Planted slip's effect on the image
+       rejection").
+     - iq_lo_phase and the fault swapped_polyphase_arm of
+       signoff/ronquad_iq.toml (.ci/run, README planted faults)
    * - 41
      - 30 mismatch samples of the two-mixer transient cost about 86
        CPU-minutes, not 50.
@@ -500,7 +514,8 @@ which a run showed to be wrong.
      - The whole circuit's image rejection over mismatch is a make records
        target, and CI holds the LO path's phase and amplitude over 30
        samples.
-     - not built yet
+     - iq_lo_phase_samples and iq_lo_ratio_samples in CI, and
+       records/irr_mismatch.csv (make records_iq)
    * - 42
      - make check started every configuration at once, about ten ngspice
        runs, which on 2 cores would give each a fifth of a core and bring
@@ -508,16 +523,18 @@ which a run showed to be wrong.
      - medium
      - make check (signoff/check.tcl) takes its slots from nproc, counts
        two ngspice processes for each job of a configuration that holds
-       the model bench, starts ronquad.toml first with three quarters of
-       the slots, and starts each next configuration, longest first, only
-       when its processes fit.
-     - .ci/run on a fresh clone of 1676b3d on 8 cores, whose log shows
-       ronquad.toml on six slots and each block configuration started as a
-       slot freed; a machine of 2 cores was not tried
+       the model bench, starts ronquad.toml first, and starts each next
+       configuration, longest first, only when its processes fit.
+       ronquad.toml took three quarters of the slots until the quadrature
+       configuration came, and half since, because its faults run on one
+       core while the slots that it holds wait.
+     - .ci/run on fresh clones of 1676b3d and c201b9d on 8 cores, whose logs
+       show each configuration started as slots freed; a machine of 2
+       cores was not tried
    * - 43
      - A configuration with no locked limits file of its own was thought
        to fail the lock check.
      - none
      - None, since the lock check passes such a configuration with a note.
-     - not run here yet, because no such configuration exists before the
-       quadrature mode
+     - the lock check of signoff/ronquad_iq.toml, which passes with the
+       note that its limits are its own (.ci/run)

@@ -39,6 +39,7 @@ through a meter source of its own.
 | View | File | Built by |
 |---|---|---|
 | SPICE netlists | cells/ronquad.spice and one subcircuit for each block in cells/ | hand-written and committed |
+| Quadrature top level | cells/ronquad_iq.spice, with cells/ronquad_lopp.spice and cells/ronquad_lobuf.spice, schematics only | hand-written and committed |
 | GDS | build/layout/ronquad.gds, the macro with every block | `make layout` |
 | LEF abstract | build/layout/ronquad.lef, pins and obstructions | `make layout` |
 | Extracted netlist | build/extracted/ronquad.spice, capacitance only | `make parasitics` |
@@ -50,14 +51,16 @@ The GDS, LEF and extracted netlist are generated and never committed.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit 1b47fbf on 2026-12-24, with ../shared
+`.ci/run` on a fresh clone of commit c201b9d on 2026-12-24, with ../shared
 beside it, an empty environment and no other work on the machine. The run
-ended with exit 0 in 24 min 58 s on 8 cores and 97.0 CPU-minutes (5769 s
-user, 53 s system), and each of the eight configurations ended in SIGNOFF
-PASS. The 111 tcltest cases passed and every planted fault was caught. Every transistor bench simulates the extracted netlist (capacitance
-only) of every block, the rows of ronquad_macro simulate the macro's whole
-extraction with its top-level wiring, and the model rows come from the
-real-number model fitted at each corner. Corners are tt (1.8 V, 27 C),
+ended with exit 0 in 28 min 23 s on 8 cores and 132.1 CPU-minutes (7841 s
+user, 83 s system), and each of the nine configurations ended in SIGNOFF
+PASS. The 144 tcltest cases passed and every planted fault was caught.
+Every transistor bench simulates the extracted netlist (capacitance only)
+of every block, the rows of ronquad_macro simulate the macro's whole
+extraction with its top-level wiring, the rows of ronquad_iq simulate the
+six drawn blocks extracted with its two LO cells as schematics, and the
+model rows come from the real-number model fitted at each corner. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 85 C, low resistors and capacitors). Typ is the tt figure. The
 table is written by `make characteristics` (doc/characteristics.tcl) from
@@ -88,48 +91,71 @@ same run.
 | ronquad_loin | loin_conv_gain | at least 8 | 10.72 | 12.19 | 12.22 | dB | extracted blocks | met |
 | ronquad_macro | macro_conv_gain | at least 8 | 10.71 | 12.18 | 12.21 | dB | extracted macro | met |
 | ronquad_macro | macro_conv_gain_typ | at least 11 | 12.18 | 12.18 | 12.18 | dB | extracted macro | met |
+| ronquad_iq | iq_gain_i | at least 8 | 10.21 | 11.65 | 11.65 | dB | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_gain_q | at least 8 | 10.21 | 11.64 | 11.64 | dB | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_irr | at least 30 | 45.84 | 48.29 | 77.58 | dB | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_irr_stretch | at least 40 | 45.84 | 48.29 | 77.58 | dB | extracted blocks, LO cells as schematics | met on the schematic, stretch |
+| ronquad_iq | iq_lo_phase | at most 3 | 0.216 | 0.216 | 0.660 | deg | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_lo_phase_samples | at most 5 | 0.010 |  | 2.62 | deg | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_lo_ratio | at least -0.5, at most 0.5 | -0.035 | 0.004 | 0.344 | dB | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_lo_ratio_samples | at least -0.5, at most 0.5 | -0.041 |  | 0.061 | dB | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_power | at most 12 | 11.71 | 11.71 | 11.71 | mW | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_ref_startup | at most 1000 | 13.04 | 23.48 | 261 | ns | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_cmfb_stability_i | at least 45 | 78.58 | 79.04 | 80.11 | deg | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_cmfb_stability_q | at least 45 | 78.58 | 79.04 | 80.11 | deg | extracted blocks, LO cells as schematics | met |
 
 The block configurations hold one locked row each, on the same benches,
-so their figures repeat those of signoff/ronquad.toml. startup_branch is a
-row of the project's own. The offset is the sigma of 30 fixed-seed
+so their figures repeat those of signoff/ronquad.toml. startup_branch,
+macro_conv_gain_typ and every row of ronquad_iq are rows of the project's
+own. A row with samples gives the least and largest of its 30 fixed-seed
+samples at tt and no typical figure. The offset is the sigma of 30 fixed-seed
 mismatch samples at tt. The reference's restart from a pd release, which
 the startup bench prints beside its row, is 130 ns at ss_cold, 77 ns at tt
 and 14 ns at ff_hot. The row's worst case at ss_cold is the 100 ns supply
-ramp, at 237 ns. macro_conv_gain_typ is a row of the project's own.
+ramp, at 237 ns.
 
 ### CI time
 
 make check starts the configurations longest first and never runs more
 ngspice processes than `nproc` gives. On 8 cores signoff/ronquad.toml
-takes three jobs, counted as six processes because each model corner runs
-two decks side by side, and every other configuration one. The table
-gives the fresh-clone runs of commit 9b9a767, before the model bench ran
-its decks side by side, of 1676b3d, with the gain decks at a 40 ps step
-cap, and of 1b47fbf above, where they are back at 10 ps because the
-corrected DFT showed 40 ps to read the gain 0.12 dB low (design notes,
-"Gain read high at a coarse step"). Wall times are those of each
-configuration's `signoff run`. A block configuration runs one simulation
-at a time, so its CPU time is about its wall time, and the mixer's own is
-the rest of the run's total.
+takes two jobs, counted as four processes because each model corner runs
+two decks side by side, and every other configuration one. ronquad_iq
+starts next, since its one job is the next longest chain. The table gives
+the fresh-clone runs of commit 9b9a767, before the model bench ran its
+decks side by side, of 1676b3d, with the gain decks at a 40 ps step cap,
+of 1b47fbf, where they are back at 10 ps because the corrected DFT showed
+40 ps to read the gain 0.12 dB low (design notes, "Gain read high at a
+coarse step"), and of c201b9d above, with the quadrature mode. Wall times
+are those of each configuration's `signoff run`. A configuration that
+runs one simulation at a time takes about its wall time in CPU time, and
+the mixer's own takes the rest of the run's total.
 
-| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | 1b47fbf CPU (min) |
-|---|---|---|---|---|
-| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | about 53 |
-| ronquad_macro | (none) | 295 | 521 | 8.7 |
-| ronquad_bias | 1024 | 503 | 477 | 8.0 |
-| ronquad_core | 583 to 596 | 269 | 517 | 8.6 |
-| ronquad_rfin | 583 to 596 | 256 | 500 | 8.3 |
-| ronquad_loin | 583 to 596 | 259 | 473 | 7.9 |
-| ronquad_ref | 173 | 143 | 117 | 2.0 |
-| ronquad_cmfb | 25 | 18 | 15 | 0.3 |
-| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | |
+| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | c201b9d wall (s) | c201b9d CPU (min) |
+|---|---|---|---|---|---|
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | 1680 (1140 of rows, 526 of faults) | about 60 |
+| ronquad_iq | (none) | (none) | (none) | 1185 (1138 of rows, 45 of the fault) | 19.8 |
+| ronquad_macro | (none) | 295 | 521 | 628 | 10.5 |
+| ronquad_bias | 1024 | 503 | 477 | 565 | 9.4 |
+| ronquad_core | 583 to 596 | 269 | 517 | 620 | 10.3 |
+| ronquad_rfin | 583 to 596 | 256 | 500 | 565 | 9.4 |
+| ronquad_loin | 583 to 596 | 259 | 473 | 561 | 9.4 |
+| ronquad_ref | 173 | 143 | 117 | 174 | 2.9 |
+| ronquad_cmfb | 25 | 18 | 15 | 22 | 0.4 |
+| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | 1703 s, 132.1 CPU-minutes | |
 
-In the run of 1b47fbf only ronquad_macro, ronquad_bias and ronquad.toml
-started at once. Each later block configuration started when one of them
-ended, and the run ended with ronquad_loin, about 250 s after
-signoff/ronquad.toml. A machine of 2 cores was not tried. There the
-scheduler gives signoff/ronquad.toml one job of two processes and runs the
-block configurations after it, about 50 minutes by the CPU times above.
+ronquad_iq costs 19.8 CPU-minutes, under the 25 that the plan gives the
+quadrature mode. In the run of c201b9d, ronquad.toml, ronquad_iq,
+ronquad_macro, ronquad_bias and ronquad_core started at once, each later
+block configuration started when one of them ended, and the run ended
+with ronquad.toml. Up to 1b47fbf, ronquad.toml took three jobs. With the
+quadrature mode beside it, the times above put that order near 31 minutes
+(an estimate, not run), because its faults run on one core for about nine
+minutes while it holds six, so it now takes two. Every configuration ran slower than in the run of
+1b47fbf, because all eight cores were busy for most of the run. The run
+ends 1.6 minutes inside the 30-minute limit. A machine of 2 cores was not
+tried. There the scheduler gives signoff/ronquad.toml one job of two
+processes and runs the others after it, about 70 minutes by the CPU times
+above.
 
 ## Drawn blocks
 
@@ -184,7 +210,7 @@ a 100 ns ramp and a pd release after the supply is up.
 The crossed conditions (ss at 85 C and ff at -40 C and 85 C at 1.62 V,
 ss cold with low resistors, ff hot at 1.98 V with high resistors) are run
 by `make crossings` outside CI, on the extracted netlist of every block.
-Its report, crossings/report.md (commit 66ecc87), gives the figures of
+Its report, crossings/report.md (commit 703c0d9), gives the figures of
 every transistor bench, the Vds - Vdsat margin of every current source
 and the operating point at each condition. The margins are read from the
 devices of the schematic, since Vdsat has no net to read it from, and
@@ -192,7 +218,11 @@ every other figure from the extracted blocks. Every current source keeps
 53 mV or more of Vds - Vdsat at every corner and crossing, and every
 binding row that the specification states at every corner holds there.
 The stretch row nf_dsb reads 12.43 dB at ss, 85 C, 1.62 V with high
-resistors, over its 12 dB, and stands in signoff/pending.
+resistors, over its 12 dB, and stands in signoff/pending. The quadrature
+mode's iq bench runs at the same five conditions under
+crossings/crossings_iq.toml. Its path gains stay at 9.58 dB or more and its
+image rejection at 37.0 dB or more, so iq_irr holds, while the stretch row
+of 40 dB is missed at three of them and stands in signoff/pending.
 The report is the as-built operating point. It differs from the plan's
 table where the saturation repair moved it, for example vcm_rf at 0.27 V
 and a tail source-drain voltage of 0.43 V at tt.
@@ -256,6 +286,78 @@ ronquad_core.toml, whose netlists are the blocks' own extractions with no
 top-level wiring (.ci/run on 1b47fbf). The top-level wiring costs 0.018 dB
 at tt. Supply power at tt is 5.11 mW in both.
 
+## Quadrature mode
+
+ronquad_iq (cells/ronquad_iq.spice) is an image-reject I/Q pair for a
+low-IF receiver whose next stage combines I and Q. It is a second top
+level, built from the mixer's own blocks and two more, and ronquad is
+unchanged.
+
+```
+ pd ──► ronquad_ref ──► ronquad_bias ──► vbp, vcm_rf, vcm_lo, vbn_cm (shared)
+ rf_p, rf_n ──► ronquad_rfin ──g_p, g_n──┬──► ronquad_core (I) ──► ifi_p, ifi_n   ◄── ronquad_cmfb (I)
+                                         └──► ronquad_core (Q) ──► ifq_p, ifq_n   ◄── ronquad_cmfb (Q)
+ lo_p, lo_n ──► ronquad_loin ──► ronquad_lopp ──► ronquad_lobuf ──lgi_p, lgi_n, lgq_p, lgq_n
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss, pd | supply, ground, input | as ronquad |
+| rf_p, rf_n | input | RF, shared by both mixers |
+| lo_p, lo_n | input | LO, 1.2 V peak-to-peak differential at most |
+| ifi_p, ifi_n | output | I IF, DC-coupled |
+| ifq_p, ifq_n | output | Q IF, DC-coupled |
+
+The wanted RF at f_LO + f_IF gives a Q IF that lags the I IF by 90
+degrees, so the next stage forms I + jQ and finds the wanted tone at
++f_IF and the image at -f_IF.
+
+ronquad_lopp shapes the LO toward a sine with two RC low-pass sections
+(500 ohm with 100 fF, then 1 kohm with 51 fF) and splits it with a
+one-stage RC polyphase network of 2 kohm and 32.8 fF, whose I outputs are
+low-pass and Q outputs high-pass sections. Q then leads I by exactly 90
+degrees at the fundamental for any equal loads, and the RC spread shows
+as an amplitude ratio. ronquad_lobuf restores the swing. Each path has an
+AC-coupled nfet pair with resistor loads, then three AC-coupled inverters
+for each output, whose nfet gates sit at one bias shared by I and Q and
+whose pfet gates are self-biased from their outputs, so they carry a set
+current at ss_cold, where an inverter at its own threshold has no gain.
+The last inverter drives the quad gate through 17 fF against about 50 fF
+of gate, which sets the swing near 1.2 V peak-to-peak differential, and
+the gate is tied to an RC copy of vcm_lo. In power-down every stack holds
+a pd_i header and an en_i footer. The reference, the bias and the RF
+coupling network are shared, and the drawn coupling network drives both
+pairs.
+
+The two new cells are not drawn yet. signoff/ronquad_iq.toml, a
+configuration of the project's own (kind models, its limits in
+signoff/ronquad_iq.limits.toml), simulates them as schematics with the six
+drawn blocks extracted, and the two layouts stand in signoff/pending. Its
+rows hold each path's gain, the image rejection of one whole-circuit run
+per corner (meas/irr.tcl), the I/Q phase and amplitude ratio at the quad
+gates at every corner and in 30 fixed-seed mismatch samples at tt (the LO
+path bench, meas/lo_quad.tcl), the supply power at tt, and the
+reference's start-up and both CMFB loops in the new top level. The LO
+path bench runs the whole of ronquad_iq with the RF at rest for 40 LO
+cycles, started from the LO's mean, so the quad gates load the buffers as
+drawn. Its figures at each corner (.ci/run above):
+
+| Corner | I/Q phase error (deg) | I gate (V p-p diff) | Q gate (V p-p diff) | Q/I ratio (dB) |
+|---|---|---|---|---|
+| tt | 0.22 | 1.196 | 1.197 | 0.004 |
+| ss_cold | -0.57 | 0.943 | 0.981 | 0.344 |
+| ff_hot | -0.66 | 1.138 | 1.134 | -0.035 |
+
+The image rejection of the whole circuit is 48.29 dB at tt, 45.84 dB at
+ss_cold and 77.58 dB at ff_hot, and the path gains are 10.21 dB or more
+(.ci/run above). Over 30 fixed-seed mismatch samples at tt it is a make
+records target (records/irr_mismatch.csv, make records_iq on fa7b141),
+because those runs would cost about 55 CPU-minutes in CI (an estimate
+from the iq runs above). Its worst sample reads 29.3 dB and none falls
+under 25 dB. records/irr_frequency.csv gives the image rejection and both
+path gains from 2.31 to 2.51 GHz at tt, 42.8 dB and more, drawn in the
+datasheet.
+
 ## Model
 
 model/ronquad.sv is a real-number SystemVerilog model,
@@ -294,10 +396,13 @@ its deck has no coupling networks and holds the quad frozen.
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and
-each was caught in the run above. The two circuit faults change the
-block's layout script as well as its schematic, and their entries rebuild
-the layouts with `make layout`, so the slip is in the extracted netlist
-that signoff simulates.
+each was caught in the run above. The two circuit faults of the drawn
+blocks change the block's layout script as well as its schematic, and
+their entries rebuild the layouts with `make layout`, so the slip is in
+the extracted netlist that signoff simulates. ronquad_lopp is not drawn
+yet, so its slip is in its schematic alone, and its entry reruns the LO
+path bench at the three corners. Its effect on the image rejection was run
+once outside CI: 8.63 dB at tt against 48.40 dB (design notes).
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -306,6 +411,7 @@ that signoff simulates.
 | fft_half_db | meas/fft.tcl reads 0.5 dB high | make test |
 | cross_quad_drains | a quad riser on the wrong IF bus in layout/core.tcl | lvs of ronquad_core |
 | crossed_lo_pins | the lo_p and lo_n pins at the macro's top edge labelled on each other's line in layout/macro.tcl | lvs of ronquad_macro |
+| swapped_polyphase_arm | the resistor and the capacitor of the Q p arm of the polyphase network exchanged in ronquad_lopp, a schematic only | iq_lo_phase of ronquad_iq, 35.6 to 52.2 degrees over the three corners |
 
 crossed_lo_pins crosses the LO at the quad's gates, so netgen reports
 the fold nets of the core as wired differently (.ci/run above).
@@ -322,7 +428,9 @@ LO amplitude, the two-tone run at three corners and the wake-up waveform
 at ss_cold) simulate the macro's whole extraction through
 records/macro.toml. The model records (compression, two-tone output and
 IIP3 against LO amplitude) come from the model bench on the extracted
-blocks. `make datasheet` draws doc/plots/ from the records and a picture
+blocks. The quadrature records (image rejection and path gains against RF
+frequency, and over 30 mismatch samples at tt) run the iq bench of
+signoff/ronquad_iq.toml. `make datasheet` draws doc/plots/ from the records and a picture
 of each drawn block and of the macro (`make datasheet PLOTS=macro_layout`
 draws that one alone).
 
@@ -338,7 +446,8 @@ support_gain, and the others one after another), within the 8 cores.
 | make records_model | records/compression.csv, two_tone.csv, iip3_lo_amplitude.csv | 5.2 min with JOBS=8 (045bf6b) |
 | make records_two_tone | records/two_tone_transistors.csv | 5.1 min with JOBS=8 (045bf6b) |
 | make records_wakeup | records/wakeup_ss_cold.csv | 2.5 min (045bf6b) |
-| make crossings | crossings/report.md | 13.3 min with JOBS=4 (66ecc87) |
+| make records_iq | records/irr_frequency.csv, irr_mismatch.csv | 20.8 min and 92 CPU-minutes with JOBS=5 (fa7b141) |
+| make crossings | crossings/report.md | 21.6 min and 52 CPU-minutes with JOBS=3, partly beside make records_iq (703c0d9) |
 | make injection | the injection figures of the design notes, one corner (CORNER=tt) | 2.1 min (cd2c264) |
 | make noise_split | the frozen noise by device group, one corner | 3 s (cd2c264) |
 | make quad_density | the gain against switch width, printed | 1.5 min (cd2c264) |
@@ -378,8 +487,8 @@ make check        # tcltest cases, the layouts, then signoff run on each configu
 Every target builds the layouts that it needs, each GDS from its own
 script. `make test` runs the tcltest cases alone, among them the model's
 self-checking testbench. `make check` runs signoff/check.tcl, which starts the
-configurations longest first, signoff/ronquad.toml on three quarters of the
-cores and each block's on one, and never runs more ngspice processes than
+configurations longest first, signoff/ronquad.toml on half the cores and
+every other configuration on one, and never runs more ngspice processes than
 `nproc` gives, counting two for each model corner. It prints each log and
 verdict, and fails if any configuration fails or cannot start.
 `make parasitics` extracts every block and sums the capacitance of its
