@@ -150,8 +150,8 @@ block configuration started when one of them ended, and the run ended
 with ronquad.toml. Up to 1b47fbf, ronquad.toml took three jobs. With the
 quadrature mode beside it, the times above put that order near 31 minutes
 (an estimate, not run), because its faults run on one core for about nine
-minutes while it holds six, so it now takes two. Every configuration ran slower than in the run of
-1b47fbf, because all eight cores were busy for most of the run. The run
+minutes while it holds six, so it now takes two. Each block configuration ran 13 to 49% longer than in
+the run of 1b47fbf, with all eight cores busy for most of the run. The run
 ends 1.6 minutes inside the 30-minute limit. A machine of 2 cores was not
 tried. There the scheduler gives signoff/ronquad.toml one job of two
 processes and runs the others after it, about 70 minutes by the CPU times
