@@ -142,6 +142,15 @@ foreach name {vi vq} values [list $vi $vq] {
     set ${name}_vpp [expr {$sum / $cycles}]
 }
 
+# a dead buffer's gate still carries the network's feedthrough, in quadrature
+# and in ratio, so no figure is given under 0.2 V p-p, where the quad would
+# hardly convert; a driven gate swings about 1 V
+foreach name {vi vq} {
+    if {[set ${name}_vpp] < 0.2} {
+        dft::fail "$name swings [format %.3g [set ${name}_vpp]] V p-p, under 0.2 V"
+    }
+}
+
 puts [format "cycles = %d" $cycles]
 puts [format "lo_phase_deg = %.4f" $phase]
 puts [format "lo_phase_error_deg = %.4f" [expr {abs($phase)}]]

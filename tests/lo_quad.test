@@ -66,6 +66,10 @@ test lo_quad-11 {a dead Q buffer that never reaches zero gives no figure} -body 
     quad lo_dead.txt
 } -result {1 {}}
 
+test lo_quad-17 {gates with feedthrough alone give no figure} -body {
+    quad lo_quiet.txt
+} -result {1 {}}
+
 test lo_quad-12 {a glitch through zero in one cycle gives no figure} -body {
     quad lo_glitch.txt
 } -result {1 {}}

@@ -358,3 +358,5 @@ write_pair_columns lo_glitch.txt $times [gate 0.6 0] \
 set short [lmap t $times {if {$t > 15e-9} break; set t}]
 write_pair_columns lo_short.txt $short [gate 0.6 0] [gate 0.6 90]
 write_pair_columns lo_dead.txt $times [gate 0.6 0] {0.004 + 0.003 * sin(2 * $pi * 100e6 * $t)}
+# both buffers dead, the gates carrying 20 mV p-p of feedthrough in quadrature
+write_pair_columns lo_quiet.txt $times [gate 0.01 0] [gate 0.01 90]
