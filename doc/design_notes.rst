@@ -1599,3 +1599,19 @@ the patch applied (``signoff sim -j 1 signoff/ronquad_iq.toml iq --corner
 tt``, 200 ns of settling and the pulse LO) gave 8.63 dB of image
 rejection, with gains of 11.63 and 11.50 dB and a Q phase error of
 40.6 degrees, against 48.40 dB without the slip.
+
+CI over 30 minutes on a second fresh clone
+------------------------------------------
+
+.ci/run on a fresh clone of cfa484c, which changed only meas/lo_quad.tcl
+and its tests after c201b9d, gave the same figures and verdicts but took
+31 min 53 s and 143.7 CPU-minutes, against 28 min 23 s and 132.1. The
+same configurations ran up to 26% longer (ronquad_ref 220 s against
+174 s), and ronquad.toml, the critical path, 1868 s against 1680 s. Its
+chain is 1225 s of rows on two jobs and then 642 s of faults, which end
+with tail_copy_full_width rerunning the model bench at three corners one
+after another. Giving ronquad.toml three jobs again would starve the
+block configurations, so the fix lies in that chain itself, for example
+a shorter model bench. It is not made yet, and the item stands in
+signoff/pending.
+

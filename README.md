@@ -51,11 +51,15 @@ The GDS, LEF and extracted netlist are generated and never committed.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit c201b9d on 2026-12-24, with ../shared
+`.ci/run` on a fresh clone of commit cfa484c on 2026-12-24, with ../shared
 beside it, an empty environment and no other work on the machine. The run
-ended with exit 0 in 28 min 23 s on 8 cores and 132.1 CPU-minutes (7841 s
-user, 83 s system), and each of the nine configurations ended in SIGNOFF
-PASS. The 144 tcltest cases passed and every planted fault was caught.
+ended with exit 0 in 31 min 53 s on 8 cores and 143.7 CPU-minutes (8531 s
+user, 89 s system), and each of the nine configurations ended in SIGNOFF
+PASS. The 145 tcltest cases passed and every planted fault was caught.
+The run took longer than the 30 minutes that CI allows, and stands in
+signoff/pending (CI time below). The run of c201b9d, one change to the LO
+quadrature measure earlier, gave every figure of the table alike in
+28 min 23 s and 132.1 CPU-minutes.
 Every transistor bench simulates the extracted netlist (capacitance only)
 of every block, the rows of ronquad_macro simulate the macro's whole
 extraction with its top-level wiring, the rows of ronquad_iq simulate the
@@ -125,26 +129,26 @@ the fresh-clone runs of commit 9b9a767, before the model bench ran its
 decks side by side, of 1676b3d, with the gain decks at a 40 ps step cap,
 of 1b47fbf, where they are back at 10 ps because the corrected DFT showed
 40 ps to read the gain 0.12 dB low (design notes, "Gain read high at a
-coarse step"), and of c201b9d above, with the quadrature mode. Wall times
+coarse step"), and of c201b9d and cfa484c, with the quadrature mode. Wall times
 are those of each configuration's `signoff run`. A configuration that
 runs one simulation at a time takes about its wall time in CPU time, and
 the mixer's own takes the rest of the run's total.
 
-| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | c201b9d wall (s) | c201b9d CPU (min) |
-|---|---|---|---|---|---|
-| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | 1680 (1140 of rows, 526 of faults) | about 60 |
-| ronquad_iq | (none) | (none) | (none) | 1185 (1138 of rows, 45 of the fault) | 19.8 |
-| ronquad_macro | (none) | 295 | 521 | 628 | 10.5 |
-| ronquad_bias | 1024 | 503 | 477 | 565 | 9.4 |
-| ronquad_core | 583 to 596 | 269 | 517 | 620 | 10.3 |
-| ronquad_rfin | 583 to 596 | 256 | 500 | 565 | 9.4 |
-| ronquad_loin | 583 to 596 | 259 | 473 | 561 | 9.4 |
-| ronquad_ref | 173 | 143 | 117 | 174 | 2.9 |
-| ronquad_cmfb | 25 | 18 | 15 | 22 | 0.4 |
-| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | 1703 s, 132.1 CPU-minutes | |
+| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | c201b9d wall (s) | c201b9d CPU (min) | cfa484c wall (s) |
+|---|---|---|---|---|---|---|
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | 1680 (1140 of rows, 526 of faults) | about 60 | 1868 (1225 of rows, 642 of faults) |
+| ronquad_iq | (none) | (none) | (none) | 1185 (1138 of rows, 45 of the fault) | 19.8 | 1322 |
+| ronquad_macro | (none) | 295 | 521 | 628 | 10.5 | 625 |
+| ronquad_bias | 1024 | 503 | 477 | 565 | 9.4 | 582 |
+| ronquad_core | 583 to 596 | 269 | 517 | 620 | 10.3 | 615 |
+| ronquad_rfin | 583 to 596 | 256 | 500 | 565 | 9.4 | 608 |
+| ronquad_loin | 583 to 596 | 259 | 473 | 561 | 9.4 | 612 |
+| ronquad_ref | 173 | 143 | 117 | 174 | 2.9 | 220 |
+| ronquad_cmfb | 25 | 18 | 15 | 22 | 0.4 | 24 |
+| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | 1703 s, 132.1 CPU-minutes | | 1913 s, 143.7 CPU-minutes |
 
-ronquad_iq costs 19.8 CPU-minutes, under the 25 that the plan gives the
-quadrature mode. In the run of c201b9d, ronquad.toml, ronquad_iq,
+ronquad_iq costs 19.8 CPU-minutes in the run of c201b9d and 22.0 in that
+of cfa484c, under the 25 that the plan gives the quadrature mode. In the run of c201b9d, ronquad.toml, ronquad_iq,
 ronquad_macro, ronquad_bias and ronquad_core started at once, each later
 block configuration started when one of them ended, and the run ended
 with ronquad.toml. Up to 1b47fbf, ronquad.toml took three jobs. With the
@@ -152,7 +156,13 @@ quadrature mode beside it, the times above put that order near 31 minutes
 (an estimate, not run), because its faults run on one core for about nine
 minutes while it holds six, so it now takes two. Each block configuration ran 13 to 49% longer than in
 the run of 1b47fbf, with all eight cores busy for most of the run. The run
-ends 1.6 minutes inside the 30-minute limit. A machine of 2 cores was not
+of c201b9d ended 1.6 minutes inside the 30-minute limit. The run of
+cfa484c, which changed only meas/lo_quad.tcl and its tests, took
+31 min 53 s, over the limit, with ronquad.toml 11% and ronquad_iq 12%
+longer on the same work, and stands in signoff/pending. ronquad.toml is
+the critical path, and its faults end with tail_copy_full_width, whose
+three model benches run one after another for about ten minutes, so the
+next step is to shorten that chain rather than to move configurations. A machine of 2 cores was not
 tried. There the scheduler gives signoff/ronquad.toml one job of two
 processes and runs the others after it, about 70 minutes by the CPU times
 above.
@@ -458,7 +468,7 @@ support_gain, and the others one after another), within the 8 cores.
 | make layout | build/layout/, every block and the macro | 12 s (cd2c264) |
 | make datasheet | doc/plots/ | 3 s (cd2c264) |
 | make test | the tcltest cases | 32 s (cd2c264) |
-| make check | every configuration's signoff run | 25.0 min and 97.0 CPU-minutes in .ci/run on a fresh clone (1b47fbf) |
+| make check | every configuration's signoff run | 31.9 min and 143.7 CPU-minutes in .ci/run on a fresh clone (cfa484c), 28.4 min and 132.1 on c201b9d |
 
 ## Logic
 
