@@ -164,6 +164,11 @@ wiring, so the wiring between the blocks costs 0.018 dB.
 
 .. include:: characteristics.rst
 
+At ff_hot the I/Q phase error at the IF is about as small as the error
+that the iq bench's 10 ps step itself makes in that phase (design notes,
+"Step cap and window of the quadrature deck"), so the image rejection of
+77.58 dB there is not resolved, and a finer step reads it lower.
+
 The noise figure is estimated from .noise with the quad frozen in each
 switching state, referred to the input at f_RF (2.41 GHz), because the
 switching quad moves the fold node's noise at the IF away from the IF and
@@ -411,7 +416,10 @@ of commit 3c85985).
    at tt (records/irr_frequency.csv, make records_iq on commit fa7b141).
    The image rejection rises from 42.8 dB at 2.31 GHz to 63.5 dB at
    2.51 GHz as the I/Q phase error at the IF falls from 0.82 to 0.02
-   degrees, and the path gains fall from 11.72 to 11.57 dB.
+   degrees, and the path gains fall from 11.72 to 11.57 dB. At 2.51 GHz
+   that error is under the 0.08 degrees by which a 5 ps step moves it
+   against the 10 ps step at tt (design notes, "Step cap and window of the
+   quadrature deck"), so the 63.5 dB is not resolved.
 
 Over 30 fixed-seed mismatch samples of the whole circuit at tt
 (records/irr_mismatch.csv, make records_iq on commit fa7b141), the image

@@ -68,8 +68,9 @@ model rows come from the real-number model fitted at each corner. Corners are tt
 ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 85 C, low resistors and capacitors). Typ is the tt figure. The
 table is written by `make characteristics` (doc/characteristics.tcl) from
-that run, and the datasheet's electrical characteristics come from the
-same run.
+that run, except the remark on the ff_hot figure of the two image-rejection
+rows, and the datasheet's electrical characteristics come from the same
+run.
 
 | Configuration | Row | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -97,8 +98,8 @@ same run.
 | ronquad_macro | macro_conv_gain_typ | at least 11 | 12.18 | 12.18 | 12.18 | dB | extracted macro | met |
 | ronquad_iq | iq_gain_i | at least 8 | 10.21 | 11.65 | 11.65 | dB | extracted blocks, LO cells as schematics | met |
 | ronquad_iq | iq_gain_q | at least 8 | 10.21 | 11.64 | 11.64 | dB | extracted blocks, LO cells as schematics | met |
-| ronquad_iq | iq_irr | at least 30 | 45.84 | 48.29 | 77.58 | dB | extracted blocks, LO cells as schematics | met |
-| ronquad_iq | iq_irr_stretch | at least 40 | 45.84 | 48.29 | 77.58 | dB | extracted blocks, LO cells as schematics | met on the schematic, stretch |
+| ronquad_iq | iq_irr | at least 30 | 45.84 | 48.29 | 77.58, not resolved by the iq bench's 10 ps step (a finer step reads it lower) | dB | extracted blocks, LO cells as schematics | met |
+| ronquad_iq | iq_irr_stretch | at least 40 | 45.84 | 48.29 | 77.58, not resolved by the iq bench's 10 ps step (a finer step reads it lower) | dB | extracted blocks, LO cells as schematics | met on the schematic, stretch |
 | ronquad_iq | iq_lo_phase | at most 3 | 0.216 | 0.216 | 0.660 | deg | extracted blocks, LO cells as schematics | met |
 | ronquad_iq | iq_lo_phase_samples | at most 5 | 0.010 |  | 2.62 | deg | extracted blocks, LO cells as schematics | met |
 | ronquad_iq | iq_lo_ratio | at least -0.5, at most 0.5 | -0.035 | 0.004 | 0.344 | dB | extracted blocks, LO cells as schematics | met |
@@ -358,11 +359,12 @@ drawn. Its figures at each corner (.ci/run above):
 | ss_cold | -0.57 | 0.943 | 0.981 | 0.344 |
 | ff_hot | -0.66 | 1.138 | 1.134 | -0.035 |
 
-The image rejection of the whole circuit is 48.29 dB at tt, 45.84 dB at
-ss_cold and 77.58 dB at ff_hot, and the path gains are 10.21 dB or more
-(.ci/run above). Over 30 fixed-seed mismatch samples at tt it is a make
-records target (records/irr_mismatch.csv, make records_iq on fa7b141),
-because those runs would cost about 55 CPU-minutes in CI (an estimate
+The image rejection of the whole circuit is 48.29 dB at tt and 45.84 dB
+at ss_cold, and the path gains are 10.21 dB or more (.ci/run above). At
+ff_hot it reads 77.58 dB, a figure that the iq bench's 10 ps step does
+not resolve (a finer step reads it lower). Over 30 fixed-seed mismatch
+samples at tt it is a make records target (records/irr_mismatch.csv,
+make records_iq on fa7b141), because those runs would cost about 55 CPU-minutes in CI (an estimate
 from the iq runs above). Its worst sample reads 29.3 dB and none falls
 under 25 dB. records/irr_frequency.csv gives the image rejection and both
 path gains from 2.31 to 2.51 GHz at tt, 42.8 dB and more, drawn in the
