@@ -155,7 +155,7 @@ The noise figure is an estimate from .noise with the quad frozen, because
 ngspice has no periodic noise analysis.
 
 The figures come from the signoff runs of .ci/run on a fresh clone of
-commit cfa484c on 2026-12-24 (the run of c201b9d gave the same figures), and the table is generated from them by
+commit 1e57930 on 2026-12-24 (the runs of cfa484c and c201b9d gave the same figures), and the table is generated from them by
 doc/characteristics.tcl. The project's README holds the same table with
 the configuration of each row. The rows of the block configurations
 repeat the mixer's own, on the same benches. The macro's conversion gain

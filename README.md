@@ -51,15 +51,17 @@ The GDS, LEF and extracted netlist are generated and never committed.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in
-`.ci/run` on a fresh clone of commit cfa484c on 2026-12-24, with ../shared
+`.ci/run` on a fresh clone of commit 1e57930 on 2026-12-24, with ../shared
 beside it, an empty environment and no other work on the machine. The run
-ended with exit 0 in 31 min 53 s on 8 cores and 143.7 CPU-minutes (8531 s
-user, 89 s system), and each of the nine configurations ended in SIGNOFF
-PASS. The 145 tcltest cases passed and every planted fault was caught.
-The run took longer than the 30 minutes that CI allows, and stands in
-signoff/pending (CI time below). The run of c201b9d, one change to the LO
-quadrature measure earlier, gave every figure of the table alike in
-28 min 23 s and 132.1 CPU-minutes.
+ended with exit 0 in 52 min 12 s on 8 cores and 241.2 CPU-minutes
+(14352 s user, 118 s system), and each of the nine configurations ended
+in SIGNOFF PASS. The 145 tcltest cases passed and every planted fault was
+caught. ronquad_core.toml took 1145 s, so the 27 minutes and 160
+CPU-minutes that CI allows where it takes 615 s scale to 50 min 16 s and
+297.9 CPU-minutes. The run was 1 min 56 s over that time, and stands in
+signoff/pending (CI time below). The runs of cfa484c and c201b9d, which
+differ from 1e57930 only in documents and in one change to the LO
+quadrature measure, gave every figure of the table alike.
 Every transistor bench simulates the extracted netlist (capacitance only)
 of every block, the rows of ronquad_macro simulate the macro's whole
 extraction with its top-level wiring, the rows of ronquad_iq simulate the
@@ -130,26 +132,29 @@ the fresh-clone runs of commit 9b9a767, before the model bench ran its
 decks side by side, of 1676b3d, with the gain decks at a 40 ps step cap,
 of 1b47fbf, where they are back at 10 ps because the corrected DFT showed
 40 ps to read the gain 0.12 dB low (design notes, "Gain read high at a
-coarse step"), and of c201b9d and cfa484c, with the quadrature mode. Wall times
+coarse step"), and of c201b9d, cfa484c and 1e57930, with the quadrature mode. Wall times
 are those of each configuration's `signoff run`. A configuration that
 runs one simulation at a time takes about its wall time in CPU time, and
 the mixer's own takes the rest of the run's total.
 
-| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | c201b9d wall (s) | c201b9d CPU (min) | cfa484c wall (s) |
-|---|---|---|---|---|---|---|
-| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | 1680 (1140 of rows, 526 of faults) | about 60 | 1868 (1225 of rows, 642 of faults) |
-| ronquad_iq | (none) | (none) | (none) | 1185 (1138 of rows, 45 of the fault) | 19.8 | 1322 |
-| ronquad_macro | (none) | 295 | 521 | 628 | 10.5 | 625 |
-| ronquad_bias | 1024 | 503 | 477 | 565 | 9.4 | 582 |
-| ronquad_core | 583 to 596 | 269 | 517 | 620 | 10.3 | 615 |
-| ronquad_rfin | 583 to 596 | 256 | 500 | 565 | 9.4 | 608 |
-| ronquad_loin | 583 to 596 | 259 | 473 | 561 | 9.4 | 612 |
-| ronquad_ref | 173 | 143 | 117 | 174 | 2.9 | 220 |
-| ronquad_cmfb | 25 | 18 | 15 | 22 | 0.4 | 24 |
-| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | 1703 s, 132.1 CPU-minutes | | 1913 s, 143.7 CPU-minutes |
+| Configuration | 9b9a767 wall (s) | 1676b3d wall (s) | 1b47fbf wall (s) | c201b9d wall (s) | c201b9d CPU (min) | cfa484c wall (s) | 1e57930 wall (s) |
+|---|---|---|---|---|---|---|---|
+| ronquad | 805 of rows, then about 900 of faults | 778 (502 of rows, 275 of faults) | 1214 | 1680 (1140 of rows, 526 of faults) | about 60 | 1868 (1225 of rows, 642 of faults) | 3055 (2086 of rows, 968 of faults) |
+| ronquad_iq | (none) | (none) | (none) | 1185 (1138 of rows, 45 of the fault) | 19.8 | 1322 | 2291 (2204 of rows, 86 of the fault) |
+| ronquad_macro | (none) | 295 | 521 | 628 | 10.5 | 625 | 1141 |
+| ronquad_bias | 1024 | 503 | 477 | 565 | 9.4 | 582 | 1069 |
+| ronquad_core | 583 to 596 | 269 | 517 | 620 | 10.3 | 615 | 1145 |
+| ronquad_rfin | 583 to 596 | 256 | 500 | 565 | 9.4 | 608 | 994 |
+| ronquad_loin | 583 to 596 | 259 | 473 | 561 | 9.4 | 612 | 979 |
+| ronquad_ref | 173 | 143 | 117 | 174 | 2.9 | 220 | 316 |
+| ronquad_cmfb | 25 | 18 | 15 | 22 | 0.4 | 24 | 26 |
+| whole run | 1768 s, 115 CPU-minutes | 947 s, 67.6 CPU-minutes | 1498 s, 97.0 CPU-minutes | 1703 s, 132.1 CPU-minutes | | 1913 s, 143.7 CPU-minutes | 3132 s, 241.2 CPU-minutes |
 
 ronquad_iq costs 19.8 CPU-minutes in the run of c201b9d and 22.0 in that
-of cfa484c, under the 25 that the plan gives the quadrature mode. In the run of c201b9d, ronquad.toml, ronquad_iq,
+of cfa484c, under the 25 that the plan gives the quadrature mode. In the
+run of 1e57930 it took about 38, its wall time on one job, which at the
+speed of the run of cfa484c (ronquad_core's 615 s against 1145 s) stands
+for about 20.5. In the run of c201b9d, ronquad.toml, ronquad_iq,
 ronquad_macro, ronquad_bias and ronquad_core started at once, each later
 block configuration started when one of them ended, and the run ended
 with ronquad.toml. Up to 1b47fbf, ronquad.toml took three jobs. With the
@@ -157,13 +162,19 @@ quadrature mode beside it, the times above put that order near 31 minutes
 (an estimate, not run), because its faults run on one core for about nine
 minutes while it holds six, so it now takes two. Each block configuration ran 13 to 49% longer than in
 the run of 1b47fbf, with all eight cores busy for most of the run. The run
-of c201b9d ended 1.6 minutes inside the 30-minute limit. The run of
-cfa484c, which changed only meas/lo_quad.tcl and its tests, took
-31 min 53 s, over the limit, with ronquad.toml 11% and ronquad_iq 12%
-longer on the same work, and stands in signoff/pending. ronquad.toml is
-the critical path, and its faults end with tail_copy_full_width, whose
-three model benches run one after another for about ten minutes, so the
-next step is to shorten that chain rather than to move configurations. A machine of 2 cores was not
+of c201b9d took 28 min 23 s. The run of cfa484c, which changed only
+meas/lo_quad.tcl and its tests, took 31 min 53 s, with ronquad.toml 11%
+and ronquad_iq 12% longer on the same work. The run of 1e57930, which
+changed only documents, took 52 min 12 s with ronquad_core 1.86 times as
+long as in the run of cfa484c, so the machine was slower. CI allows
+27 minutes and 160 CPU-minutes where ronquad_core.toml takes 615 s,
+scaled by its wall time, and each of these three runs is over that
+time, which stands in signoff/pending. ronquad.toml is the critical path
+(2.67 times ronquad_core's time in the run of 1e57930, 3.04 in that of
+cfa484c), and its faults end with tail_copy_full_width, whose three
+model benches run one after another, about 11 minutes of the run of
+1e57930, so the next step is to shorten that chain rather than to move
+configurations. A machine of 2 cores was not
 tried. There the scheduler gives signoff/ronquad.toml one job of two
 processes and runs the others after it, about 70 minutes by the CPU times
 above.
@@ -543,5 +554,11 @@ These stand in `signoff/pending`, each with its reason:
   resistors (crossings/report.md). Raising the pair's current there would
   cost supply power, which already reads 6.21 mW at ff, 85 C, 1.98 V with
   high resistors.
-- The quadrature mode (ronquad_iq, ronquad_lopp and ronquad_lobuf, its
-  rows and its planted slip) is not built yet.
+- iq_irr_stretch, a stretch row of ronquad_iq, is met at the three CI
+  corners but reads 37.0, 39.8 and 39.6 dB against 40 dB at three of the
+  five crossings (crossings/report.md). The binding iq_irr of 30 dB holds
+  at every crossing, and no attempt was made, since the row gates nothing.
+- ronquad_lopp and ronquad_lobuf are not drawn yet, so ronquad_iq
+  simulates them as schematics.
+- CI time: the run of 1e57930 took 52 min 12 s against the 50 min 16 s
+  that the limit scales to (Results above).
