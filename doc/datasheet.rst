@@ -417,9 +417,10 @@ of commit 3c85985).
    The image rejection rises from 42.8 dB at 2.31 GHz to 63.5 dB at
    2.51 GHz as the I/Q phase error at the IF falls from 0.82 to 0.02
    degrees, and the path gains fall from 11.72 to 11.57 dB. At 2.51 GHz
-   that error is under the 0.08 degrees by which a 5 ps step moves it
-   against the 10 ps step at tt (design notes, "Step cap and window of the
-   quadrature deck"), so the 63.5 dB is not resolved.
+   that error is under the 0.08 degrees by which a 5 ps step moves the
+   phase error at tt and 2.41 GHz against the 10 ps step (design notes,
+   "Step cap and window of the quadrature deck"), so the 63.5 dB is not
+   resolved.
 
 Over 30 fixed-seed mismatch samples of the whole circuit at tt
 (records/irr_mismatch.csv, make records_iq on commit fa7b141), the image
